@@ -1,0 +1,60 @@
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG := signoff/readout.toml
+
+.PHONY: all netlist rtl logic check typ review test clean
+
+all: netlist rtl
+
+netlist: $(NETLISTS)
+
+# xschem comments out the top cell's .subckt lines; they are restored so that
+# the upper levels can include the cell as it is
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem/raw $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o build/xschem/raw -N $*.spice $<
+	@test -s build/xschem/raw/$*.spice
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	  build/xschem/raw/$*.spice > $@
+
+# canceller for d_cosim
+rtl: build/rtl/canceller.vvp
+
+build/rtl/canceller.vvp: rtl/canceller.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# canceller testbench in Icarus
+logic: build/tb/canceller_tb.vvp
+	vvp -n $<
+
+build/tb/canceller_tb.vvp: rtl/canceller.sv tb/canceller_tb.sv
+	@mkdir -p build/tb
+	iverilog -g2012 -Wall -o $@ $^
+
+# own tests of the measurement scripts
+check:
+	cd tests && tclsh measure.test
+
+# whole circuit at the typical corner
+typ: netlist rtl
+	signoff sim $(CONFIG) coarse_lock --corner tt
+	signoff sim $(CONFIG) power --corner tt
+
+# design-review runs, recorded in doc/design_review.rst
+review: netlist rtl
+	signoff sim bench/review.toml fe_code_step --corner tt
+	signoff sim bench/review.toml fe_signal --corner tt
+
+test: netlist rtl logic check
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,57 @@
+coarse_lock: test-mode coarse search of the whole readout at 3.0 pF
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/readout.spice
+.include common/canceller_cosim.spice
+.param vddd=1.2
+
+* ideal coarse code floor((3.5 pF - 1.2 pF s)/(0.4 pF s)) at this corner's MIM scale s
+.param mim = {cap_carea/1.5e-15}
+.param ideal = {floor((3.5 - 1.2*mim)/(0.4*mim))}
+
+* supplies ramp from zero, so no operating point is needed
+vdda vdda 0 pwl(0 0 0.5u {vdd})
+vddd vddd 0 pwl(0 0 0.5u {vddd})
+iref vdda ibias 10u
+vclk clk_in 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
+xclkbuf clk clk_in vddd 0 sg13g2_buf_4
+
+* reset released at 4.2 us, ahead of the rising edge at 4.5 us
+vrst rst_in 0 pwl(0 0 4.2u 0 4.202u {vddd})
+xrstbuf rst_n rst_in vddd 0 sg13g2_buf_1
+vtest test_in 0 pwl(0 0 0.5u {vddd})
+xtestbuf test_mode test_in vddd 0 sg13g2_buf_1
+
+* 3.0 pF sensor through its 2 kohm lead, 0.5 pF of pad
+csensor plate 0 3p
+rlead plate sense 2k
+cpad sense 0 0.5p
+
+xlogic clk rst_n test_mode bit coarse3 coarse2 coarse1 coarse0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 int_rst coarse_lock vddd 0
++ canceller_cosim vlogic={vddd}
+xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
++ fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 int_rst bit readout
+
+.option method=gear reltol=1e-3 acct
+.save v(clk) v(bit) v(int_rst) v(coarse_lock) v(coarse3) v(coarse2) v(coarse1) v(coarse0)
++ v(xdut.fe_p) v(xdut.fe_n) v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n) v(xdut.vctrl)
+.tran 5n 85u 0 5n uic
+
+* rising clock edges from the first one after reset release (4.5 us) to coarse_lock
+.meas tran lock_time when v(coarse_lock)={vddd/2} rise=1
+.meas tran cycles param='floor((lock_time - 4.5u)/1u + 1e-3) + 1'
+.meas tran bit3 find v(coarse3) at=84.9u
+.meas tran bit2 find v(coarse2) at=84.9u
+.meas tran bit1 find v(coarse1) at=84.9u
+.meas tran bit0 find v(coarse0) at=84.9u
+.meas tran code param='8*floor(bit3/vddd + 0.5) + 4*floor(bit2/vddd + 0.5) + 2*floor(bit1/vddd + 0.5) + floor(bit0/vddd + 0.5)'
+.meas tran code_error param='abs(code - ideal)'
+
+.control
+run
+write coarse_lock.raw
+.endc
+.end

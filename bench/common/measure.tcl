@@ -1,0 +1,172 @@
+# figures computed from ngspice wrdata tables (set wr_singlescale, set wr_vecnames)
+
+namespace eval measure {}
+
+proc measure::table {path} {
+    if {![file readable $path]} {
+        error "$path: no such table"
+    }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    set names [lindex $lines 0]
+    if {[llength $names] < 2 || [string is double -strict [lindex $names 0]]} {
+        error "$path: no header of vector names"
+    }
+    set columns [lrepeat [llength $names] {}]
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != [llength $names]} {
+            error "$path: line $row has [llength $line] fields, not [llength $names]"
+        }
+        set index 0
+        foreach value $line {
+            if {![string is double -strict $value]} {
+                error "$path: line $row: '$value' is not a number"
+            }
+            lset columns $index [linsert [lindex $columns $index] end $value]
+            incr index
+        }
+    }
+    if {$row < 3} {
+        error "$path: no data"
+    }
+    set result {}
+    foreach name $names column $columns {
+        dict set result $name $column
+    }
+    return $result
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no vector $name in the table ([dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# last window in which a clock is above half its swing: {start end}
+proc measure::last_high {times clock} {
+    set low [tcl::mathfunc::min {*}$clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    if {$high - $low <= 0} {
+        error "the clock never switches"
+    }
+    set level [expr {($low + $high) / 2.0}]
+    set start {}
+    set end {}
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set before [expr {[lindex $clock [expr {$index - 1}]] - $level}]
+        set after [expr {[lindex $clock $index] - $level}]
+        if {$before < 0 && $after >= 0} {
+            set start [lindex $times $index]
+            set end {}
+        } elseif {$before >= 0 && $after < 0 && $start ne {}} {
+            set end [lindex $times [expr {$index - 1}]]
+        }
+    }
+    if {$start eq {}} {
+        error "the clock never rises"
+    }
+    if {$end eq {}} {
+        set end [lindex $times end]
+    }
+    return [list $start $end]
+}
+
+# time from start until value stays within fraction of its value at end
+proc measure::settle {times values start end fraction} {
+    set final {}
+    set initial {}
+    foreach time $times value $values {
+        if {$time <= $end} {
+            set final $value
+        }
+        if {$initial eq {} && $time >= $start} {
+            set initial $value
+        }
+    }
+    if {$final eq {} || $initial eq {}} {
+        error "no samples between $start and $end"
+    }
+    if {$final == 0} {
+        error "the final value is zero, so no relative band exists"
+    }
+    set band [expr {abs($final) * $fraction}]
+    set last $start
+    set previous {}
+    foreach time $times value $values {
+        if {$time < $start || $time > $end} {
+            continue
+        }
+        set error [expr {abs($value - $final)}]
+        if {$error > $band} {
+            set last $time
+        } elseif {$previous ne {} && [lindex $previous 1] > $band} {
+            # interpolate the band crossing
+            lassign $previous time0 error0
+            set last [expr {$time0 + ($time - $time0) * ($error0 - $band) / ($error0 - $error)}]
+        }
+        set previous [list $time $error]
+    }
+    return [list [expr {$last - $start}] [expr {$final - $initial}] $final]
+}
+
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br * $br + $bi * $bi}]
+    if {$denominator == 0} {
+        error "division by a zero complex value"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $denominator}] [expr {($ai * $br - $ar * $bi) / $denominator}]]
+}
+
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+# loop gain by double injection (Middlebrook): tv = -vo/vf with the voltage
+# source in the loop, ti = is/if with the current source, where is flows from
+# the driven side back through the probe and if into the driven side
+proc measure::loop_gain {tv ti} {
+    lassign [complex_multiply $tv $ti] pr pi
+    lassign $tv tr tii
+    lassign $ti ir iii
+    return [complex_divide [list [expr {$pr - 1}] $pi] [list [expr {$tr + $ir + 2}] [expr {$tii + $iii}]]]
+}
+
+# unity-gain frequency and phase margin of a loop gain list {re im} over frequency
+proc measure::phase_margin {frequencies gains} {
+    set previous {}
+    set unwrapped {}
+    set offset 0.0
+    foreach frequency $frequencies gain $gains {
+        lassign $gain re im
+        set magnitude [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / acos(-1)}]
+        if {$unwrapped eq {}} {
+            if {abs($phase) > 90} {
+                error "the loop gain is not negative feedback at [format %g $frequency] Hz (phase [format %.0f $phase])"
+            }
+        } else {
+            while {$phase + $offset - $unwrapped > 180} {set offset [expr {$offset - 360}]}
+            while {$phase + $offset - $unwrapped < -180} {set offset [expr {$offset + 360}]}
+        }
+        set unwrapped [expr {$phase + $offset}]
+        if {$previous ne {}} {
+            lassign $previous frequency0 magnitude0 phase0
+            if {$magnitude0 >= 1 && $magnitude < 1} {
+                set share [expr {log($magnitude0) / (log($magnitude0) - log($magnitude))}]
+                set crossing [expr {exp(log($frequency0) + $share * (log($frequency) - log($frequency0)))}]
+                set phase_at [expr {$phase0 + $share * ($unwrapped - $phase0)}]
+                return [list $crossing [expr {180.0 + $phase_at}]]
+            }
+        }
+        set previous [list $frequency $magnitude $unwrapped]
+    }
+    error "the loop gain never falls through unity"
+}

@@ -1,0 +1,92 @@
+# figures of a bench from the tables its deck wrote: tclsh post.tcl BENCH [FOLDER]
+source [file join [file dirname [info script]] measure.tcl]
+
+proc interpolate {frequencies values at} {
+    set previous {}
+    foreach frequency $frequencies value $values {
+        if {$frequency >= $at && $previous ne {}} {
+            lassign $previous frequency0 value0
+            set share [expr {log($at / $frequency0) / log($frequency / $frequency0)}]
+            return [expr {$value0 + $share * ($value - $value0)}]
+        }
+        set previous [list $frequency $value]
+    }
+    error "[format %g $at] Hz lies outside the sweep"
+}
+
+# double injection at a differential break: a voltage run, and a current run
+# that writes the current into the driving side (is) and into the driven side (if)
+proc loop_figures {folder {name loop}} {
+    set voltage [measure::table [file join $folder ${name}_voltage.txt]]
+    set current [measure::table [file join $folder ${name}_current.txt]]
+    set frequencies [measure::column $voltage frequency]
+    if {$frequencies ne [measure::column $current frequency]} {
+        error "the voltage and current runs have different frequencies"
+    }
+    set gains {}
+    set forward {}
+    set open {}
+    foreach vo_re [measure::column $voltage vo_re] vo_im [measure::column $voltage vo_im] \
+            vf_re [measure::column $voltage vf_re] vf_im [measure::column $voltage vf_im] \
+            va_re [measure::column $voltage va_re] va_im [measure::column $voltage va_im] \
+            is_re [measure::column $current is_re] is_im [measure::column $current is_im] \
+            if_re [measure::column $current if_re] if_im [measure::column $current if_im] {
+        set tv [measure::complex_divide [list [expr {-$vo_re}] [expr {-$vo_im}]] [list $vf_re $vf_im]]
+        set ti [measure::complex_divide [list $is_re $is_im] [list $if_re $if_im]]
+        lappend gains [measure::loop_gain $tv $ti]
+        lassign [measure::complex_divide [list $va_re $va_im] [list $vf_re $vf_im]] re im
+        lappend forward [expr {hypot($re, $im)}]
+        lassign [measure::complex_divide [list $vo_re $vo_im] [list $va_re $va_im]] re im
+        lappend open [expr {hypot($re, $im)}]
+    }
+    lassign [measure::phase_margin $frequencies $gains] crossing margin
+    set beta [interpolate $frequencies $forward $crossing]
+    set gbw [expr {[interpolate $frequencies $open $crossing] * $crossing}]
+    return [list $crossing $margin $beta $gbw]
+}
+
+proc fe_settle {folder} {
+    set step [measure::table [file join $folder fe_step.txt]]
+    set times [measure::column $step time]
+    set values [measure::column $step vd]
+    lassign [measure::last_high $times [measure::column $step phase2]] start end
+    lassign [measure::settle $times $values $start $end 0.001] settle change final
+    puts [format "settle_ns = %.2f" [expr {$settle * 1e9}]]
+    puts [format "step_v = %.4f" $change]
+    lassign [loop_figures $folder] crossing margin beta gbw
+    puts [format "pm_deg = %.2f" $margin]
+    puts [format "ugf_mhz = %.3f" [expr {$crossing / 1e6}]]
+    puts [format "beta = %.4f" $beta]
+    puts [format "gbw_mhz = %.2f" [expr {$gbw / 1e6}]]
+}
+
+# CPU time of the deck's own analysis, from ngspice's accounting in run.log
+proc cpu_time {folder} {
+    set path [file join $folder run.log]
+    if {![file readable $path]} {
+        error "$path: no log"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set times [regexp -all -inline -line {^Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text]
+    if {$times eq {}} {
+        error "$path: no analysis time (the deck needs .option acct)"
+    }
+    puts [format "cpu_s = %.1f" [lindex $times end]]
+}
+
+proc coarse_lock {folder} {
+    cpu_time $folder
+}
+
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv bench folder
+    if {$folder eq {}} {
+        set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
+    }
+    if {[catch {$bench $folder} message]} {
+        puts stderr "$bench: $message"
+        exit 1
+    }
+}

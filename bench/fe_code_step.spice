@@ -1,0 +1,44 @@
+fe_code_step: front-end output at the end of phase 2 for each coarse code, fine code 213, 3.0 pF
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include common/codes.spice
+.include ../spice/frontend.spice
+.include ../spice/fine_dac.spice
+.param vddd=1.2 coarse=0 fine=213 sensor=3p
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdda ibias 10u
+vclk clk_in 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
+xclkbuf clk clk_in vddd 0 sg13g2_buf_4
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 clkgen
+xbias ibias iref_fe iref_int1 iref_int2 iref_buf vdda 0 bias
+xvcm vdda 0 vcm_fe vcm_mod vcm_ref
+xcodes coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vddd 0
++ code_source coarse={coarse} fine={fine} vlogic={vddd}
+xfine fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vctrl iref_buf vdda 0 fine_dac
+
+csensor plate 0 {sensor}
+rlead plate sense 2k
+cpad sense 0 0.5p
+
+xfe sense fe_p fe_n vctrl coarse3 coarse2 coarse1 coarse0 vcm_fe iref_fe
++ p1 p1b p1e p1eb p2 p2b vdda 0 frontend
+
+* integrator 1 as load, its feedback held
+xint1 fe_p fe_n a1p a1n o1p o1n 0 vdda 0 vcm_mod p2 p2b p2e p2eb p1 p1b vdda 0 int_net
+xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
+
+.option method=gear reltol=1e-4
+.control
+save v(fe_p) v(fe_n) v(vcm_fe)
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alterparam coarse = $code
+  reset
+  tran 1n 3.6u 0 5n
+  meas tran out_code$code find v(fe_p,fe_n) at=3.48u
+  meas tran vcm_code$code avg v(vcm_fe) from=2.5u to=3.5u
+end
+.endc
+.end

@@ -1,0 +1,60 @@
+fe_signal: front-end response to a static +-1 pF change at the 3.0 pF lock codes
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include common/codes.spice
+.include ../spice/frontend.spice
+.include ../spice/fine_dac.spice
+.param vddd=1.2 change=0
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdda ibias 10u
+vclk clk_in 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
+xclkbuf clk clk_in vddd 0 sg13g2_buf_4
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 clkgen
+xbias ibias iref_fe iref_int1 iref_int2 iref_buf vdda 0 bias
+xvcm vdda 0 vcm_fe vcm_mod vcm_ref
+xcodes coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vddd 0
++ code_source coarse=5 fine=85 vlogic={vddd}
+xfine fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vctrl iref_buf vdda 0 fine_dac
+
+csensor plate 0 {3p + change}
+rlead plate sense 2k
+cpad sense 0 0.5p
+
+xfe sense fe_p fe_n vctrl coarse3 coarse2 coarse1 coarse0 vcm_fe iref_fe
++ p1 p1b p1e p1eb p2 p2b vdda 0 frontend
+xint1 fe_p fe_n a1p a1n o1p o1n 0 vdda 0 vcm_mod p2 p2b p2e p2eb p1 p1b vdda 0 int_net
+xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
+
+.option method=gear reltol=1e-4
+.control
+save v(fe_p) v(fe_n) v(vcm_fe) v(xfe.sum_p) v(xfe.sum_n)
+foreach step minus zero plus
+  if $step eq minus
+    alterparam change = -1p
+  end
+  if $step eq zero
+    alterparam change = 0
+  end
+  if $step eq plus
+    alterparam change = 1p
+  end
+  reset
+  tran 1n 4.6u 0 5n
+  let d = v(fe_p) - v(fe_n)
+  let common = (v(xfe.sum_p) + v(xfe.sum_n))/2 - v(vcm_fe)
+  meas tran out_$step find d at=4.48u
+  meas tran cm_$step find common at=4.48u
+  meas tran vcm_$step avg v(vcm_fe) from=3.5u to=4.5u
+end
+let linear = (out_plus - out_minus)/2
+let square = (out_plus + out_minus - 2*out_zero)/2
+let hd2_db = 20*log10(abs(square/linear)/2)
+let sum_cm_shift_mv = 1e3*abs(cm_plus - cm_minus)/2
+let vcm_fe_signal_mv = 1e3*abs(vcm_plus - vcm_minus)/2
+let gain_v_per_pf = linear
+print hd2_db sum_cm_shift_mv vcm_fe_signal_mv gain_v_per_pf
+.endc
+.end

@@ -1,0 +1,291 @@
+* ota_dc: incremental dc gain and output swing of the ota, cmfb clocked
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.option method=gear reltol=1e-4 rshunt=1e12
+
+* supplies, references and bias
+vdda vdda 0 {vdd}
+ibias vdda ibias 10u
+xbias ibias iref_fe iref_int1 iref_int2 iref_buf vdda 0 bias
+xvcm vdda 0 vcm_fe vcm_mod vcm_ref
+
+* the sibling references end in the diodes that their own blocks hold
+xdint1 iref_int1 iref_int1 0 0 sg13_lv_nmos w=64u l=2u ng=16 m=1
+xdint2 iref_int2 iref_int2 0 0 sg13_lv_nmos w=64u l=2u ng=16 m=1
+xdbuf iref_buf iref_buf 0 0 sg13_lv_nmos w=16u l=2u ng=4 m=1
+
+* non-overlapping phases, phase 1 also autozeroes
+vp1 p1s 0 pulse(0 {vdd} 5n 2n 2n 488n 1u)
+vp1b p1bs 0 pulse({vdd} 0 5n 2n 2n 488n 1u)
+vp2 p2s 0 pulse(0 {vdd} 505n 2n 2n 488n 1u)
+vp2b p2bs 0 pulse({vdd} 0 505n 2n 2n 488n 1u)
+rp1 p1s p1 100
+rp1b p1bs p1b 100
+rp2 p2s p2 100
+rp2b p2bs p2b 100
+
+* device under test, 2.2 pF on each output
+xota inp inn outp outn vcm_fe iref_fe p1 p1b p1 p1b p2 p2b vdda 0 ota
+xclp outp 0 cap_cmim w=38.3e-6 l=38.3e-6 m=1
+xcln outn 0 cap_cmim w=38.3e-6 l=38.3e-6 m=1
+
+* unity-gain charge amplifier around it: reset in phase 1, one step per phase 2
+xcfp outp inn cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcfn outn inp cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcip sp inp cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcin sn inn cap_cmim w=25.8e-6 l=25.8e-6 m=1
+rsp sps sp 1k
+rsn sns sn 1k
+
+* differential steps from -1.0 V to +1.0 V at the output, 50 mV apart, after eight settling cycles
+vsp sps 0 pwl(
++ 0 {vdd/2}
++ 8.500u {vdd/2} 8.502u {vdd/2-0.500} 8.996u {vdd/2-0.500} 8.998u {vdd/2}
++ 9.500u {vdd/2} 9.502u {vdd/2-0.475} 9.996u {vdd/2-0.475} 9.998u {vdd/2}
++ 10.500u {vdd/2} 10.502u {vdd/2-0.450} 10.996u {vdd/2-0.450} 10.998u {vdd/2}
++ 11.500u {vdd/2} 11.502u {vdd/2-0.425} 11.996u {vdd/2-0.425} 11.998u {vdd/2}
++ 12.500u {vdd/2} 12.502u {vdd/2-0.400} 12.996u {vdd/2-0.400} 12.998u {vdd/2}
++ 13.500u {vdd/2} 13.502u {vdd/2-0.375} 13.996u {vdd/2-0.375} 13.998u {vdd/2}
++ 14.500u {vdd/2} 14.502u {vdd/2-0.350} 14.996u {vdd/2-0.350} 14.998u {vdd/2}
++ 15.500u {vdd/2} 15.502u {vdd/2-0.325} 15.996u {vdd/2-0.325} 15.998u {vdd/2}
++ 16.500u {vdd/2} 16.502u {vdd/2-0.300} 16.996u {vdd/2-0.300} 16.998u {vdd/2}
++ 17.500u {vdd/2} 17.502u {vdd/2-0.275} 17.996u {vdd/2-0.275} 17.998u {vdd/2}
++ 18.500u {vdd/2} 18.502u {vdd/2-0.250} 18.996u {vdd/2-0.250} 18.998u {vdd/2}
++ 19.500u {vdd/2} 19.502u {vdd/2-0.225} 19.996u {vdd/2-0.225} 19.998u {vdd/2}
++ 20.500u {vdd/2} 20.502u {vdd/2-0.200} 20.996u {vdd/2-0.200} 20.998u {vdd/2}
++ 21.500u {vdd/2} 21.502u {vdd/2-0.175} 21.996u {vdd/2-0.175} 21.998u {vdd/2}
++ 22.500u {vdd/2} 22.502u {vdd/2-0.150} 22.996u {vdd/2-0.150} 22.998u {vdd/2}
++ 23.500u {vdd/2} 23.502u {vdd/2-0.125} 23.996u {vdd/2-0.125} 23.998u {vdd/2}
++ 24.500u {vdd/2} 24.502u {vdd/2-0.100} 24.996u {vdd/2-0.100} 24.998u {vdd/2}
++ 25.500u {vdd/2} 25.502u {vdd/2-0.075} 25.996u {vdd/2-0.075} 25.998u {vdd/2}
++ 26.500u {vdd/2} 26.502u {vdd/2-0.050} 26.996u {vdd/2-0.050} 26.998u {vdd/2}
++ 27.500u {vdd/2} 27.502u {vdd/2-0.025} 27.996u {vdd/2-0.025} 27.998u {vdd/2}
++ 28.500u {vdd/2} 28.502u {vdd/2} 28.996u {vdd/2} 28.998u {vdd/2}
++ 29.500u {vdd/2} 29.502u {vdd/2+0.025} 29.996u {vdd/2+0.025} 29.998u {vdd/2}
++ 30.500u {vdd/2} 30.502u {vdd/2+0.050} 30.996u {vdd/2+0.050} 30.998u {vdd/2}
++ 31.500u {vdd/2} 31.502u {vdd/2+0.075} 31.996u {vdd/2+0.075} 31.998u {vdd/2}
++ 32.500u {vdd/2} 32.502u {vdd/2+0.100} 32.996u {vdd/2+0.100} 32.998u {vdd/2}
++ 33.500u {vdd/2} 33.502u {vdd/2+0.125} 33.996u {vdd/2+0.125} 33.998u {vdd/2}
++ 34.500u {vdd/2} 34.502u {vdd/2+0.150} 34.996u {vdd/2+0.150} 34.998u {vdd/2}
++ 35.500u {vdd/2} 35.502u {vdd/2+0.175} 35.996u {vdd/2+0.175} 35.998u {vdd/2}
++ 36.500u {vdd/2} 36.502u {vdd/2+0.200} 36.996u {vdd/2+0.200} 36.998u {vdd/2}
++ 37.500u {vdd/2} 37.502u {vdd/2+0.225} 37.996u {vdd/2+0.225} 37.998u {vdd/2}
++ 38.500u {vdd/2} 38.502u {vdd/2+0.250} 38.996u {vdd/2+0.250} 38.998u {vdd/2}
++ 39.500u {vdd/2} 39.502u {vdd/2+0.275} 39.996u {vdd/2+0.275} 39.998u {vdd/2}
++ 40.500u {vdd/2} 40.502u {vdd/2+0.300} 40.996u {vdd/2+0.300} 40.998u {vdd/2}
++ 41.500u {vdd/2} 41.502u {vdd/2+0.325} 41.996u {vdd/2+0.325} 41.998u {vdd/2}
++ 42.500u {vdd/2} 42.502u {vdd/2+0.350} 42.996u {vdd/2+0.350} 42.998u {vdd/2}
++ 43.500u {vdd/2} 43.502u {vdd/2+0.375} 43.996u {vdd/2+0.375} 43.998u {vdd/2}
++ 44.500u {vdd/2} 44.502u {vdd/2+0.400} 44.996u {vdd/2+0.400} 44.998u {vdd/2}
++ 45.500u {vdd/2} 45.502u {vdd/2+0.425} 45.996u {vdd/2+0.425} 45.998u {vdd/2}
++ 46.500u {vdd/2} 46.502u {vdd/2+0.450} 46.996u {vdd/2+0.450} 46.998u {vdd/2}
++ 47.500u {vdd/2} 47.502u {vdd/2+0.475} 47.996u {vdd/2+0.475} 47.998u {vdd/2}
++ 48.500u {vdd/2} 48.502u {vdd/2+0.500} 48.996u {vdd/2+0.500} 48.998u {vdd/2}
++ )
+vsn sns 0 pwl(
++ 0 {vdd/2}
++ 8.500u {vdd/2} 8.502u {vdd/2+0.500} 8.996u {vdd/2+0.500} 8.998u {vdd/2}
++ 9.500u {vdd/2} 9.502u {vdd/2+0.475} 9.996u {vdd/2+0.475} 9.998u {vdd/2}
++ 10.500u {vdd/2} 10.502u {vdd/2+0.450} 10.996u {vdd/2+0.450} 10.998u {vdd/2}
++ 11.500u {vdd/2} 11.502u {vdd/2+0.425} 11.996u {vdd/2+0.425} 11.998u {vdd/2}
++ 12.500u {vdd/2} 12.502u {vdd/2+0.400} 12.996u {vdd/2+0.400} 12.998u {vdd/2}
++ 13.500u {vdd/2} 13.502u {vdd/2+0.375} 13.996u {vdd/2+0.375} 13.998u {vdd/2}
++ 14.500u {vdd/2} 14.502u {vdd/2+0.350} 14.996u {vdd/2+0.350} 14.998u {vdd/2}
++ 15.500u {vdd/2} 15.502u {vdd/2+0.325} 15.996u {vdd/2+0.325} 15.998u {vdd/2}
++ 16.500u {vdd/2} 16.502u {vdd/2+0.300} 16.996u {vdd/2+0.300} 16.998u {vdd/2}
++ 17.500u {vdd/2} 17.502u {vdd/2+0.275} 17.996u {vdd/2+0.275} 17.998u {vdd/2}
++ 18.500u {vdd/2} 18.502u {vdd/2+0.250} 18.996u {vdd/2+0.250} 18.998u {vdd/2}
++ 19.500u {vdd/2} 19.502u {vdd/2+0.225} 19.996u {vdd/2+0.225} 19.998u {vdd/2}
++ 20.500u {vdd/2} 20.502u {vdd/2+0.200} 20.996u {vdd/2+0.200} 20.998u {vdd/2}
++ 21.500u {vdd/2} 21.502u {vdd/2+0.175} 21.996u {vdd/2+0.175} 21.998u {vdd/2}
++ 22.500u {vdd/2} 22.502u {vdd/2+0.150} 22.996u {vdd/2+0.150} 22.998u {vdd/2}
++ 23.500u {vdd/2} 23.502u {vdd/2+0.125} 23.996u {vdd/2+0.125} 23.998u {vdd/2}
++ 24.500u {vdd/2} 24.502u {vdd/2+0.100} 24.996u {vdd/2+0.100} 24.998u {vdd/2}
++ 25.500u {vdd/2} 25.502u {vdd/2+0.075} 25.996u {vdd/2+0.075} 25.998u {vdd/2}
++ 26.500u {vdd/2} 26.502u {vdd/2+0.050} 26.996u {vdd/2+0.050} 26.998u {vdd/2}
++ 27.500u {vdd/2} 27.502u {vdd/2+0.025} 27.996u {vdd/2+0.025} 27.998u {vdd/2}
++ 28.500u {vdd/2} 28.502u {vdd/2} 28.996u {vdd/2} 28.998u {vdd/2}
++ 29.500u {vdd/2} 29.502u {vdd/2-0.025} 29.996u {vdd/2-0.025} 29.998u {vdd/2}
++ 30.500u {vdd/2} 30.502u {vdd/2-0.050} 30.996u {vdd/2-0.050} 30.998u {vdd/2}
++ 31.500u {vdd/2} 31.502u {vdd/2-0.075} 31.996u {vdd/2-0.075} 31.998u {vdd/2}
++ 32.500u {vdd/2} 32.502u {vdd/2-0.100} 32.996u {vdd/2-0.100} 32.998u {vdd/2}
++ 33.500u {vdd/2} 33.502u {vdd/2-0.125} 33.996u {vdd/2-0.125} 33.998u {vdd/2}
++ 34.500u {vdd/2} 34.502u {vdd/2-0.150} 34.996u {vdd/2-0.150} 34.998u {vdd/2}
++ 35.500u {vdd/2} 35.502u {vdd/2-0.175} 35.996u {vdd/2-0.175} 35.998u {vdd/2}
++ 36.500u {vdd/2} 36.502u {vdd/2-0.200} 36.996u {vdd/2-0.200} 36.998u {vdd/2}
++ 37.500u {vdd/2} 37.502u {vdd/2-0.225} 37.996u {vdd/2-0.225} 37.998u {vdd/2}
++ 38.500u {vdd/2} 38.502u {vdd/2-0.250} 38.996u {vdd/2-0.250} 38.998u {vdd/2}
++ 39.500u {vdd/2} 39.502u {vdd/2-0.275} 39.996u {vdd/2-0.275} 39.998u {vdd/2}
++ 40.500u {vdd/2} 40.502u {vdd/2-0.300} 40.996u {vdd/2-0.300} 40.998u {vdd/2}
++ 41.500u {vdd/2} 41.502u {vdd/2-0.325} 41.996u {vdd/2-0.325} 41.998u {vdd/2}
++ 42.500u {vdd/2} 42.502u {vdd/2-0.350} 42.996u {vdd/2-0.350} 42.998u {vdd/2}
++ 43.500u {vdd/2} 43.502u {vdd/2-0.375} 43.996u {vdd/2-0.375} 43.998u {vdd/2}
++ 44.500u {vdd/2} 44.502u {vdd/2-0.400} 44.996u {vdd/2-0.400} 44.998u {vdd/2}
++ 45.500u {vdd/2} 45.502u {vdd/2-0.425} 45.996u {vdd/2-0.425} 45.998u {vdd/2}
++ 46.500u {vdd/2} 46.502u {vdd/2-0.450} 46.996u {vdd/2-0.450} 46.998u {vdd/2}
++ 47.500u {vdd/2} 47.502u {vdd/2-0.475} 47.996u {vdd/2-0.475} 47.998u {vdd/2}
++ 48.500u {vdd/2} 48.502u {vdd/2-0.500} 48.996u {vdd/2-0.500} 48.998u {vdd/2}
++ )
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(inp) v(inn) v(vcm_fe)
+tran 10n 48.99u
+linearize v(outp) v(outn) v(inp) v(inn) v(vcm_fe)
+
+* settled values at the end of each phase 2
+let nstep = 41
+let first = 8
+let period = 1u
+let dt = 10n
+let vod = vector(nstep) * 0
+let vid = vector(nstep) * 0
+let vop = vector(nstep) * 0
+let von = vector(nstep) * 0
+let vref = vector(nstep) * 0
+let ok = 1
+let k = 0
+while k < nstep
+  let idx = floor(((first + k) * period + 980n) / dt + 0.5)
+  if idx < length(time)
+    let vop[k] = v(outp)[idx]
+    let von[k] = v(outn)[idx]
+    let vod[k] = v(outp)[idx] - v(outn)[idx]
+    let vid[k] = v(inp)[idx] - v(inn)[idx]
+    let vref[k] = v(vcm_fe)[idx]
+  else
+    let ok = 0
+  end
+  let k = k + 1
+end
+
+* incremental gain of each interval, placed at its midpoint
+let gdb = vector(nstep - 1) * 0
+let mid = vector(nstep - 1) * 0
+let k = 0
+while k < nstep - 1
+  let dvi = vid[k + 1] - vid[k]
+  let dvo = vod[k + 1] - vod[k]
+  if dvi * dvo > 0
+    let gdb[k] = 20 * log10(dvo / dvi)
+  else
+    let gdb[k] = -100
+  end
+  let mid[k] = (vod[k + 1] + vod[k]) / 2
+  let k = k + 1
+end
+
+* gain at zero differential output
+let kz = -1
+let k = 0
+while k < nstep - 2
+  if mid[k] <= 0
+    if mid[k + 1] > 0
+      let kz = k
+    end
+  end
+  let k = k + 1
+end
+let gain_db = -100
+if kz >= 0
+  let w = (0 - mid[kz]) / (mid[kz + 1] - mid[kz])
+  let gain_db = gdb[kz] + w * (gdb[kz + 1] - gdb[kz])
+end
+
+* outward from zero while the gain holds 55 dB, then the 55 dB crossing
+let swing_v = 0
+let span_p = 0
+let span_n = 0
+if kz >= 0
+  let k = kz + 1
+  let done = 0
+  while done = 0
+    if gdb[k] < 55
+      let done = 1
+    else
+      if k = nstep - 2
+        let done = 2
+      else
+        let k = k + 1
+      end
+    end
+  end
+  if done = 2
+    let xo = vod[nstep - 1]
+  else
+    if k > kz + 1
+      let w = (gdb[k - 1] - 55) / (gdb[k - 1] - gdb[k])
+      let xo = mid[k - 1] + w * (mid[k] - mid[k - 1])
+    else
+      let xo = 0
+    end
+  end
+  let j = 0
+  while vod[j + 1] < xo
+    if j = nstep - 2
+      break
+    end
+    let j = j + 1
+  end
+  let w = (xo - vod[j]) / (vod[j + 1] - vod[j])
+  let pout = vop[j] + w * (vop[j + 1] - vop[j]) - vref[j]
+  let nout = vref[j] - (von[j] + w * (von[j + 1] - von[j]))
+  let span_p = pout
+  if nout < span_p
+    let span_p = nout
+  end
+
+  let k = kz
+  let done = 0
+  while done = 0
+    if gdb[k] < 55
+      let done = 1
+    else
+      if k = 0
+        let done = 2
+      else
+        let k = k - 1
+      end
+    end
+  end
+  if done = 2
+    let xo = vod[0]
+  else
+    if k < kz
+      let w = (gdb[k + 1] - 55) / (gdb[k + 1] - gdb[k])
+      let xo = mid[k + 1] + w * (mid[k] - mid[k + 1])
+    else
+      let xo = 0
+    end
+  end
+  let j = 0
+  while vod[j + 1] < xo
+    if j = nstep - 2
+      break
+    end
+    let j = j + 1
+  end
+  let w = (xo - vod[j]) / (vod[j + 1] - vod[j])
+  let pout = vref[j] - (vop[j] + w * (vop[j + 1] - vop[j]))
+  let nout = von[j] + w * (von[j + 1] - von[j]) - vref[j]
+  let span_n = pout
+  if nout < span_n
+    let span_n = nout
+  end
+  let swing_v = span_p
+  if span_n < swing_v
+    let swing_v = span_n
+  end
+end
+
+if ok = 0
+  let gain_db = -100
+  let swing_v = 0
+end
+print gain_db
+print swing_v
+echo "per-interval gain in dB against the interval's midpoint output (V)"
+print mid gdb
+.endc
+.end

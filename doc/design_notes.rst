@@ -1,0 +1,89 @@
+Design notes
+============
+
+Each entry is a failure met while the first transistor-level cut was built,
+with its cause and the fix now in the design.
+
+Modulator scaling
+-----------------
+
+One integrator network used twice could not keep the first integrator inside
+the OTA's +-0.25 V swing. With the same ratios in both stages the second
+integrator's feedback equals its input coefficient, and the ideal
+second-order noise transfer then needs a first-stage coefficient of one. A
+behavioural run with a -6 dBFS tone gave first-integrator peaks of 0.8 of full
+scale for any common coefficient. The second integrator is therefore its own
+cell (int_net2) with a2 = 0.5 and a feedback of a1 a2 = 0.1, and the first
+keeps a1 = 0.2. Both integrator outputs then peak near 0.45 of full scale
+(+-0.22 V a side at 1.2 V) with an ideal (1 - z^-1)^2 noise transfer.
+
+Operating point of the switched-capacitor circuit
+-------------------------------------------------
+
+The operating point of the front end with its clocks failed gmin and source
+stepping and fell back to ngspice's transient operating point, which took
+54 s before the first time step. The floating plates of the CDS, CMFB and
+sampling capacitors have no DC path. The whole-circuit benches now ramp the
+supplies from zero over 0.5 us with uic, and hold the canceller in reset for
+four cycles while the references and common-mode loops settle.
+
+Whole-circuit run time
+----------------------
+
+The first whole-circuit run cost 30 to 45 s of CPU a cycle against the plan's
+4.8 s. Of 961 transistors, 588 sat in the fine DAC's standard-cell decoders,
+and every one of them is evaluated at every time point although the code is
+static for 16 cycles or more.
+
+Double-injection loop gain
+--------------------------
+
+The first cut of the loop-gain script took the current ratio with the wrong
+sign, which gave 16.7 degrees of margin on a test loop whose closed form is
+12.2 degrees. The test on a known transconductor loop caught it. The driven
+side's current is now written by ngspice itself, because the ratio formed
+from a printed 1 - i(vinj) lost every digit where almost all of the injected
+current returned through the probe.
+
+Comparator hysteresis
+---------------------
+
+With the NAND SR latch hung directly on the StrongARM outputs, the latch's
+state loaded the two nodes unequally, so a +-1 mV input always gave q = 1.
+Each output now drives the latch through two inverters, so both nodes see
+equal loads.
+
+Logic co-simulation
+-------------------
+
+With the canceller at a timescale of 1 ns/1 ps, the d_cosim shim reported
+time reversals at ss_cold, which void a run. A timescale of 1 ns/1 ns removes
+them, because ngspice never steps back by a whole tick.
+
+d_cosim starts its inputs at zero without an event, so a reset held from time
+zero acts only at the first clock edge. The benches hold rst_n low across
+several rising edges.
+
+Two bridge thresholds give an unknown level between them, and 0 to X to 1 is
+two rising edges in Verilog. The input bridges use one threshold at half the
+logic supply.
+
+Fine DAC buffer
+---------------
+
+The buffer's copy of iref at 10 um / 2 um sat in weak inversion with 0.75 V
+on its drain against 0.3 V on the diode, and gave 6.45 uA for 5 uA, so the
+buffer drew 51.5 uA. A 2 um / 8 um copy in strong inversion gives 5.1 uA.
+
+The phase margin taken from the follower's closed-loop response,
+H/(1 - H), was 81 degrees where a true loop break gave 45. The input pair's
+gate-to-tail capacitance, with the well on the source, closes a second loop
+through the string's tap impedance of up to 480 kohm. The pair was cut from
+160 um / 1 um to 80 um / 0.5 um, the Miller capacitor raised from 1.5 to
+2.5 pF and its nulling resistor from 5 to 10 kohm, which leaves at least 102
+degrees in place.
+
+In an ngspice let, a < is a file redirection, so the bench's convergence
+check first never ran. The decks use lt and gt, and a code counts only when
+exactly one output tap and two segment taps are on and Vctrl lies within
+5 mV of the tap voltage.

@@ -1,0 +1,159 @@
+package require tcltest
+namespace import tcltest::*
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. bench common measure.tcl]
+set scratch [makeDirectory measure_scratch]
+
+proc write_table {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# tables
+test table-missing {a missing table fails} -body {
+    measure::table [file join $scratch absent.txt]
+} -returnCodes error -match glob -result {*no such table}
+test table-garbled {a field that is no number fails} -body {
+    measure::table [write_table garbled.txt " time vd\n 0 1\n 1e-9 nan?\n"]
+} -returnCodes error -match glob -result {*is not a number}
+test table-ragged {a short line fails} -body {
+    measure::table [write_table ragged.txt " time vd\n 0 1\n 1e-9\n"]
+} -returnCodes error -match glob -result {*fields*}
+test table-headless {a table without names fails} -body {
+    measure::table [write_table headless.txt " 0 1\n 1e-9 2\n"]
+} -returnCodes error -match glob -result {*no header*}
+test table-read {columns come back by name} -body {
+    measure::column [measure::table [write_table good.txt " time vd\n 0 1\n 1e-9 2\n"]] vd
+} -result {1 2}
+
+# clock windows
+set times {}
+set clock {}
+for {set index 0} {$index < 400} {incr index} {
+    set time [expr {$index * 1e-8}]
+    lappend times $time
+    lappend clock [expr {fmod($time, 1e-6) < 0.5e-6 ? 0.0 : 1.2}]
+}
+test window-last {the last high window is found, not the first} -body {
+    lassign [measure::last_high $times $clock] start end
+    list [format %.2e $start] [format %.2e $end]
+} -result {3.50e-06 3.99e-06}
+test window-inverted {the complement gives the other phase} -body {
+    set inverted [lmap value $clock {expr {1.2 - $value}}]
+    format %.2e [lindex [measure::last_high $times $inverted] 0]
+} -result {3.00e-06}
+test window-flat {a clock that never switches fails} -body {
+    measure::last_high $times [lrepeat [llength $times] 0.6]
+} -returnCodes error -match glob -result {*never switches}
+
+# settling of a known exponential: tau 20 ns from 100 ns, window to 600 ns
+proc exponential {sign} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 6000} {incr index} {
+        set time [expr {$index * 1e-10}]
+        lappend times $time
+        lappend values [expr {$time < 100e-9 ? 0.0 : $sign * 0.3 * (1 - exp(-($time - 100e-9) / 20e-9))}]
+    }
+    return [list $times $values]
+}
+set expected [expr {-20e-9 * log(0.001 * (1 - exp(-25.0)) + exp(-25.0))}]
+test settle-rise {a rising exponential settles at tau ln(1000)} -body {
+    lassign [exponential 1] times values
+    lassign [measure::settle $times $values 100e-9 600e-9 0.001] settle change
+    expr {abs($settle / $expected - 1) < 0.002 && abs($change - 0.3) < 1e-6}
+} -result 1
+test settle-fall {a falling step settles the same and keeps its sign} -body {
+    lassign [exponential -1] times values
+    lassign [measure::settle $times $values 100e-9 600e-9 0.001] settle change
+    expr {abs($settle / $expected - 1) < 0.002 && $change < 0}
+} -result 1
+test settle-band {a band ten times wider settles about 46 ns sooner} -body {
+    lassign [exponential 1] times values
+    set tight [lindex [measure::settle $times $values 100e-9 600e-9 0.001] 0]
+    set loose [lindex [measure::settle $times $values 100e-9 600e-9 0.01] 0]
+    expr {abs(($tight - $loose) - 20e-9 * log(10)) < 1e-9}
+} -result 1
+test settle-zero {a zero final value fails} -body {
+    measure::settle {0 1 2} {0 0 0} 0 2 0.001
+} -returnCodes error -match glob -result {*zero*}
+
+# double injection: any loop gain and impedance ratio give the loop gain back
+test injection-identity {Tv and Ti built from T and Zo/Zi recombine to T} -body {
+    set loop {3.0 -4.0}
+    set ratio {0.2 0.7}
+    set one_plus [list [expr {1 + [lindex $ratio 0]}] [lindex $ratio 1]]
+    set inverse [measure::complex_divide {1 0} $ratio]
+    set tv [measure::complex_multiply $loop $one_plus]
+    set tv [list [expr {[lindex $tv 0] + [lindex $ratio 0]}] [expr {[lindex $tv 1] + [lindex $ratio 1]}]]
+    set ti [measure::complex_multiply $loop [list [expr {1 + [lindex $inverse 0]}] [lindex $inverse 1]]]
+    set ti [list [expr {[lindex $ti 0] + [lindex $inverse 0]}] [expr {[lindex $ti 1] + [lindex $inverse 1]}]]
+    lmap value [measure::loop_gain $tv $ti] {format %.9f $value}
+} -result {3.000000000 -4.000000000}
+
+# phase margin of T = 1000 / ((1 + jf/1k) (1 + jf/10M)), computed here by bisection
+proc two_pole {frequency} {
+    set first [list 1.0 [expr {$frequency / 1e3}]]
+    set second [list 1.0 [expr {$frequency / 1e7}]]
+    return [measure::complex_divide {1000.0 0.0} [measure::complex_multiply $first $second]]
+}
+test margin-two-pole {the margin of a two-pole loop matches its closed form} -body {
+    set frequencies {}
+    set gains {}
+    for {set index 0} {$index <= 300} {incr index} {
+        set frequency [expr {10 ** (2 + $index * 0.02)}]
+        lappend frequencies $frequency
+        lappend gains [two_pole $frequency]
+    }
+    lassign [measure::phase_margin $frequencies $gains] crossing margin
+    set low 1e5
+    set high 1e8
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        lassign [two_pole $middle] re im
+        if {hypot($re, $im) > 1} {set low $middle} else {set high $middle}
+    }
+    set exact [expr {180 - atan($low / 1e3) * 180 / acos(-1) - atan($low / 1e7) * 180 / acos(-1)}]
+    expr {abs($margin - $exact) < 0.2 && abs($crossing / $low - 1) < 0.01}
+} -result 1
+test margin-positive {a loop gain near 180 degrees at low frequency fails} -body {
+    measure::phase_margin {1 10 100} {{-10 0} {-1 0.1} {-0.1 0.01}}
+} -returnCodes error -match glob -result {*not negative feedback*}
+test margin-no-crossing {a loop gain that stays above unity fails} -body {
+    measure::phase_margin {1 10 100} {{10 0} {9 -1} {8 -2}}
+} -returnCodes error -match glob -result {*never falls*}
+
+# the same figures from ngspice on a loop whose gain is known in closed form
+proc known_loop {frequency} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set output [measure::complex_divide {1e7 0} [list 1 [expr {$omega * 1e7 * 1e-12}]]]
+    set input [list 1e5 [expr {-1 / ($omega * 2e-12)}]]
+    set parallel [measure::complex_divide [measure::complex_multiply $output $input] [list [expr {[lindex $output 0] + [lindex $input 0]}] [expr {[lindex $output 1] + [lindex $input 1]}]]]
+    set beta [measure::complex_divide [list 0 [expr {-1 / ($omega * 2e-12)}]] $input]
+    return [measure::complex_multiply [list 1e-3 0] [measure::complex_multiply $parallel $beta]]
+}
+test margin-ngspice {double injection in ngspice recovers a known loading loop} -body {
+    set folder [makeDirectory known_loop]
+    file copy -force [file join $here cases loop_known.spice] $folder
+    exec sh -c "cd $folder && ngspice -b loop_known.spice" >& [file join $folder log.txt]
+    source [file join $here .. bench common post.tcl]
+    lassign [loop_figures $folder] crossing margin
+    set frequencies {}
+    set gains {}
+    for {set index 0} {$index <= 600} {incr index} {
+        set frequency [expr {10 ** (3 + $index * 0.01)}]
+        lappend frequencies $frequency
+        lappend gains [known_loop $frequency]
+    }
+    lassign [measure::phase_margin $frequencies $gains] exact_crossing exact_margin
+    expr {abs($margin - $exact_margin) < 0.5 && abs($crossing / $exact_crossing - 1) < 0.01}
+} -result 1
+
+set failed $tcltest::numTests(Failed)
+set passed $tcltest::numTests(Passed)
+cleanupTests
+puts "measure: $passed passed, $failed failed"
+exit [expr {$failed > 0}]
