@@ -35,7 +35,7 @@ xlogic clk rst_n test_mode bit coarse3 coarse2 coarse1 coarse0
 xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 int_rst bit readout
 
-.option method=gear reltol=1e-3 acct
+.option method=gear reltol=1e-3 klu acct
 .save v(clk) v(bit) v(int_rst) v(coarse_lock) v(coarse3) v(coarse2) v(coarse1) v(coarse0)
 + v(xdut.fe_p) v(xdut.fe_n) v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n) v(xdut.vctrl)
 .tran 5n 85u 0 5n uic
@@ -50,7 +50,11 @@ xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 .meas tran code param='8*floor(bit3/vddd + 0.5) + 4*floor(bit2/vddd + 0.5) + 2*floor(bit1/vddd + 0.5) + floor(bit0/vddd + 0.5)'
 .meas tran code_error param='abs(code - ideal)'
 
+* ngspice cuts trtol to 1 for the whole circuit once XSPICE devices are
+* present; xtrtol puts back the default, which halves the time points
+* without moving the integrator samples by more than 1 mV
 .control
+set xtrtol=7
 run
 write coarse_lock.raw
 .endc

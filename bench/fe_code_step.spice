@@ -7,8 +7,9 @@ fe_code_step: front-end output at the end of phase 2 for each coarse code, fine 
 .include ../spice/fine_dac.spice
 .param vddd=1.2 coarse=0 fine=213 sensor=3p
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* supplies ramp from zero, so no operating point is needed
+vdda vdda 0 pwl(0 0 0.5u {vdd})
+vddd vddd 0 pwl(0 0 0.5u {vddd})
 iref vdda ibias 10u
 vclk clk_in 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
 xclkbuf clk clk_in vddd 0 sg13g2_buf_4
@@ -30,15 +31,16 @@ xfe sense fe_p fe_n vctrl coarse3 coarse2 coarse1 coarse0 vcm_fe iref_fe
 xint1 fe_p fe_n a1p a1n o1p o1n 0 vdda 0 vcm_mod p2 p2b p2e p2eb p1 p1b vdda 0 int_net
 xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 save v(fe_p) v(fe_n) v(vcm_fe)
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alterparam coarse = $code
   reset
-  tran 1n 3.6u 0 5n
-  meas tran out_code$code find v(fe_p,fe_n) at=3.48u
-  meas tran vcm_code$code avg v(vcm_fe) from=2.5u to=3.5u
+  tran 1n 4.6u 0 5n uic
+  let difference = v(fe_p) - v(fe_n)
+  meas tran out_code$code find difference at=4.48u
+  meas tran vcm_code$code avg v(vcm_fe) from=3.5u to=4.5u
 end
 .endc
 .end

@@ -7,9 +7,14 @@ fe_settle: front-end settling after a 0.3 V step and its loop phase margin
 .param vddd=1.2
 
 * codes for a 0.3 V differential step at this corner's VDD and MIM scale
-* (6 pF sensor with its pad, C_F = 1.2 pF, fine code near the top of its range)
+* (6 pF sensor with its pad, C_F = 1.2 pF, fine code near the top of its range);
+* the summing nodes share their common-mode shift, so the step shrinks by
+* the ratio of the two nodes' capacitances (pad, sensor, bank and C_A against
+* the 10 pF matching capacitance)
 .param mim = {cap_carea/1.5e-15}
-.param want = {0.36*mim/vdd}
+.param node_p = {6.8 + 8.2*mim}
+.param node_n = {0.2 + 11.2*mim}
+.param want = {0.36*mim/vdd*(1 + node_p/node_n)/2}
 .param coarse = {min(15, floor((3.25 - want - 0.55*mim)/(0.2*mim)))}
 .param xfine = {1 - (3.25 - want - 0.2*coarse*mim)/mim}
 .param fine = {max(0, min(255, floor((xfine - 0.15)/0.3*256 + 0.5)))}
@@ -51,7 +56,7 @@ xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_p) v(out_n) v(drive_p) v(drive_n) v(ota_inp) v(ota_inn) i(vinj_p) i(vinj_n) v(p2)
+save v(out_p) v(out_n) v(drive_p) v(drive_n) v(ota_inp) v(ota_inn) i(vinj_p) i(vinj_n) v(p2) v(p2e)
 
 * phase 2 holds at time zero, so the operating point is that of phase 2
 alter @vinj_p[acmag] = 0.5
@@ -88,6 +93,7 @@ alter @iinj_n[acmag] = 0
 tran 0.2n 4.6u 0 0.2n
 let vd = v(out_p) - v(out_n)
 let phase2 = v(p2)
-wrdata fe_step.txt vd phase2
+let early2 = v(p2e)
+wrdata fe_step.txt vd phase2 early2
 .endc
 .end

@@ -7,8 +7,9 @@ fe_signal: front-end response to a static +-1 pF change at the 3.0 pF lock codes
 .include ../spice/fine_dac.spice
 .param vddd=1.2 change=0
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* supplies ramp from zero, so no operating point is needed
+vdda vdda 0 pwl(0 0 0.5u {vdd})
+vddd vddd 0 pwl(0 0 0.5u {vddd})
 iref vdda ibias 10u
 vclk clk_in 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
 xclkbuf clk clk_in vddd 0 sg13g2_buf_4
@@ -28,7 +29,7 @@ xfe sense fe_p fe_n vctrl coarse3 coarse2 coarse1 coarse0 vcm_fe iref_fe
 xint1 fe_p fe_n a1p a1n o1p o1n 0 vdda 0 vcm_mod p2 p2b p2e p2eb p1 p1b vdda 0 int_net
 xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 .control
 save v(fe_p) v(fe_n) v(vcm_fe) v(xfe.sum_p) v(xfe.sum_n)
 foreach step minus zero plus
@@ -42,12 +43,12 @@ foreach step minus zero plus
     alterparam change = 1p
   end
   reset
-  tran 1n 4.6u 0 5n
+  tran 1n 5.6u 0 5n uic
   let d = v(fe_p) - v(fe_n)
   let common = (v(xfe.sum_p) + v(xfe.sum_n))/2 - v(vcm_fe)
-  meas tran out_$step find d at=4.48u
-  meas tran cm_$step find common at=4.48u
-  meas tran vcm_$step avg v(vcm_fe) from=3.5u to=4.5u
+  meas tran out_$step find d at=5.48u
+  meas tran cm_$step find common at=5.48u
+  meas tran vcm_$step avg v(vcm_fe) from=4.5u to=5.5u
 end
 let linear = (out_plus - out_minus)/2
 let square = (out_plus + out_minus - 2*out_zero)/2

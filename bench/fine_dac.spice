@@ -29,7 +29,7 @@ xd0 fine0 b0 vddd vssa sg13g2_buf_1
 
 * dac, buffer and C_A
 xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdac vdda vssa fdac
-xbuf vdac vctrl iref vdda vssa dac_buf
+xbuf vdac vctrl vctrl iref vdda vssa dac_buf
 xca vctrl vssa cap_cmim w=25.8e-6 l=25.8e-6 m=1
 iref vdda iref 5u
 
@@ -74,12 +74,14 @@ while code lt 256
   op
   set point = $curplot
 
-* a failed op falls back silently to a transient one, so a point counts only with one tap select
-* high, two segment taps on and the buffer following the dac
+* a failed op falls back silently to a transient one, so a point counts only with both string
+* ends within half a segment of their taps, the dac output between them and the buffer following it
   let supply = v(vdda)
-  let onehot = (v(xdac.ssel0) + v(xdac.ssel1) + v(xdac.ssel2) + v(xdac.ssel3) + v(xdac.ssel4) + v(xdac.ssel5) + v(xdac.ssel6) + v(xdac.ssel7) + v(xdac.ssel8) + v(xdac.ssel9) + v(xdac.ssel10) + v(xdac.ssel11) + v(xdac.ssel12) + v(xdac.ssel13) + v(xdac.ssel14) + v(xdac.ssel15) + v(xdac.ssel16))/supply
-  let twohot = (v(xdac.seg0) + v(xdac.tsel1) + v(xdac.tsel2) + v(xdac.tsel3) + v(xdac.tsel4) + v(xdac.tsel5) + v(xdac.tsel6) + v(xdac.tsel7) + v(xdac.tsel8) + v(xdac.tsel9) + v(xdac.tsel10) + v(xdac.tsel11) + v(xdac.tsel12) + v(xdac.tsel13) + v(xdac.tsel14) + v(xdac.tsel15) + v(xdac.seg15))/supply
-  let settled = abs(onehot - 1) lt 0.05 and abs(twohot - 2) lt 0.05 and abs(v(vctrl) - v(vdac)) lt 5m
+  let lower = 0.15 + 0.3*floor({$results}.code/16)/16
+  let low_ok = abs(v(xdac.low_end)/supply - lower) lt 0.3/32
+  let high_ok = abs(v(xdac.high_end)/supply - lower - 0.3/16) lt 0.3/32
+  let inside = v(vdac) ge v(xdac.low_end) and v(vdac) le v(xdac.high_end)
+  let settled = low_ok and high_ok and inside and abs(v(vctrl) - v(vdac)) lt 5m
   let now = v(vctrl)
   let vsd = v(vdda) - v(xbuf.tail)
 

@@ -2,6 +2,7 @@
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* rshunt gives the floating cmfb and input nodes a dc path for the operating point
 .option method=gear reltol=1e-4 rshunt=1e12
 
 * supplies, references and bias
@@ -285,7 +286,7 @@ if ok = 0
 end
 print gain_db
 print swing_v
-echo "per-interval gain in dB against the interval's midpoint output (V)"
+echo per-interval gain in dB against the midpoint differential output in V
 print mid gdb
 .endc
 .end

@@ -9,8 +9,9 @@ power: analog supply power of the whole readout with the codes held
 * lock codes of a 3.0 pF sensor at typical: coarse 5, fine 85
 .param coarse=5 fine=85
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
+* supplies ramp from zero, so no operating point is needed
+vdda vdda 0 pwl(0 0 0.5u {vdd})
+vddd vddd 0 pwl(0 0 0.5u {vddd})
 iref vdda ibias 10u
 vclk clk_in 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
 xclkbuf clk clk_in vddd 0 sg13g2_buf_4
@@ -29,9 +30,9 @@ xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 int_rst bit readout
 cbit bit 0 5f
 
-.option method=gear reltol=1e-4
-.tran 1n 8u 0 5n
-* four whole cycles after the references and integrators have settled
-.meas tran supply_current avg i(vdda) from=4u to=8u
+.option method=gear reltol=1e-3 klu
+.tran 5n 10u 0 5n uic
+* four whole cycles after the references and common-mode loops have settled
+.meas tran supply_current avg i(vdda) from=6u to=10u
 .meas tran analog_mw param='-supply_current*vdd*1e3'
 .end

@@ -31,9 +31,16 @@ Whole-circuit run time
 ----------------------
 
 The first whole-circuit run cost 30 to 45 s of CPU a cycle against the plan's
-4.8 s. Of 961 transistors, 588 sat in the fine DAC's standard-cell decoders,
-and every one of them is evaluated at every time point although the code is
-static for 16 cycles or more.
+4.8 s. Of 961 transistors, 588 sat in the fine DAC, 554 of them in its
+standard-cell decoders, and every one of them is evaluated at every time
+point although the code is static for 16 cycles or more. The decoders are now
+binary switch trees driven from the code bits and their complements, and the
+fine DAC holds 92 transistors.
+
+The output tree first used 1 um switches. Half of them are on at any code,
+and each leaked about 0.47 nA of gate current into the 120 kohm nodes of the
+second string, which bent the steps by about 0.37 mV at ff_cold. The tree now
+uses 0.3 um switches, which also settle faster.
 
 Double-injection loop gain
 --------------------------
@@ -44,6 +51,26 @@ sign, which gave 16.7 degrees of margin on a test loop whose closed form is
 side's current is now written by ngspice itself, because the ratio formed
 from a printed 1 - i(vinj) lost every digit where almost all of the injected
 current returned through the probe.
+
+OTA gain and common-mode control
+--------------------------------
+
+Without a cascode on the input pair, the NMOS output resistance (an Early
+voltage of about 1.4 V at these lengths) held the folded cascode near 56 dB,
+too close to the 55 dB row for mismatch and the slow corner. The input pair
+now has an NMOS cascode whose gate comes from a narrow diode on the tail node,
+which keeps about 0.2 V across the pair at any input common mode, and the gain
+at ss_hot is 63.4 to 64.5 dB over 30 mismatch samples.
+
+The first CMFB acted on the NMOS sinks, where any error in the PMOS folding
+current returned about four times larger in the cascode current. The CMFB now
+drives a quarter of the PMOS folding sources, and its reference is pbias from
+a cascoded diode mirror.
+
+Full transmission gates on the CMFB's vctl and pbias plates, about 0.4 V below
+vdda, injected enough charge to move the output common mode by up to -14 mV.
+Those two positions are PMOS-only switches (0.5 um / 0.5 um), and the plates on
+the output and vcm side keep transmission gates with L = 0.5 um.
 
 Comparator hysteresis
 ---------------------

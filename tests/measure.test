@@ -45,6 +45,11 @@ test window-inverted {the complement gives the other phase} -body {
     set inverted [lmap value $clock {expr {1.2 - $value}}]
     format %.2e [lindex [measure::last_high $times $inverted] 0]
 } -result {3.00e-06}
+test window-slow-fall {a slow falling edge ends the window where the fall begins} -body {
+    set slow_times {0 1 2 3 4 5 6 7 8 9}
+    set slow_clock {0 0 1.2 1.2 1.2 1.2 1.0 0.7 0.2 0}
+    measure::last_high $slow_times $slow_clock
+} -result {2 5}
 test window-flat {a clock that never switches fails} -body {
     measure::last_high $times [lrepeat [llength $times] 0.6]
 } -returnCodes error -match glob -result {*never switches}
@@ -78,8 +83,11 @@ test settle-band {a band ten times wider settles about 46 ns sooner} -body {
     expr {abs(($tight - $loose) - 20e-9 * log(10)) < 1e-9}
 } -result 1
 test settle-zero {a zero final value fails} -body {
-    measure::settle {0 1 2} {0 0 0} 0 2 0.001
+    measure::settle {0 1 2} {0 0 0} 1 2 0.001
 } -returnCodes error -match glob -result {*zero*}
+test settle-no-before {a window with no sample before it fails} -body {
+    measure::settle {0 1 2} {0 1 1} 0 2 0.001
+} -returnCodes error -match glob -result {*no sample before*}
 
 # double injection: any loop gain and impedance ratio give the loop gain back
 test injection-identity {Tv and Ti built from T and Zo/Zi recombine to T} -body {

@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 C {iopin.sym} -400 -400 0 0 {name=p1 lab=inp}
-C {iopin.sym} -400 -370 0 0 {name=p2 lab=out}
-C {iopin.sym} -400 -340 0 0 {name=p3 lab=iref}
-C {iopin.sym} -400 -310 0 0 {name=p4 lab=vdda}
-C {iopin.sym} -400 -280 0 0 {name=p5 lab=vssa}
+C {iopin.sym} -400 -370 0 0 {name=p2 lab=inn}
+C {iopin.sym} -400 -340 0 0 {name=p3 lab=out}
+C {iopin.sym} -400 -310 0 0 {name=p4 lab=iref}
+C {iopin.sym} -400 -280 0 0 {name=p5 lab=vdda}
+C {iopin.sym} -400 -250 0 0 {name=p6 lab=vssa}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=8u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l1 lab=iref}
 C {lab_pin.sym} -20 200 0 0 {name=l2 lab=iref}
@@ -38,7 +39,7 @@ C {lab_pin.sym} 400 0 0 0 {name=l20 lab=vdda}
 T {PMOS units of 40u/1u, wide enough for the 10 uA tail to stay saturated at 0.1 V} 80 -80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 160 0 0 {name=M6 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 130 0 0 {name=l21 lab=tail}
-C {lab_pin.sym} 240 160 0 0 {name=l22 lab=out}
+C {lab_pin.sym} 240 160 0 0 {name=l22 lab=inn}
 C {lab_pin.sym} 280 190 0 0 {name=l23 lab=da}
 C {lab_pin.sym} 280 160 0 0 {name=l24 lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 160 0 0 {name=M7 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}

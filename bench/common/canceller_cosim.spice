@@ -17,7 +17,7 @@ ain [%vd(clk vssd) %vd(rst_n vssd) %vd(test_mode vssd) %vd(vssd vssd)
 + %vd(vssd vssd) %vd(vssd vssd) %vd(bit vssd)]
 + [dclk drst_n dtest_mode dscan_en dscan_in dforce dbit] bridge_in
 .model bridge_in adc_bridge in_low={vlogic/2} in_high={vlogic/2}
-+ rise_delay=1e-10 fall_delay=1e-10
++ rise_delay=5e-10 fall_delay=5e-10
 
 * logic
 * Inputs and outputs follow the module's port order, vectors MSB first.
@@ -25,7 +25,7 @@ alogic [dclk drst_n dtest_mode dscan_en dscan_in dforce dbit]
 + [dcoarse3 dcoarse2 dcoarse1 dcoarse0
 + dfine7 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0
 + dint_rst dpdm dcoarse_lock dfine_lock dscan_out] canceller_vvp
-.model canceller_vvp d_cosim simulation="ivlng" delay=1e-10
+.model canceller_vvp d_cosim simulation="ivlng" delay=5e-10
 + sim_args=["$ROOT/build/rtl/canceller.vvp"]
 
 * output bridges
@@ -36,7 +36,7 @@ aout [dcoarse3 dcoarse2 dcoarse1 dcoarse0
 + afine7 afine6 afine5 afine4 afine3 afine2 afine1 afine0
 + aint_rst acoarse_lock] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2}
-+ t_rise=1e-10 t_fall=1e-10
++ t_rise=1e-9 t_fall=1e-9
 
 * output buffers
 xbc3 coarse3 acoarse3 vddd vssd sg13g2_buf_1

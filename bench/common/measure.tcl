@@ -46,7 +46,8 @@ proc measure::column {table name} {
     return [dict get $table $name]
 }
 
-# last window in which a clock is above half its swing: {start end}
+# last window in which a clock is high: {start end}, from its rise through
+# half its swing to the last sample before its fall begins (98 % of its swing)
 proc measure::last_high {times clock} {
     set low [tcl::mathfunc::min {*}$clock]
     set high [tcl::mathfunc::max {*}$clock]
@@ -54,16 +55,21 @@ proc measure::last_high {times clock} {
         error "the clock never switches"
     }
     set level [expr {($low + $high) / 2.0}]
+    set top [expr {$low + 0.98 * ($high - $low)}]
     set start {}
     set end {}
+    set last_top {}
     for {set index 1} {$index < [llength $times]} {incr index} {
-        set before [expr {[lindex $clock [expr {$index - 1}]] - $level}]
-        set after [expr {[lindex $clock $index] - $level}]
-        if {$before < 0 && $after >= 0} {
+        set before [lindex $clock [expr {$index - 1}]]
+        set after [lindex $clock $index]
+        if {$after >= $top} {
+            set last_top [lindex $times $index]
+        }
+        if {$before < $level && $after >= $level} {
             set start [lindex $times $index]
             set end {}
-        } elseif {$before >= 0 && $after < 0 && $start ne {}} {
-            set end [lindex $times [expr {$index - 1}]]
+        } elseif {$before >= $level && $after < $level && $start ne {}} {
+            set end $last_top
         }
     }
     if {$start eq {}} {
@@ -75,7 +81,8 @@ proc measure::last_high {times clock} {
     return [list $start $end]
 }
 
-# time from start until value stays within fraction of its value at end
+# time from start until value stays within fraction of its value at end, and
+# the step from the last value before start
 proc measure::settle {times values start end fraction} {
     set final {}
     set initial {}
@@ -83,11 +90,14 @@ proc measure::settle {times values start end fraction} {
         if {$time <= $end} {
             set final $value
         }
-        if {$initial eq {} && $time >= $start} {
+        if {$time < $start} {
             set initial $value
         }
     }
-    if {$final eq {} || $initial eq {}} {
+    if {$initial eq {}} {
+        error "no sample before $start to step from"
+    }
+    if {$final eq {}} {
         error "no samples between $start and $end"
     }
     if {$final == 0} {

@@ -25,7 +25,6 @@ proc loop_figures {folder {name loop}} {
     }
     set gains {}
     set forward {}
-    set open {}
     foreach vo_re [measure::column $voltage vo_re] vo_im [measure::column $voltage vo_im] \
             vf_re [measure::column $voltage vf_re] vf_im [measure::column $voltage vf_im] \
             va_re [measure::column $voltage va_re] va_im [measure::column $voltage va_im] \
@@ -36,28 +35,39 @@ proc loop_figures {folder {name loop}} {
         lappend gains [measure::loop_gain $tv $ti]
         lassign [measure::complex_divide [list $va_re $va_im] [list $vf_re $vf_im]] re im
         lappend forward [expr {hypot($re, $im)}]
-        lassign [measure::complex_divide [list $vo_re $vo_im] [list $va_re $va_im]] re im
-        lappend open [expr {hypot($re, $im)}]
     }
     lassign [measure::phase_margin $frequencies $gains] crossing margin
     set beta [interpolate $frequencies $forward $crossing]
-    set gbw [expr {[interpolate $frequencies $open $crossing] * $crossing}]
-    return [list $crossing $margin $beta $gbw]
+    return [list $crossing $margin $beta [expr {$crossing / $beta}]]
 }
 
 proc fe_settle {folder} {
     set step [measure::table [file join $folder fe_step.txt]]
     set times [measure::column $step time]
     set values [measure::column $step vd]
-    lassign [measure::last_high $times [measure::column $step phase2]] start end
+    # phase 2 starts as p2 rises, and integrator 1 takes its sample as p2e falls
+    set start [lindex [measure::last_high $times [measure::column $step phase2]] 0]
+    set end [lindex [measure::last_high $times [measure::column $step early2]] 1]
     lassign [measure::settle $times $values $start $end 0.001] settle change final
     puts [format "settle_ns = %.2f" [expr {$settle * 1e9}]]
-    puts [format "step_v = %.4f" $change]
+    puts [format "final_v = %.4f" $final]
     lassign [loop_figures $folder] crossing margin beta gbw
     puts [format "pm_deg = %.2f" $margin]
     puts [format "ugf_mhz = %.3f" [expr {$crossing / 1e6}]]
     puts [format "beta = %.4f" $beta]
     puts [format "gbw_mhz = %.2f" [expr {$gbw / 1e6}]]
+}
+
+proc dac_buf_loop {folder} {
+    set figures {}
+    foreach code {0 255} {
+        lappend figures [loop_figures $folder code$code]
+    }
+    foreach figure $figures {
+        lassign $figure crossing margin
+        puts [format "pm_deg = %.2f" $margin]
+        puts [format "ugf_mhz = %.3f" [expr {$crossing / 1e6}]]
+    }
 }
 
 # CPU time of the deck's own analysis, from ngspice's accounting in run.log
