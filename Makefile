@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/readout.toml
 
-.PHONY: all netlist rtl logic check typ review test clean
+.PHONY: all netlist rtl logic check typ review plots test clean
 
 all: netlist rtl
 
@@ -50,6 +50,14 @@ typ: netlist rtl
 review: netlist rtl
 	signoff sim bench/review.toml fe_code_step --corner tt
 	signoff sim bench/review.toml fe_signal --corner tt
+
+# datasheet plots from the coarse_lock run of a whole sign-off run (or set LOCK_RUN)
+LOCK_RUN ?= build/signoff/readout/spec/coarse_lock/tt
+plots:
+	@mkdir -p build/plots
+	cp $(LOCK_RUN)/coarse_lock.raw build/plots/
+	cd build/plots && ngspice -b ../../doc/plots/coarse_lock.spice > ngspice.log
+	cd build/plots && gnuplot -e "data='coarse_lock_tt.txt'; out='../../doc/coarse_lock_tt.png'" ../../doc/plots/coarse_lock.gp
 
 test: netlist rtl logic check
 	@echo "open items (signoff/pending):"

@@ -35,10 +35,9 @@ xlogic clk rst_n test_mode bit coarse3 coarse2 coarse1 coarse0
 xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 int_rst bit readout
 
-.option method=gear reltol=1e-3 klu acct
+.option method=gear reltol=1e-4 klu acct
 .save v(clk) v(bit) v(int_rst) v(coarse_lock) v(coarse3) v(coarse2) v(coarse1) v(coarse0)
 + v(xdut.fe_p) v(xdut.fe_n) v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n) v(xdut.vctrl)
-.tran 5n 85u 0 5n uic
 
 * rising clock edges from the first one after reset release (4.5 us) to coarse_lock
 .meas tran lock_time when v(coarse_lock)={vddd/2} rise=1
@@ -52,10 +51,11 @@ xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 
 * ngspice cuts trtol to 1 for the whole circuit once XSPICE devices are
 * present; xtrtol puts back the default, which halves the time points
-* without moving the integrator samples by more than 1 mV
+* without moving the integrator samples by more than 1 mV. The analysis is
+* started here alone, because a .tran card as well would run it twice.
 .control
 set xtrtol=7
-run
+tran 5n 85u 0 5n uic
 write coarse_lock.raw
 .endc
 .end

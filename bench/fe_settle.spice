@@ -56,37 +56,48 @@ xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_p) v(out_n) v(drive_p) v(drive_n) v(ota_inp) v(ota_inn) i(vinj_p) i(vinj_n) v(p2) v(p2e)
+save v(out_p) v(out_n) v(drive_p) v(drive_n) v(ota_inp) v(ota_inn) i(vinj_p) i(vinj_n) v(p2) v(p2e) v(vcm_fe)
 
-* phase 2 holds at time zero, so the operating point is that of phase 2
-alter @vinj_p[acmag] = 0.5
-alter @vinj_n[acmag] = 0.5
-alter @vinj_n[acphase] = 180
-ac dec 20 1k 1g
-let vo = v(drive_p) - v(drive_n)
-let vf = v(out_p) - v(out_n)
-let va = v(ota_inp) - v(ota_inn)
-let vo_re = real(vo)
-let vo_im = imag(vo)
-let vf_re = real(vf)
-let vf_im = imag(vf)
-let va_re = real(va)
-let va_im = imag(va)
-wrdata loop_voltage.txt vo_re vo_im vf_re vf_im va_re va_im
+* phase 2 holds at time zero, so the operating point is that of phase 2; the
+* switched-capacitor nodes have no DC path there, so the loop gain is taken
+* only when that point leaves the outputs balanced at their common mode
+op
+let op_imbalance = abs(v(out_p) - v(out_n))
+let op_cm_error = abs((v(out_p) + v(out_n))/2 - v(vcm_fe))
+print op_imbalance op_cm_error
+let balanced = (op_imbalance lt 0.05) * (op_cm_error lt 0.05)
+if balanced
+  alter @vinj_p[acmag] = 0.5
+  alter @vinj_n[acmag] = 0.5
+  alter @vinj_n[acphase] = 180
+  ac dec 20 1k 1g
+  let vo = v(drive_p) - v(drive_n)
+  let vf = v(out_p) - v(out_n)
+  let va = v(ota_inp) - v(ota_inn)
+  let vo_re = real(vo)
+  let vo_im = imag(vo)
+  let vf_re = real(vf)
+  let vf_im = imag(vf)
+  let va_re = real(va)
+  let va_im = imag(va)
+  wrdata loop_voltage.txt vo_re vo_im vf_re vf_im va_re va_im
 
-alter @vinj_p[acmag] = 0
-alter @vinj_n[acmag] = 0
-alter @iinj_p[acmag] = 0.5
-alter @iinj_n[acmag] = 0.5
-alter @iinj_n[acphase] = 180
-ac dec 20 1k 1g
-let is = i(vinj_p) - i(vinj_n)
-let if = 1 - is
-let is_re = real(is)
-let is_im = imag(is)
-let if_re = real(if)
-let if_im = imag(if)
-wrdata loop_current.txt is_re is_im if_re if_im
+  alter @vinj_p[acmag] = 0
+  alter @vinj_n[acmag] = 0
+  alter @iinj_p[acmag] = 0.5
+  alter @iinj_n[acmag] = 0.5
+  alter @iinj_n[acphase] = 180
+  ac dec 20 1k 1g
+  let is = i(vinj_p) - i(vinj_n)
+  let if = 1 - is
+  let is_re = real(is)
+  let is_im = imag(is)
+  let if_re = real(if)
+  let if_im = imag(if)
+  wrdata loop_current.txt is_re is_im if_re if_im
+else
+  echo the phase-2 operating point is unbalanced, so no loop gain is taken
+end
 
 alter @iinj_p[acmag] = 0
 alter @iinj_n[acmag] = 0

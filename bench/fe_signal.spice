@@ -32,30 +32,32 @@ xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
 .option method=gear reltol=1e-4 klu
 .control
 save v(fe_p) v(fe_n) v(vcm_fe) v(xfe.sum_p) v(xfe.sum_n)
-foreach step minus zero plus
-  if $step eq minus
-    alterparam change = -1p
-  end
-  if $step eq zero
-    alterparam change = 0
-  end
-  if $step eq plus
-    alterparam change = 1p
-  end
-  reset
-  tran 1n 5.6u 0 5n uic
-  let d = v(fe_p) - v(fe_n)
-  let common = (v(xfe.sum_p) + v(xfe.sum_n))/2 - v(vcm_fe)
-  meas tran out_$step find d at=5.48u
-  meas tran cm_$step find common at=5.48u
-  meas tran vcm_$step avg v(vcm_fe) from=4.5u to=5.5u
-end
-let linear = (out_plus - out_minus)/2
-let square = (out_plus + out_minus - 2*out_zero)/2
-let hd2_db = 20*log10(abs(square/linear)/2)
-let sum_cm_shift_mv = 1e3*abs(cm_plus - cm_minus)/2
-let vcm_fe_signal_mv = 1e3*abs(vcm_plus - vcm_minus)/2
-let gain_v_per_pf = linear
-print hd2_db sum_cm_shift_mv vcm_fe_signal_mv gain_v_per_pf
+alterparam change = -1p
+reset
+tran 1n 5.6u 0 5n uic
+let d = v(fe_p) - v(fe_n)
+let common = (v(xfe.sum_p) + v(xfe.sum_n))/2 - v(vcm_fe)
+meas tran out_minus find d at=5.48u
+meas tran cm_minus find common at=5.48u
+meas tran vcm_minus avg v(vcm_fe) from=4.5u to=5.5u
+
+alterparam change = 0
+reset
+tran 1n 5.6u 0 5n uic
+let d = v(fe_p) - v(fe_n)
+let common = (v(xfe.sum_p) + v(xfe.sum_n))/2 - v(vcm_fe)
+meas tran out_zero find d at=5.48u
+meas tran cm_zero find common at=5.48u
+meas tran vcm_zero avg v(vcm_fe) from=4.5u to=5.5u
+
+alterparam change = 1p
+reset
+tran 1n 5.6u 0 5n uic
+let d = v(fe_p) - v(fe_n)
+let common = (v(xfe.sum_p) + v(xfe.sum_n))/2 - v(vcm_fe)
+meas tran out_plus find d at=5.48u
+meas tran cm_plus find common at=5.48u
+meas tran vcm_plus avg v(vcm_fe) from=4.5u to=5.5u
+
 .endc
 .end

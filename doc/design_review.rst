@@ -75,3 +75,79 @@ First review
      - The first three decisions of a window are discarded and the ones
        counter is preset so that its MSB marks a majority of those counted.
      - Canceller testbench (discarded decisions driven as X); coarse_lock.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With 3 pF static and +-1.0 pF of signal, the signal charge enters
+       sum_p alone, so the output swing drags both summing nodes by
+       -VCM dC / (2 (C_F + C_n)). The sensor's own dC multiplies that shift,
+       which bends the transfer by dC / (2 (C_F + C_n)): about -33 dB of
+       second harmonic at -6 dBFS.
+     - serious
+     - Not fixed yet. The summing nodes need an input common-mode loop that
+       holds them near vcm_fe in phase 2, and the model must carry the
+       dC-dependent transfer.
+     - fe_signal: -33.4 dB and a common-mode shift of +-25.4 mV at tt,
+       -32.7 to -34.2 dB over the corners. Unmet and listed on
+       signoff/pending.
+   * - C2
+     - With 20 kohm of source resistance, the sensor's signal charge moved
+       vcm_fe by about +-9 mV at 1 kHz, and VCM multiplies C_S, which gave
+       about -42 dB of second harmonic.
+     - serious
+     - vcm_fe comes from a 5 kohm / 5 kohm rppd divider (2.5 kohm source,
+       120 uA) with 40 pF of MIM decoupling. The model's share of the term
+       is not built yet.
+     - fe_signal: +-0.97 mV at tt, 0.92 to 0.99 mV over the corners,
+       against an own row of 2 mV.
+
+Review runs
+-----------
+
+**R1, coarse code against the front-end output.** The front end alone, with
+integrator 1 as its load, 3.0 pF through 2 kohm with the 0.5 pF pad and the
+fine code at 213, was run at tt for each coarse code from a supply ramp, and
+the differential output was read at the end of the fourth phase 2
+(`make review`, bench fe_code_step). The output changes sign between codes 5
+and 6 as planned, and vcm_fe stays within 4.4 mV of VDD/2.
+
+======  ==========  ===========
+ Code    Output (V)  vcm_fe (V)
+======  ==========  ===========
+  0       1.053       0.5956
+  1       0.928       0.5961
+  2       0.749       0.5966
+  3       0.558       0.5970
+  4       0.367       0.5975
+  5       0.175       0.5979
+  6      -0.016       0.5983
+  7      -0.207       0.5987
+  8      -0.398       0.5991
+  9      -0.589       0.5994
+ 10      -0.779       0.5997
+ 11      -0.953       0.6000
+======  ==========  ===========
+
+Codes 12 to 15 were not reached in that run, which stopped at the bench's
+30-minute limit. The step is 0.19 V a code against 0.20 V for an ideal
+charge amplifier, because the summing nodes share a common-mode shift (case
+C1). The vcm_fe figure at 6 pF, code 15 and ss_hot has not been run.
+
+**R6, run time of the whole circuit.** Ten-cycle runs of the whole readout
+with the canceller in d_cosim were timed on one core of a loaded machine. With
+the fine DAC's first standard-cell decoders they cost 54 s a cycle at
+trtol 1, which ngspice forces once XSPICE devices are present, and 30 s a
+cycle with xtrtol = 7 and KLU at the same answers (front-end samples within
+1.6 mV, integrator updates within 0.2 mV). The decoders were then replaced by
+switch trees, which removed 496 of 961 transistors. RUN_TIME

@@ -160,6 +160,48 @@ test margin-ngspice {double injection in ngspice recovers a known loading loop} 
     expr {abs($margin - $exact_margin) < 0.5 && abs($crossing / $exact_crossing - 1) < 0.01}
 } -result 1
 
+# analysis time from an ngspice log
+test cpu-log {the last analysis time of a log is printed} -body {
+    set folder [makeDirectory cpu_log]
+    set channel [open [file join $folder run.log] w]
+    puts $channel "Total analysis time (seconds) = 12.5\nTotal analysis time (seconds) = 406.688\nTotal elapsed time (seconds) = 410.0"
+    close $channel
+    cpu_time $folder
+} -output "cpu_s = 406.7\n"
+test cpu-missing {a log without accounting fails} -body {
+    set folder [makeDirectory cpu_bare]
+    set channel [open [file join $folder run.log] w]
+    puts $channel "No. of Data Rows : 100"
+    close $channel
+    cpu_time $folder
+} -returnCodes error -match glob -result {*no analysis time*}
+
+# second harmonic from three static points
+test harmonic-known {y = x - 0.045 x^2 at x = 1 gives 20 log10(0.0225)} -body {
+    format %.3f [measure::second_harmonic -1.045 0 0.955]
+} -result [format %.3f [expr {20 * log10(0.0225)}]]
+test harmonic-order {the points in the other order give the same level} -body {
+    expr {[measure::second_harmonic 0.955 0 -1.045] == [measure::second_harmonic -1.045 0 0.955]}
+} -result 1
+test harmonic-scale {a tenfold curvature raises the level by 20 dB} -body {
+    set small [measure::second_harmonic -1.0045 0 0.9955]
+    set large [measure::second_harmonic -1.045 0 0.955]
+    format %.3f [expr {$large - $small}]
+} -result 20.000
+test harmonic-flat {a transfer with no slope fails} -body {
+    measure::second_harmonic 0.2 0.1 0.2
+} -returnCodes error -match glob -result {*no slope*}
+test logged-values {values come back from a log by name} -body {
+    set folder [makeDirectory logged]
+    set channel [open [file join $folder run.log] w]
+    puts $channel "out_minus           =  -2.5e-01\nvcm_minus           =  5.9e-01 from=  4.5e-06 to=  5.5e-06"
+    close $channel
+    measure::logged [file join $folder run.log] {vcm_minus out_minus}
+} -result {5.9e-01 -2.5e-01}
+test logged-missing {a value that the log lacks fails} -body {
+    measure::logged [file join $scratch .. logged run.log] {out_plus}
+} -returnCodes error -match glob -result {*no value of out_plus}
+
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)
 cleanupTests

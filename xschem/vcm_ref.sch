@@ -11,7 +11,7 @@ C {iopin.sym} -400 -540 0 0 {name=p4 lab=vcm_mod}
 C {sg13g2_pr/rppd.sym} 0 -300 0 0 {name=R1 w=2e-6 l=38e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -330 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} 0 -270 0 0 {name=l2 lab=vcm_fe}
-T {5 kohm each: 2.5 kohm source, so the signal charge of the sensor moves vcm_fe by about 1.5 mV} 60 -320 0 0 0.2 0.2 {}
+T {5 kohm each: 2.5 kohm source, so the signal charge of the sensor moves vcm_fe by about 1 mV} 60 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=R2 w=2e-6 l=38e-6 model=rppd body=vssa spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -180 0 0 {name=l3 lab=vcm_fe}
 C {lab_pin.sym} 0 -120 0 0 {name=l4 lab=vssa}

@@ -180,3 +180,34 @@ proc measure::phase_margin {frequencies gains} {
     }
     error "the loop gain never falls through unity"
 }
+
+# the values that ngspice's meas printed in a log, by name
+proc measure::logged {path names} {
+    if {![file readable $path]} {
+        error "$path: no log"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach name $names {
+        if {![regexp -line "^$name\\s+=\\s+(\\S+)" $text -> value] || ![string is double -strict $value]} {
+            error "$path: no value of $name"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# second harmonic of a transfer known at -d, 0 and +d, for a sine of amplitude d
+proc measure::second_harmonic {minus zero plus} {
+    set linear [expr {($plus - $minus) / 2.0}]
+    set square [expr {($plus + $minus - 2.0 * $zero) / 2.0}]
+    if {$linear == 0} {
+        error "the transfer has no slope"
+    }
+    if {$square == 0} {
+        error "the transfer has no curvature, so no harmonic level exists"
+    }
+    return [expr {20 * log10(abs($square / $linear) / 2.0)}]
+}

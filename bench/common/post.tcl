@@ -51,6 +51,10 @@ proc fe_settle {folder} {
     lassign [measure::settle $times $values $start $end 0.001] settle change final
     puts [format "settle_ns = %.2f" [expr {$settle * 1e9}]]
     puts [format "final_v = %.4f" $final]
+    if {![file exists [file join $folder loop_voltage.txt]]} {
+        puts "no loop gain: the deck found the phase-2 operating point unbalanced"
+        return
+    }
     lassign [loop_figures $folder] crossing margin beta gbw
     puts [format "pm_deg = %.2f" $margin]
     puts [format "ugf_mhz = %.3f" [expr {$crossing / 1e6}]]
@@ -88,6 +92,17 @@ proc cpu_time {folder} {
 
 proc coarse_lock {folder} {
     cpu_time $folder
+}
+
+# static +-1 pF points of the front end at the 3.0 pF lock codes
+proc fe_signal {folder} {
+    set log [file join $folder run.log]
+    lassign [measure::logged $log {out_minus out_zero out_plus}] minus zero plus
+    lassign [measure::logged $log {cm_minus cm_plus vcm_minus vcm_plus}] cm_minus cm_plus vcm_minus vcm_plus
+    puts [format "hd2_db = %.2f" [measure::second_harmonic $minus $zero $plus]]
+    puts [format "gain_v_per_pf = %.4f" [expr {($plus - $minus) / 2.0}]]
+    puts [format "sum_cm_shift_mv = %.3f" [expr {1e3 * abs($cm_plus - $cm_minus) / 2.0}]]
+    puts [format "vcm_fe_signal_mv = %.3f" [expr {1e3 * abs($vcm_plus - $vcm_minus) / 2.0}]]
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {

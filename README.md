@@ -30,12 +30,45 @@ canceller logic finds both codes from the bitstream and freezes them.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from transistor-level simulation of the schematics (xschem
+netlists with junction areas and estimated wire loads), run through
+`signoff sim signoff/readout.toml BENCH --corner CORNER` on the netlists of this
+commit. No block is drawn yet, so no figure comes from an extracted layout, and
+the behavioural model is not built yet.
 
-Figures marked schematic come from transistor-level simulation of the xschem
-netlists with junction areas and estimated wire loads. No block is drawn yet,
-so no figure comes from an extracted layout, and the behavioural model is not
-built yet. Every row that is not met is on signoff/pending with its reason.
+| Row | Limit | Result | Corners | Bench |
+| --- | --- | --- | --- | --- |
+| Test-mode coarse lock at 3.0 pF, cycles | at most 80 | LOCK_CYCLES | LOCK_CORNERS | coarse_lock |
+| Test-mode coarse lock, code error | at most 1 | LOCK_CODE | LOCK_CORNERS | coarse_lock |
+| Front-end settling to 0.1 % (schematic) | 350 ns | 186 to 295 ns | all four | fe_settle |
+| Front-end loop phase margin | 60 degrees | not measured, see below | | fe_settle |
+| OTA DC gain, 30 mismatch samples | 55 dB | 63.4 to 64.5 dB | ss_hot | ota_dc |
+| OTA swing with the gain held, 30 samples | 0.25 V | 0.279 to 0.285 V | ss_hot | ota_dc |
+| Fine DAC smallest step (monotonic) | above 0 mV | 1.21 to 1.44 mV | all four | fine_dac |
+| Fine DAC buffer tail source-drain voltage at code 255 | 0.1 V | 0.195 V | ss_cold | fine_dac |
+| Fine DAC buffer loop phase margin | 60 degrees | 94 to 111 degrees | all four | dac_buf_loop |
+| Analog power | 1.0 mW | 0.670 mW | tt | power |
+| Clock non-overlap gap (own row) | 5 ns | 6.2 to 13.0 ns | all four | clkgen_gap |
+| Comparator decision, 1 mV (own row) | 20 ns | 1.0 to 3.4 ns | all four | cmp_decision |
+| vcm_fe movement for +-1 pF (own row) | 2 mV | 0.92 to 0.99 mV | all four | fe_signal |
+| Front-end second harmonic for +-1 pF (own row) | -60 dB | -32.7 to -34.2 dB, unmet | all four | fe_signal |
+| Canceller testbench failures | 0 | 0 | | logic_bench |
+| Unknown canceller outputs after reset | 0 | 0 | | logic_reset |
+
+The front-end loop's phase margin is not taken yet. In phase 2 the CDS and
+CMFB plates have no DC path, so the operating point that an AC analysis needs
+leaves the outputs off their common mode, and the bench then refuses to print
+a margin. The residual DC, in-band noise, SNDR and model-agreement rows wait
+for the behavioural model, and the integrator and CMFB margins, start-up and
+the canceller's flow script have no bench yet. signoff/pending lists each of
+them with its reason.
+
+![Coarse search at tt](doc/coarse_lock_tt.png)
+
+The plot shows the test-mode coarse search of the whole circuit at tt with
+3.0 pF (bench coarse_lock, `make plots` from its run): the code starts at 8,
+keeps or drops each bit in 16-cycle windows whose first cycle resets both
+integrators, and ends on the ideal code while the fine DAC holds code 213.
 
 ## Sign-off
 
