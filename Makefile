@@ -56,7 +56,9 @@ LOCK_RUN ?= build/signoff/readout/spec/coarse_lock/tt
 plots:
 	@mkdir -p build/plots
 	cp $(LOCK_RUN)/coarse_lock.raw build/plots/
-	cd build/plots && ngspice -b ../../doc/plots/coarse_lock.spice > ngspice.log
+	rm -f build/plots/coarse_lock_tt.txt
+	-cd build/plots && ngspice -b ../../doc/plots/coarse_lock.spice > ngspice.log 2>&1
+	test -s build/plots/coarse_lock_tt.txt
 	cd build/plots && gnuplot -e "data='coarse_lock_tt.txt'; out='../../doc/coarse_lock_tt.png'" ../../doc/plots/coarse_lock.gp
 
 test: netlist rtl logic check

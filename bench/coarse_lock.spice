@@ -7,9 +7,8 @@ coarse_lock: test-mode coarse search of the whole readout at 3.0 pF
 .include common/canceller_cosim.spice
 .param vddd=1.2
 
-* ideal coarse code floor((3.5 pF - 1.2 pF s)/(0.4 pF s)) at this corner's MIM scale s
+* MIM scale of this corner, for the ideal coarse code
 .param mim = {cap_carea/1.5e-15}
-.param ideal = {floor((3.5 - 1.2*mim)/(0.4*mim))}
 
 * supplies ramp from zero, so no operating point is needed
 vdda vdda 0 pwl(0 0 0.5u {vdd})
@@ -18,7 +17,9 @@ iref vdda ibias 10u
 vclk clk_in 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
 xclkbuf clk clk_in vddd 0 sg13g2_buf_4
 
-* reset released at 4.2 us, ahead of the rising edge at 4.5 us
+* reset released at 4.2 us, ahead of the rising edge at 4.5 us; the run ends
+* at 70 us, so a lock later than 65 edges leaves lock_time unmeasured and
+* fails the bench
 vrst rst_in 0 pwl(0 0 4.2u 0 4.202u {vddd})
 xrstbuf rst_n rst_in vddd 0 sg13g2_buf_1
 vtest test_in 0 pwl(0 0 0.5u {vddd})
@@ -38,16 +39,20 @@ xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 .option method=gear reltol=1e-4 klu acct
 .save v(clk) v(bit) v(int_rst) v(coarse_lock) v(coarse3) v(coarse2) v(coarse1) v(coarse0)
 + v(xdut.fe_p) v(xdut.fe_n) v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n) v(xdut.vctrl)
++ v(vddd) v(mim_scale)
 
-* rising clock edges from the first one after reset release (4.5 us) to coarse_lock
+* code bits and logic level as the run ends, the MIM scale through a source;
+* the post script counts the edges and takes the code error from these, since
+* ngspice evaluates measures twice after a tran started from .control
+vmim mim_scale 0 {mim}
+rmim mim_scale 0 1meg
 .meas tran lock_time when v(coarse_lock)={vddd/2} rise=1
-.meas tran cycles param='floor((lock_time - 4.5u)/1u + 1e-3) + 1'
-.meas tran bit3 find v(coarse3) at=84.9u
-.meas tran bit2 find v(coarse2) at=84.9u
-.meas tran bit1 find v(coarse1) at=84.9u
-.meas tran bit0 find v(coarse0) at=84.9u
-.meas tran code param='8*floor(bit3/vddd + 0.5) + 4*floor(bit2/vddd + 0.5) + 2*floor(bit1/vddd + 0.5) + floor(bit0/vddd + 0.5)'
-.meas tran code_error param='abs(code - ideal)'
+.meas tran logic_high find v(vddd) at=69.9u
+.meas tran mim_scale_value find v(mim_scale) at=69.9u
+.meas tran bit3 find v(coarse3) at=69.9u
+.meas tran bit2 find v(coarse2) at=69.9u
+.meas tran bit1 find v(coarse1) at=69.9u
+.meas tran bit0 find v(coarse0) at=69.9u
 
 * ngspice cuts trtol to 1 for the whole circuit once XSPICE devices are
 * present; xtrtol puts back the default, which halves the time points
@@ -55,7 +60,7 @@ xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 * started here alone, because a .tran card as well would run it twice.
 .control
 set xtrtol=7
-tran 5n 85u 0 5n uic
+tran 5n 70u 0 5n uic
 write coarse_lock.raw
 .endc
 .end

@@ -42,6 +42,21 @@ and each leaked about 0.47 nA of gate current into the 120 kohm nodes of the
 second string, which bent the steps by about 0.37 mV at ff_cold. The tree now
 uses 0.3 um switches, which also settle faster.
 
+Whole-circuit convergence and measures
+--------------------------------------
+
+With reltol 1e-3, KLU and xtrtol = 7, the coarse-lock run stopped with
+"timestep too small" at 12 to 18 us at ss_hot and ff_cold, in ordinary
+modulator cycles. The same run at reltol 1e-4 (or with trtol left at 1)
+finished, at about the same cost, so the whole-circuit benches use
+reltol 1e-4.
+
+A .tran card together with a run command in .control ran the analysis twice.
+With the analysis started from .control alone, ngspice evaluates the .meas
+cards twice, and the second evaluation of every param measure fails. The
+coarse-lock deck therefore measures only times and levels, and its post
+script counts the edges and forms the code error.
+
 Double-injection loop gain
 --------------------------
 

@@ -150,4 +150,8 @@ the fine DAC's first standard-cell decoders they cost 54 s a cycle at
 trtol 1, which ngspice forces once XSPICE devices are present, and 30 s a
 cycle with xtrtol = 7 and KLU at the same answers (front-end samples within
 1.6 mV, integrator updates within 0.2 mV). The decoders were then replaced by
-switch trees, which removed 496 of 961 transistors. RUN_TIME
+switch trees, which removed 496 of 961 transistors. The coarse_lock run of 85
+cycles then cost 2139 s of CPU at tt with reltol 1e-4 (25 s a cycle, four
+corners side by side on eight cores), against the plan's 4.8 s a cycle, so
+the plan's budget of 100 cycles in 8 minutes is missed by a factor of five.
+The bench now stops at 70 us, 65 edges after reset release.

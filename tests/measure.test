@@ -202,6 +202,29 @@ test logged-missing {a value that the log lacks fails} -body {
     measure::logged [file join $scratch .. logged run.log] {out_plus}
 } -returnCodes error -match glob -result {*no value of out_plus}
 
+# coarse-lock figures
+test edges-count {a lock just after the 64th edge counts 64} -body {
+    measure::edges_to 4.5e-6 1e-6 67.5031e-6
+} -result 64
+test edges-first {a lock just after the first edge counts 1} -body {
+    measure::edges_to 4.5e-6 1e-6 4.5004e-6
+} -result 1
+test edges-early {a lock before the first edge fails} -body {
+    measure::edges_to 4.5e-6 1e-6 4.0e-6
+} -returnCodes error -match glob -result {*before the first edge*}
+test code-bits {bits 0101 at a 1.2 V logic level give 5} -body {
+    measure::code_of {8.7e-08 1.2 8.7e-08 1.2} 1.2
+} -result 5
+test code-order {the MSB comes first} -body {
+    measure::code_of {1.2 0 0 0} 1.2
+} -result 8
+test code-level {a low logic level fails} -body {
+    measure::code_of {0 0 0 0} 0
+} -returnCodes error -match glob -result {*no logic level*}
+test ideal-corners {ideal codes are 5, 4 and 6 at MIM scales 1.0, 1.1 and 0.9} -body {
+    list [measure::ideal_coarse 1.0] [measure::ideal_coarse 1.1] [measure::ideal_coarse 0.9]
+} -result {5 4 6}
+
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)
 cleanupTests

@@ -211,3 +211,31 @@ proc measure::second_harmonic {minus zero plus} {
     }
     return [expr {20 * log10(abs($square / $linear) / 2.0)}]
 }
+
+# rising clock edges from the first edge after reset release to the lock
+proc measure::edges_to {first period lock} {
+    if {$lock < $first} {
+        error "the lock at $lock s comes before the first edge at $first s"
+    }
+    return [expr {int(floor(($lock - $first) / $period + 1e-3)) + 1}]
+}
+
+# code from its bits (MSB first), each judged against half the logic level
+proc measure::code_of {bits high} {
+    if {$high <= 0} {
+        error "no logic level"
+    }
+    set code 0
+    foreach bit $bits {
+        set code [expr {2 * $code + ($bit > $high / 2.0)}]
+    }
+    return $code
+}
+
+# ideal coarse code floor((C_S + C_pad - C_hold) / C_unit) at a MIM scale
+proc measure::ideal_coarse {scale} {
+    if {$scale <= 0} {
+        error "no MIM scale"
+    }
+    return [expr {int(floor((3.5 - 1.2 * $scale) / (0.4 * $scale) + 1e-9))}]
+}

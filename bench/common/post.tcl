@@ -90,7 +90,18 @@ proc cpu_time {folder} {
     puts [format "cpu_s = %.1f" [lindex $times end]]
 }
 
+# test mode: first rising edge after reset release at 4.5 us, 1 us period,
+# 3.0 pF with its 0.5 pF pad against the 1.2 pF held by fine code 213
 proc coarse_lock {folder} {
+    set log [file join $folder run.log]
+    lassign [measure::logged $log {lock_time logic_high mim_scale_value bit3 bit2 bit1 bit0}] \
+        lock high scale bit3 bit2 bit1 bit0
+    set code [measure::code_of [list $bit3 $bit2 $bit1 $bit0] $high]
+    set ideal [measure::ideal_coarse $scale]
+    puts "cycles = [measure::edges_to 4.5e-6 1e-6 $lock]"
+    puts "code = $code"
+    puts "ideal_code = $ideal"
+    puts "code_error = [expr {abs($code - $ideal)}]"
     cpu_time $folder
 }
 

@@ -38,8 +38,8 @@ the behavioural model is not built yet.
 
 | Row | Limit | Result | Corners | Bench |
 | --- | --- | --- | --- | --- |
-| Test-mode coarse lock at 3.0 pF, cycles | at most 80 | LOCK_CYCLES | LOCK_CORNERS | coarse_lock |
-| Test-mode coarse lock, code error | at most 1 | LOCK_CODE | LOCK_CORNERS | coarse_lock |
+| Test-mode coarse lock at 3.0 pF, cycles | at most 80 | 64 | all four | coarse_lock |
+| Test-mode coarse lock, code error | at most 1 | 0 at tt (code 5), 1 elsewhere (5 for 4 at ss_hot and ss_cold, 7 for 6 at ff_cold) | all four | coarse_lock |
 | Front-end settling to 0.1 % (schematic) | 350 ns | 186 to 295 ns | all four | fe_settle |
 | Front-end loop phase margin | 60 degrees | not measured, see below | | fe_settle |
 | OTA DC gain, 30 mismatch samples | 55 dB | 63.4 to 64.5 dB | ss_hot | ota_dc |
