@@ -15,7 +15,8 @@ proc interpolate {frequencies values at} {
 }
 
 # double injection at a differential break: a voltage run, and a current run
-# that writes the current into the driving side (is) and into the driven side (if)
+# that writes the current returning from the driven side through the probe (is)
+# and the current into the driven side (if)
 proc loop_figures {folder {name loop}} {
     set voltage [measure::table [file join $folder ${name}_voltage.txt]]
     set current [measure::table [file join $folder ${name}_current.txt]]
