@@ -49,7 +49,7 @@ typ: netlist rtl
 # design-review runs, recorded in doc/design_review.rst
 review: netlist rtl
 	signoff sim bench/review.toml fe_code_step --corner tt
-	signoff sim bench/review.toml fe_signal --corner tt
+	signoff sim $(CONFIG) fe_signal --corner tt
 
 # datasheet plots from the coarse_lock run of a whole sign-off run (or set LOCK_RUN)
 LOCK_RUN ?= build/signoff/readout/spec/coarse_lock/tt

@@ -33,7 +33,8 @@ canceller logic finds both codes from the bitstream and freezes them.
 All figures come from transistor-level simulation of the schematics (xschem
 netlists with junction areas and estimated wire loads), run through
 `signoff sim signoff/readout.toml BENCH --corner CORNER` on the netlists of this
-commit. No block is drawn yet, so no figure comes from an extracted layout, and
+commit, and were read again from the whole `signoff run signoff/readout.toml`
+that `.ci/run` made on a clean clone of commit 95c431f (SIGNOFF OPEN). No block is drawn yet, so no figure comes from an extracted layout, and
 the behavioural model is not built yet.
 
 | Row | Limit | Result | Corners | Bench |
