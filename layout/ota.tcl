@@ -108,7 +108,14 @@ proc track {side net y h layer xfar} {
 # one generator instance: per-finger gate nets, per-contact nets, and the nets in track order
 proc strip {side type nf wf l xinner yc gates contacts cnets gnets {dry 0}} {
     set pitch [expr {$l + 2 * 0.19}]
-    if {$l < 0.42} { set ymax [expr {$wf / 2.0 - 0.28}] } else { set ymax [expr {$wf / 2.0 - 0.195}] }
+    set ymax [expr {$wf / 2.0 - 0.29}]
+
+    # shorter source and drain vias keep their metal 2 clear of the gate stripe
+    if {$l < 0.42} {
+        set cover 100
+    } else {
+        set cover [expr {int(100.0 * ($wf - 0.37) / ($wf - 0.15))}]
+    }
     set n [llength $cnets]
     set narrow 0
     if {$n > 1} {
@@ -141,7 +148,7 @@ proc strip {side type nf wf l xinner yc gates contacts cnets gnets {dry 0}} {
 
     set gen [expr {$type eq "n" ? "sg13g2::sg13_lv_nmos" : "sg13g2::sg13_lv_pmos"}]
     set cell [magic::gencell_makecell $gen w $wf l $l nf $nf guard 0 topc 1 botc $botc \
-        conn_gates $conn viagate 100 viasrc 100 viadrn 100]
+        conn_gates $conn viagate 100 viasrc $cover viadrn $cover]
 
     # bounding box of the strip from the generator's own cell
     load $cell
@@ -154,12 +161,13 @@ proc strip {side type nf wf l xinner yc gates contacts cnets gnets {dry 0}} {
     getcell $cell child 0 0 parent ${xc}um ${yc}um
     set xfar [expr {$side eq "L" ? $xc + [lindex $bb 0] : $xc + [lindex $bb 2]}]
 
-    set th [expr {($narrow || $n == 1) ? 0.2 : max(0.2, min(0.4, $p - 0.25))}]
+    set th [expr {($narrow || $n == 1) ? 0.2 : max(0.2, min(0.36, $p - 0.25))}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [q [expr {$xc + ($k - $nf / 2.0) * $pitch}]]
         set y [q [lindex $ty [lsearch $cnets [lindex $contacts $k]]]]
-        if {$y < $yc - $wf / 2.0} {
-            lappend ::stubs [list m2 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$yc - $wf / 2.0 + 0.1}]]
+        if {$narrow} {
+            set yend [expr {min($y - 0.145, $yc - $wf / 2.0 - 0.5)}]
+            lappend ::stubs [list m2 [expr {$x - 0.1}] $yend [expr {$x + 0.1}] [expr {$yc - $wf / 2.0 + 0.1}]]
         }
         lappend ::vias [list via2 $x $y]
     }
