@@ -106,7 +106,7 @@ proc track {side net y h layer xfar} {
 }
 
 # one generator instance: per-finger gate nets, per-contact nets, and the nets in track order
-proc strip {side type nf wf l xinner yc gates contacts cnets gnets {dry 0}} {
+proc strip {side type nf wf l xinner yc gates contacts cnets gnets dummies {dry 0}} {
     set pitch [expr {$l + 2 * 0.19}]
     set ymax [expr {$wf / 2.0 - 0.29}]
 
@@ -123,7 +123,7 @@ proc strip {side type nf wf l xinner yc gates contacts cnets gnets {dry 0}} {
         if {$p < 0.45} { set narrow 1 }
     }
     set botc [expr {([llength $gnets] > 1 || !$narrow) ? 1 : 0}]
-    set conn [expr {([llength $gnets] == 1 && [lsearch $gates dummy] < 0 && $nf > 1) ? 1 : 0}]
+    set conn [expr {([llength $gnets] == 1 && $nf > 1) ? 1 : 0}]
     set small [expr {!$conn && ($l - 0.22) * 0.29 < 0.144}]
     set yg [expr {$wf / 2.0 + 0.22}]
 
@@ -155,11 +155,35 @@ proc strip {side type nf wf l xinner yc gates contacts cnets gnets {dry 0}} {
     select top cell
     set bb [box values]
     load ota
+    set sign [expr {$side eq "L" ? -1 : 1}]
+
+    # end dummies: own instances with gate, source and drain tied to the tap bar above
+    set dx 0
+    if {$dummies} {
+        set dummy [magic::gencell_makecell $gen w $wf l $l nf 1 guard 0 topc 1 botc 0 \
+            viagate 0 viasrc 0 viadrn 0]
+        load $dummy
+        select top cell
+        set db [box values]
+        load ota
+        set dx [expr {[lindex $db 2] - [lindex $db 0] + 0.3}]
+    }
+    set xinner [expr {$xinner + $sign * $dx}]
     set bw [expr {[lindex $bb 2] - [lindex $bb 0]}]
     set xc [expr {$side eq "L" ? $xinner - [lindex $bb 2] : $xinner - [lindex $bb 0]}]
     set xc [q $xc]
     getcell $cell child 0 0 parent ${xc}um ${yc}um
     set xfar [expr {$side eq "L" ? $xc + [lindex $bb 0] : $xc + [lindex $bb 2]}]
+    if {$dummies} {
+        set half [expr {($dx - 0.3) / 2.0}]
+        foreach xd [list [expr {$xinner - $sign * ($half + 0.3)}] [expr {$xfar + $sign * ($half + 0.3)}]] {
+            set xd [q $xd]
+            getcell $dummy child 0 0 parent ${xd}um ${yc}um
+            lappend ::stubs [list m1 [expr {$xd - $half}] [expr {$yc - 0.1}] [expr {$xd + $half}] [expr {$top + $::rowgap + 0.15}]]
+        }
+        set xfar [expr {$xfar + $sign * $dx}]
+        set bw [expr {$bw + 2 * $dx}]
+    }
 
     set th [expr {($narrow || $n == 1) ? 0.2 : max(0.2, min(0.36, $p - 0.25))}]
     for {set k 0} {$k <= $nf} {incr k} {
@@ -179,10 +203,6 @@ proc strip {side type nf wf l xinner yc gates contacts cnets gnets {dry 0}} {
     for {set f 0} {$f < $nf} {incr f} {
         set x [q [expr {$xc + ($f + 0.5 - $nf / 2.0) * $pitch}]]
         set g [lindex $gates $f]
-        if {$g eq "dummy"} {
-            # dummy gates are tied to the tap bar above
-            lappend ::stubs [list m1 [expr {$x - 0.1}] [expr {$yc + $yg}] [expr {$x + 0.1}] [expr {$top + $::rowgap + 0.15}]]
-        }
         if {$small} {
             # the gate pads alone are under the metal 2 minimum area
             lappend ::stubs [list m2 [expr {$x - 0.1}] [expr {$yc + $yg - 0.145}] [expr {$x + 0.1}] [expr {$yc + $yg + 0.6}]]
@@ -190,7 +210,6 @@ proc strip {side type nf wf l xinner yc gates contacts cnets gnets {dry 0}} {
                 lappend ::stubs [list m2 [expr {$x - 0.1}] [expr {$yc - $yg - 0.6}] [expr {$x + 0.1}] [expr {$yc - $yg + 0.145}]]
             }
         }
-        if {$g eq "dummy"} { continue }
         if {$g eq [lindex $gnets 0]} {
             lappend ::vias [list via2 $x [q [expr {$yc + $yg}]]]
         } else {
@@ -268,15 +287,12 @@ proc drawrows {rows y0} {
                         lappend contacts [expr {[lindex $gates $f] eq $g1 ? $d1 : $d2}]
                     }
                 }
-                # a dummy at each end, shorted to the drain beside it
-                set gates [concat dummy $gates dummy]
-                set contacts [concat [lindex $contacts 0] $contacts [lindex $contacts end]]
                 if {$side eq "R"} {
                     set gates [lreverse $gates]
                     set contacts [lreverse $contacts]
                 }
-                lappend row [list $side $type [llength $gates] [expr {$w / $ng}] $l $gates $contacts \
-                    [list $d1 $s1 $d2] [list $g1 $g2]]
+                lappend row [list $side $type [llength $gates] [expr {double($w) / $ng}] $l $gates $contacts \
+                    [list $d1 $s1 $d2] [list $g1 $g2] 1]
             }
             lappend pairs $row
         } else {
@@ -310,8 +326,8 @@ proc drawrows {rows y0} {
                         lappend contacts [expr {$k % 2 ? $d : $s}]
                     }
                     if {$side eq "R"} { set contacts [lreverse $contacts] }
-                    lappend row [list $side $type $nf [expr {$w / $ng}] $l [lrepeat $nf $g] $contacts \
-                        [list $d $s] [list $g]]
+                    lappend row [list $side $type $nf [expr {double($w) / $ng}] $l [lrepeat $nf $g] $contacts \
+                        [list $d $s] [list $g] 0]
                 }
                 lappend pairs $row
             }
