@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/readout.toml
 
-.PHONY: all netlist rtl logic check typ review plots test clean
+.PHONY: all netlist rtl logic check typ review plots test clean core drc lvs pex
 
 all: netlist rtl
 
@@ -21,6 +21,27 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s build/xschem/raw/$*.spice
 	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	  build/xschem/raw/$*.spice > $@
+
+# drawn ota core; magic writes its generated cells beside the gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+OTA_CONFIG := signoff/ota.toml
+
+core: build/layout/ota.gds
+
+build/layout/ota.gds: layout/ota.tcl
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/ota.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl > magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+drc: core
+	signoff run $(OTA_CONFIG) --only drc
+
+lvs: core netlist
+	signoff run $(OTA_CONFIG) --only lvs
+
+pex: core netlist
+	signoff run $(OTA_CONFIG) --only pex
 
 # canceller for d_cosim
 rtl: build/rtl/canceller.vvp

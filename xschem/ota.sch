@@ -799,44 +799,3 @@ C {lab_pin.sym} 1290 2840 0 0 {name=l175 sig_type=std_logic lab=azb}
 N 1370 2840 1470 2840 {lab=vdda}
 C {lab_pin.sym} 1470 2840 0 1 {name=l176 sig_type=std_logic lab=vdda}
 T {pmos half} 1540 2800 0 0 0.16 0.16 {}
-T {wire loads} 0 3030 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 0 3120 0 0 {name=CW0 model=cparasitic C=20f spiceprefix=X}
-N 0 3090 0 3060 {lab=outp}
-C {lab_pin.sym} 0 3060 0 1 {name=l177 sig_type=std_logic lab=outp}
-N 0 3150 0 3180 {lab=vssa}
-C {lab_pin.sym} 0 3180 0 1 {name=l178 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 250 3120 0 0 {name=CW1 model=cparasitic C=20f spiceprefix=X}
-N 250 3090 250 3060 {lab=outn}
-C {lab_pin.sym} 250 3060 0 1 {name=l179 sig_type=std_logic lab=outn}
-N 250 3150 250 3180 {lab=vssa}
-C {lab_pin.sym} 250 3180 0 1 {name=l180 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 500 3120 0 0 {name=CW2 model=cparasitic C=15f spiceprefix=X}
-N 500 3090 500 3060 {lab=fp}
-C {lab_pin.sym} 500 3060 0 1 {name=l181 sig_type=std_logic lab=fp}
-N 500 3150 500 3180 {lab=vssa}
-C {lab_pin.sym} 500 3180 0 1 {name=l182 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 750 3120 0 0 {name=CW3 model=cparasitic C=15f spiceprefix=X}
-N 750 3090 750 3060 {lab=fn}
-C {lab_pin.sym} 750 3060 0 1 {name=l183 sig_type=std_logic lab=fn}
-N 750 3150 750 3180 {lab=vssa}
-C {lab_pin.sym} 750 3180 0 1 {name=l184 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1000 3120 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-N 1000 3090 1000 3060 {lab=inp}
-C {lab_pin.sym} 1000 3060 0 1 {name=l185 sig_type=std_logic lab=inp}
-N 1000 3150 1000 3180 {lab=vssa}
-C {lab_pin.sym} 1000 3180 0 1 {name=l186 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1250 3120 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-N 1250 3090 1250 3060 {lab=inn}
-C {lab_pin.sym} 1250 3060 0 1 {name=l187 sig_type=std_logic lab=inn}
-N 1250 3150 1250 3180 {lab=vssa}
-C {lab_pin.sym} 1250 3180 0 1 {name=l188 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1500 3120 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-N 1500 3090 1500 3060 {lab=vctl}
-C {lab_pin.sym} 1500 3060 0 1 {name=l189 sig_type=std_logic lab=vctl}
-N 1500 3150 1500 3180 {lab=vssa}
-C {lab_pin.sym} 1500 3180 0 1 {name=l190 sig_type=std_logic lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1750 3120 0 0 {name=CW7 model=cparasitic C=10f spiceprefix=X}
-N 1750 3090 1750 3060 {lab=tail}
-C {lab_pin.sym} 1750 3060 0 1 {name=l191 sig_type=std_logic lab=tail}
-N 1750 3150 1750 3180 {lab=vssa}
-C {lab_pin.sym} 1750 3180 0 1 {name=l192 sig_type=std_logic lab=vssa}
