@@ -1,0 +1,119 @@
+OTA core layout
+===============
+
+The front-end OTA (cell ``ota``) is drawn by one Magic script,
+``layout/ota.tcl``, from the kit's transistor and MIM generators. ``make core``
+runs it in batch and writes ``build/layout/ota.gds``. The cell is 95 um wide
+and 231 um tall (21988 um2) and holds the folded-cascode core, its bias
+branch, the switched-capacitor CMFB, the CDS and autozero switches, and the
+four MIM capacitors (CCP, CCN, CSP, CSN).
+
+.. image:: ota_layout.png
+
+The figure is drawn from the GDS of ``make core`` by
+``doc/plots/ota_layout.py`` (KLayout in batch).
+
+Floorplan
+---------
+
+The cell is built around a vertical routing channel on its centre line. Every
+net has one Metal4 spine in the channel. Devices stand in rows to the left and
+right of the channel, and each row reaches the spines through horizontal
+Metal3 tracks laid over its own source, drain and gate contacts. Via2 lands
+only where a contact belongs to the track's net, and Via3 joins a track to its
+spine. No other routing is drawn.
+
+From the bottom, the NMOS region holds the bias diodes and mirrors (MICG,
+MNCG, MB2C, MB2, MB3, MREF), the tail (MTAIL), the input pair, the cascodes
+M1C/M2C, the sinks M9/M10 and cascodes M7/M8, and the NMOS switches. The PMOS
+region above it holds the PMOS switches, the cascodes M5/M6, the folding
+sources MPXP/MPXN and MPFP/MPFN, and the PMOS bias (MPBC, MPB, MPCG, MB1,
+MB4). The MIMs sit at the top, with their bottom plates (Metal5) and top
+plates (TopMetal1 through a TopVia1 pad) taken to their spines through Via4.
+
+Every device's total width, length and finger count is held in one table at
+the top of the script. The rows, the number of strips per device and the
+order of the spines are derived from that table, so a resize of the schematic
+only needs the table to be changed. A device longer than 34 um is split into
+several generator instances, which the LVS merges as parallel devices.
+
+Matching
+--------
+
+The input pair M1/M2 is drawn as a common centroid in one row. Each side of
+the channel holds half of each device in the finger order A BB AA BB ... B on
+a shared diffusion, with the tail on every second contact, and the right side
+is the mirror image of the left. A separate dummy finger at each end of each
+half has its gate, source and drain tied to the tap bar above.
+
+The matched pairs M1C/M2C, M5/M6, M7/M8, M9/M10, MPFP/MPFN and MPXP/MPXN, the
+switch pairs and the MIM pairs are placed as mirror images about the channel,
+with equal track heights on both sides. A single device is split into two
+halves, one on each side. Outside the input pair, the outer contacts of a
+strip with an even finger count are sources.
+
+Guard rings
+-----------
+
+The NMOS region is enclosed by a p+ substrate ring, and the PMOS region lies
+in one n-well enclosed by an n+ ring. Each ring has a tap bar between every
+two rows, so no diffusion is more than one row from a tap. The rings are tied
+to the vssa and vdda spines through a via stack on each bar. All NMOS bodies
+are on vssa and all PMOS bodies on vdda, as in the schematic.
+
+Ports
+-----
+
+Every port is labelled on its Metal4 spine at the spine's top end, in the top
+cell.
+
+======  ==========================================
+Port    Function
+======  ==========================================
+inp     non-inverting input
+inn     inverting input
+outp    positive output
+outn    negative output
+vcm     output common-mode reference
+iref    bias current input (diode MREF)
+az      autozero switch, NMOS gates
+azb     autozero switch, PMOS gates
+p1      phase 1, NMOS switch gates
+p1b     phase 1, PMOS switch gates
+p2      phase 2, NMOS switch gates
+p2b     phase 2, PMOS switch gates
+vdda    analog supply, n-well ring
+vssa    analog ground, substrate ring
+======  ==========================================
+
+Verification
+------------
+
+The configuration ``signoff/ota.toml`` checks the drawn cell against
+``build/xschem/ota.spice``. The results below are from
+``signoff run signoff/ota.toml --only drc,lvs,pex`` on the layout of
+``make core``.
+
+=======  ==============================================================
+Check    Result
+=======  ==============================================================
+DRC      no errors in the kit's KLayout deck (antenna and density rules
+         not run)
+LVS      match, after parallel fingers are merged and the shorted input
+         pair dummies are dropped
+PEX      1528 fF of wiring capacitance in total
+=======  ==============================================================
+
+The planted fault ``tests/faults/centroid_gate_row.patch`` puts the Via2 of
+the inn fingers on the inp gate row, and LVS reports the extra inp gates.
+
+Notes
+-----
+
+The kit's transistor generator with joined gates draws its gate Metal2 stripe
+0.105 um from the source and drain Metal2 pads, which fails M2.b. The source
+and drain vias are therefore drawn at reduced coverage, which leaves 0.21 um.
+
+Dummies whose gate was on vssa and whose source and drain were on the
+adjacent drain were kept by the LVS as extra devices. They are now separate
+instances with every terminal on vssa.
