@@ -39,8 +39,8 @@ T {iref diode, 16 fingers of 4/2 um; every nmos
 current is a multiple of its finger} 190 -840 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -800 0 0 {name=MTAIL
 l=2u
-w=448u
-ng=112
+w=576u
+ng=144
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -53,7 +53,7 @@ N 880 -800 840 -800 {lab=iref}
 C {lab_pin.sym} 840 -800 0 0 {name=l7 sig_type=std_logic lab=iref}
 N 920 -800 1020 -800 {lab=vssa}
 C {lab_pin.sym} 1020 -800 0 1 {name=l8 sig_type=std_logic lab=vssa}
-T {tail, 112 fingers: 140 uA at 20 uA iref} 1090 -840 0 0 0.16 0.16 {}
+T {tail, 144 fingers: 180 uA at 20 uA iref} 1090 -840 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -800 0 0 {name=MB3
 l=2u
 w=16u
@@ -109,7 +109,7 @@ T {copy of MPCG feeds the ncas diode, so ncas needs
 no pbias} 190 -560 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -520 0 0 {name=MNCG
 l=2u
-w=3u
+w=2.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -124,7 +124,7 @@ C {lab_pin.sym} 840 -520 0 0 {name=l23 sig_type=std_logic lab=ncas}
 N 920 -520 1020 -520 {lab=vssa}
 C {lab_pin.sym} 1020 -520 0 1 {name=l24 sig_type=std_logic lab=vssa}
 T {narrow diode: ncas leaves about 0.15 V on the
-sinks} 1090 -560 0 0 0.16 0.16 {}
+sinks at ss_hot} 1090 -560 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -520 0 0 {name=MB2
 l=2u
 w=48u
@@ -235,8 +235,8 @@ common mode} 2890 -280 0 0 0.16 0.16 {}
 T {signal path} 0 230 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M1
 l=0.4u
-w=90u
-ng=18
+w=150u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -249,12 +249,12 @@ N -20 320 -60 320 {lab=inp}
 C {lab_pin.sym} -60 320 0 0 {name=l51 sig_type=std_logic lab=inp}
 N 20 320 120 320 {lab=vssa}
 C {lab_pin.sym} 120 320 0 1 {name=l52 sig_type=std_logic lab=vssa}
-T {input pair: weak inversion for 1.3 mS at ss_hot,
-L 0.4 um keeps the input near 0.16 pF} 190 280 0 0 0.16 0.16 {}
+T {input pair: weak inversion for 1.85 mS at ss_hot,
+L 0.4 um keeps the input near 0.3 pF} 190 280 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 0 {name=M2
 l=0.4u
-w=90u
-ng=18
+w=150u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -305,8 +305,8 @@ C {lab_pin.sym} 2820 320 0 1 {name=l64 sig_type=std_logic lab=vssa}
 T {input cascode, same as M1C} 2890 280 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MPFP
 l=0.5u
-w=335.5u
-ng=61
+w=418u
+ng=76
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -319,12 +319,12 @@ N -20 600 -60 600 {lab=pbias}
 C {lab_pin.sym} -60 600 0 0 {name=l67 sig_type=std_logic lab=pbias}
 N 20 600 120 600 {lab=vdda}
 C {lab_pin.sym} 120 600 0 1 {name=l68 sig_type=std_logic lab=vdda}
-T {fixed part of the folding source, 61 fingers:
+T {fixed part of the folding source, 76 fingers:
 wide for 0.13 V saturation at ss_hot} 190 560 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 600 0 0 {name=MPXP
 l=0.5u
-w=115.5u
-ng=21
+w=220u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -337,12 +337,14 @@ N 880 600 840 600 {lab=vctl}
 C {lab_pin.sym} 840 600 0 0 {name=l71 sig_type=std_logic lab=vctl}
 N 920 600 1020 600 {lab=vdda}
 C {lab_pin.sym} 1020 600 0 1 {name=l72 sig_type=std_logic lab=vdda}
-T {cmfb-controlled quarter, 21 fingers: small gate
-load on vctl} 1090 560 0 0 0.16 0.16 {}
+T {cmfb-controlled share, 40 of 116 fingers: with
+vctl at pbias the two carry 90 uA of tail and 30 uA
+of sink, and the share lets the cmfb pull the
+outputs down} 1090 560 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 600 0 0 {name=MPFN
 l=0.5u
-w=335.5u
-ng=61
+w=418u
+ng=76
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -358,8 +360,8 @@ C {lab_pin.sym} 1920 600 0 1 {name=l76 sig_type=std_logic lab=vdda}
 T {fixed folding source, same as MPFP} 1990 560 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 600 0 0 {name=MPXN
 l=0.5u
-w=115.5u
-ng=21
+w=220u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -375,8 +377,8 @@ C {lab_pin.sym} 2820 600 0 1 {name=l80 sig_type=std_logic lab=vdda}
 T {cmfb-controlled source, same as MPXP} 2890 560 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=M5
 l=0.5u
-w=105u
-ng=20
+w=210u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -393,8 +395,8 @@ T {pmos cascode: wide for low saturation voltage, L
 0.5 um keeps the folding pole high} 190 840 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 880 0 0 {name=M6
 l=0.5u
-w=105u
-ng=20
+w=210u
+ng=40
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -410,8 +412,8 @@ C {lab_pin.sym} 1020 880 0 1 {name=l88 sig_type=std_logic lab=vdda}
 T {pmos cascode, same as M5} 1090 840 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 880 0 0 {name=M7
 l=2u
-w=48u
-ng=12
+w=96u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -427,8 +429,8 @@ C {lab_pin.sym} 1920 880 0 1 {name=l92 sig_type=std_logic lab=vssa}
 T {nmos cascode, long for output resistance} 1990 840 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 880 0 0 {name=M8
 l=2u
-w=48u
-ng=12
+w=96u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -444,8 +446,8 @@ C {lab_pin.sym} 2820 880 0 1 {name=l96 sig_type=std_logic lab=vssa}
 T {nmos cascode, same as M7} 2890 840 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=M9
 l=2u
-w=48u
-ng=12
+w=96u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -458,12 +460,14 @@ N -20 1160 -60 1160 {lab=iref}
 C {lab_pin.sym} -60 1160 0 0 {name=l99 sig_type=std_logic lab=iref}
 N 20 1160 120 1160 {lab=vssa}
 C {lab_pin.sym} 120 1160 0 1 {name=l100 sig_type=std_logic lab=vssa}
-T {sink, 12 fingers: 15 uA, low cascode current for
-gain} 190 1120 0 0 0.16 0.16 {}
+T {sink, 24 fingers: 30 uA. a pull-down as strong as
+the pull-up (90 uA) leaves 53 dB, because this
+kit's nmos keeps an early voltage near 2 V at any
+length} 190 1120 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1160 0 0 {name=M10
 l=2u
-w=48u
-ng=12
+w=96u
+ng=24
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -502,19 +506,20 @@ C {lab_pin.sym} 450 1780 0 1 {name=l108 sig_type=std_logic lab=outn}
 T {Cc, outn side} 490 1700 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 900 1720 0 0 {name=CSP
 model=cap_cmim
-w=10e-6
-l=10e-6
+w=28e-6
+l=28e-6
 m=1
 spiceprefix=X}
 N 900 1690 900 1660 {lab=stp}
 C {lab_pin.sym} 900 1660 0 1 {name=l109 sig_type=std_logic lab=stp}
 N 900 1750 900 1780 {lab=sbp}
 C {lab_pin.sym} 900 1780 0 1 {name=l110 sig_type=std_logic lab=sbp}
-T {Cs 0.15 pF, half of Cc} 940 1700 0 0 0.16 0.16 {}
+T {Cs 1.2 pF, four times Cc: the common mode settles
+to a tenth within three cycles} 940 1700 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 1720 0 0 {name=CSN
 model=cap_cmim
-w=10e-6
-l=10e-6
+w=28e-6
+l=28e-6
 m=1
 spiceprefix=X}
 N 1350 1690 1350 1660 {lab=stn}
