@@ -40,7 +40,7 @@ C {lab_pin.sym} 1280 -370 0 0 {name=l15 lab=vcm_fe}
 C {lab_pin.sym} 1240 -400 0 0 {name=l16 lab=on_vcm0_b}
 C {lab_pin.sym} 1280 -430 0 0 {name=l17 lab=bot0}
 C {lab_pin.sym} 1280 -400 0 0 {name=l18 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=M0d l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=M0d l=0.6e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -370 0 0 {name=l19 lab=bot0}
 C {lab_pin.sym} 1480 -400 0 0 {name=l20 lab=on_vdd0_b}
 C {lab_pin.sym} 1520 -430 0 0 {name=l21 lab=vdda}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 1280 -120 0 0 {name=l41 lab=vcm_fe}
 C {lab_pin.sym} 1240 -150 0 0 {name=l42 lab=on_vcm1_b}
 C {lab_pin.sym} 1280 -180 0 0 {name=l43 lab=bot1}
 C {lab_pin.sym} 1280 -150 0 0 {name=l44 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -150 0 0 {name=M1d l=0.13e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -150 0 0 {name=M1d l=0.6e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 -120 0 0 {name=l45 lab=bot1}
 C {lab_pin.sym} 1480 -150 0 0 {name=l46 lab=on_vdd1_b}
 C {lab_pin.sym} 1520 -180 0 0 {name=l47 lab=vdda}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 1280 130 0 0 {name=l71 lab=vcm_fe}
 C {lab_pin.sym} 1240 100 0 0 {name=l72 lab=on_vcm2_b}
 C {lab_pin.sym} 1280 70 0 0 {name=l73 lab=bot2}
 C {lab_pin.sym} 1280 100 0 0 {name=l74 lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M2d l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=M2d l=0.6e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 130 0 0 {name=l75 lab=bot2}
 C {lab_pin.sym} 1480 100 0 0 {name=l76 lab=on_vdd2_b}
 C {lab_pin.sym} 1520 70 0 0 {name=l77 lab=vdda}
@@ -173,12 +173,14 @@ C {lab_pin.sym} 1240 350 0 0 {name=l110 lab=on_vcm3_b}
 C {lab_pin.sym} 1280 320 0 0 {name=l111 lab=bot3}
 C {lab_pin.sym} 1280 350 0 0 {name=l112 lab=vdda}
 T {L 0.4 um: on at 0.54 V at ss_cold, tau under 5 ns on its bit} 1360 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 350 0 0 {name=M3d l=0.13e-6 w=8e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 350 0 0 {name=M3d l=0.6e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 380 0 0 {name=l113 lab=bot3}
 C {lab_pin.sym} 1480 350 0 0 {name=l114 lab=on_vdd3_b}
 C {lab_pin.sym} 1520 320 0 0 {name=l115 lab=vdda}
 C {lab_pin.sym} 1520 350 0 0 {name=l116 lab=vdda}
-T {full VGS, short L} 1560 330 0 0 0.2 0.2 {}
+T {0.5/0.6 um a unit: the bottom plates rise with about
+the sensor lead's time constant, so the bank does not
+kick sum_p ahead of the sensor's own charge} 1560 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1700 350 0 0 {name=C3w model=cparasitic C=32f spiceprefix=X}
 C {lab_pin.sym} 1700 320 0 0 {name=l117 lab=bot3}
 C {lab_pin.sym} 1700 380 0 0 {name=l118 lab=vssa}

@@ -59,13 +59,14 @@ C {lab_pin.sym} 180 30 0 0 {name=l25 lab=sum_n}
 C {lab_pin.sym} 140 0 0 0 {name=l26 lab=p1eb}
 C {lab_pin.sym} 180 -30 0 0 {name=l27 lab=vcm_fe}
 C {lab_pin.sym} 180 0 0 0 {name=l28 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=CFp model=cap_cmim w=28.25e-6 l=28.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -200 0 0 {name=CF model=cap_cmim w=39.95e-6 l=39.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -230 0 0 {name=l29 lab=sum_p}
 C {lab_pin.sym} 700 -170 0 0 {name=l30 lab=fb_p}
-T {C_F 1.2 pF: 0.25 V a side for 1 pF of signal} 760 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CFn model=cap_cmim w=28.25e-6 l=28.25e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l31 lab=sum_n}
-C {lab_pin.sym} 700 30 0 0 {name=l32 lab=fb_n}
+T {C_F 2.4 pF on the sensor side alone: 0.25 V a side for 1 pF of signal} 760 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CL model=cap_cmim w=39.95e-6 l=39.95e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 700 -30 0 0 {name=l31 lab=fb_n}
+C {lab_pin.sym} 700 30 0 0 {name=l32 lab=vssa}
+T {2.4 pF load on outn in place of a second C_F, so no charge reaches sum_n} 760 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -200 0 0 {name=Mfopn l=0.3e-6 w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -230 0 0 {name=l33 lab=fb_p}
 C {lab_pin.sym} 880 -200 0 0 {name=l34 lab=p2}
@@ -107,11 +108,11 @@ C {lab_pin.sym} 1480 30 0 0 {name=l61 lab=fb_n}
 C {lab_pin.sym} 1440 0 0 0 {name=l62 lab=p1b}
 C {lab_pin.sym} 1480 -30 0 0 {name=l63 lab=vcm_fe}
 C {lab_pin.sym} 1480 0 0 0 {name=l64 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 700 250 0 0 {name=CDp model=cap_cmim w=38.25e-6 l=38.25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 250 0 0 {name=CDp model=cap_cmim w=44.67e-6 l=44.67e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 220 0 0 {name=l65 lab=ota_inn}
 C {lab_pin.sym} 700 280 0 0 {name=l66 lab=sum_p}
-T {C_CDS 2.2 pF: over ten times the OTA input, top plate on the OTA side} 760 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=CDn model=cap_cmim w=38.25e-6 l=38.25e-6 m=1 spiceprefix=X}
+T {C_CDS 3.0 pF: ten times the OTA input, top plate on the OTA side} 760 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=CDn model=cap_cmim w=44.67e-6 l=44.67e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 220 0 0 {name=l67 lab=ota_inp}
 C {lab_pin.sym} 900 280 0 0 {name=l68 lab=sum_n}
 C {sg13g2_pr/cap_cmim.sym} 700 500 0 0 {name=CA model=cap_cmim w=25.78e-6 l=25.78e-6 m=1 spiceprefix=X}
@@ -129,16 +130,17 @@ C {lab_pin.sym} 1040 500 0 0 {name=l76 lab=p1b}
 C {lab_pin.sym} 1080 470 0 0 {name=l77 lab=vctrl}
 C {lab_pin.sym} 1080 500 0 0 {name=l78 lab=vdda}
 T {bottom to Vctrl in phase 1, 0.16 to 0.59 V} 1160 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 500 0 0 {name=Mad l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 500 0 0 {name=Mad l=0.5e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 530 0 0 {name=l79 lab=ca_bot}
 C {lab_pin.sym} 1280 500 0 0 {name=l80 lab=p2b}
 C {lab_pin.sym} 1320 470 0 0 {name=l81 lab=vdda}
 C {lab_pin.sym} 1320 500 0 0 {name=l82 lab=vdda}
-T {bottom to vdda in phase 2} 1360 480 0 0 0.2 0.2 {}
+T {bottom to vdda in phase 2, about 10 kohm: the plate rises with the
+sensor lead's time constant, so sum_p is not kicked} 1360 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 750 0 0 {name=CM0 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 720 0 0 {name=l83 lab=sum_n}
 C {lab_pin.sym} 700 780 0 0 {name=l84 lab=vssa}
-T {10 pF in all: sensor, pad, bank and C_A seen by sum_p} 760 730 0 0 0.2 0.2 {}
+T {10 pF in all: sum_n holds its phase-1 value through phase 2} 760 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 750 0 0 {name=CM1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 720 0 0 {name=l85 lab=sum_n}
 C {lab_pin.sym} 900 780 0 0 {name=l86 lab=vssa}
