@@ -3,31 +3,31 @@
 # devices: name, type, drain, gate, source, total w (um), l (um), fingers
 set devices {
     MREF  n iref  iref  vssa  64    2   16
-    MTAIL n tail  iref  vssa  448   2   112
+    MTAIL n tail  iref  vssa  576   2   144
     MB3   n pcas  iref  vssa  16    2   4
     MPCG  p pcas  pcas  vdda  6     1   1
     MB1   p ncas  pcas  vdda  6     1   1
-    MNCG  n ncas  ncas  vssa  3     2   1
+    MNCG  n ncas  ncas  vssa  2.5   2   1
     MB2   n nb2   iref  vssa  48    2   12
     MB2C  n pbias vbic  nb2   2.5   2   1
     MPB   p pbd   pbias vdda  82.5  0.5 15
     MPBC  p pbias pcas  pbd   105   0.5 20
     MB4   p vbic  pcas  vdda  3     1   1
     MICG  n vbic  vbic  tail  0.5   2   1
-    M1    n d1p   inp   tail  90    0.4 18
-    M2    n d1n   inn   tail  90    0.4 18
+    M1    n d1p   inp   tail  150   0.4 30
+    M2    n d1n   inn   tail  150   0.4 30
     M1C   n fp    vbic  d1p   50    0.5 10
     M2C   n fn    vbic  d1n   50    0.5 10
-    MPFP  p fp    pbias vdda  335.5 0.5 61
-    MPXP  p fp    vctl  vdda  115.5 0.5 21
-    MPFN  p fn    pbias vdda  335.5 0.5 61
-    MPXN  p fn    vctl  vdda  115.5 0.5 21
-    M5    p outn  pcas  fp    105   0.5 20
-    M6    p outp  pcas  fn    105   0.5 20
-    M7    n outn  ncas  sp    48    2   12
-    M8    n outp  ncas  sn    48    2   12
-    M9    n sp    iref  vssa  48    2   12
-    M10   n sn    iref  vssa  48    2   12
+    MPFP  p fp    pbias vdda  418   0.5 76
+    MPXP  p fp    vctl  vdda  220   0.5 40
+    MPFN  p fn    pbias vdda  418   0.5 76
+    MPXN  p fn    vctl  vdda  220   0.5 40
+    M5    p outn  pcas  fp    210   0.5 40
+    M6    p outp  pcas  fn    210   0.5 40
+    M7    n outn  ncas  sp    96    2   24
+    M8    n outp  ncas  sn    96    2   24
+    M9    n sp    iref  vssa  96    2   24
+    M10   n sn    iref  vssa  96    2   24
     MS0N  n sbp   p1    outp  1     0.5 1
     MS0P  p sbp   p1b   outp  2     0.5 1
     MS1P  p stp   p1b   vctl  0.5   0.5 1
@@ -50,8 +50,8 @@ set devices {
 set mims {
     CCP vctl outp 14 14
     CCN vctl outn 14 14
-    CSP stp  sbp  10 10
-    CSN stn  sbn  10 10
+    CSP stp  sbp  28 28
+    CSN stn  sbn  28 28
 }
 
 # rows from the bottom: a mirrored pair (left right), or one device split in halves
