@@ -3,15 +3,15 @@ OTA core layout
 
 The front-end OTA (cell ``ota``) is drawn by one Magic script,
 ``layout/ota.tcl``, from the kit's transistor and MIM generators. ``make core``
-runs it in batch and writes ``build/layout/ota.gds``. The cell is 95 um wide
-and 231 um tall (21988 um2) and holds the folded-cascode core, its bias
+runs it in batch and writes ``build/layout/ota.gds``. The cell is 96.5 um wide
+and 289 um tall (27899 um2) and holds the folded-cascode core, its bias
 branch, the switched-capacitor CMFB, the CDS and autozero switches, and the
 four MIM capacitors (CCP, CCN, CSP, CSN).
 
 .. image:: ota_layout.png
 
-The figure is drawn from the GDS of ``make core`` by
-``doc/plots/ota_layout.py`` (KLayout in batch).
+The figure is drawn by ``$PYTHON_EXE doc/plots/ota_layout.py`` (KLayout in
+batch) from the ``build/layout/ota.gds`` of ``make core`` on this revision.
 
 Floorplan
 ---------
@@ -28,7 +28,8 @@ MNCG, MB2C, MB2, MB3, MREF), the tail (MTAIL), the input pair, the cascodes
 M1C/M2C, the sinks M9/M10 and cascodes M7/M8, and the NMOS switches. The PMOS
 region above it holds the PMOS switches, the cascodes M5/M6, the folding
 sources MPXP/MPXN and MPFP/MPFN, and the PMOS bias (MPBC, MPB, MPCG, MB1,
-MB4). The MIMs sit at the top, with their bottom plates (Metal5) and top
+MB4). The MIMs sit at the top, the 14 um CMFB pair CCN/CCP on vctl under the
+28 um switched pair CSN/CSP, with their bottom plates (Metal5) and top
 plates (TopMetal1 through a TopVia1 pad) taken to their spines through Via4.
 
 Every device's total width, length and finger count is held in one table at
@@ -91,8 +92,8 @@ Verification
 
 The configuration ``signoff/ota.toml`` checks the drawn cell against
 ``build/xschem/ota.spice``. The results below are from
-``signoff run signoff/ota.toml --only drc,lvs,pex`` on the layout of
-``make core``.
+``signoff run signoff/ota.toml --only drc,lvs,pex`` and ``--only faults`` on
+the layout of ``make core``.
 
 =======  ==============================================================
 Check    Result
@@ -101,11 +102,30 @@ DRC      no errors in the kit's KLayout deck (antenna and density rules
          not run)
 LVS      match, after parallel fingers are merged and the shorted input
          pair dummies are dropped
-PEX      1528 fF of wiring capacitance in total
+PEX      2076 fF of wiring capacitance in total
+Faults   the planted fault is caught by LVS
 =======  ==============================================================
 
 The planted fault ``tests/faults/centroid_gate_row.patch`` puts the Via2 of
-the inn fingers on the inp gate row, and LVS reports the extra inp gates.
+the inn fingers on the inp gate row, and LVS finds on inp a gate that the
+schematic has on inn.
+
+The extracted cell was simulated in the ``ota_dc`` testbench by
+``signoff sim signoff/ota.toml ota_dc --corner CORNER -j 1``, with the bias
+and common-mode reference taken from their schematics. The deck on this
+revision loads the mismatch section of the MOS corner library, which signoff
+refuses for a row without samples (``asks for statistical models``), so the run used a copy of the deck that
+loads ``mos_tt`` instead and is otherwise unchanged. The gain row asks for at
+least 55 dB.
+
+=========  =========  =========
+Corner     Gain (dB)  Swing (V)
+=========  =========  =========
+tt         65.9       0.359
+ss_hot     62.8       0.265
+ss_cold    65.4       0.333
+ff_cold    68.5       0.441
+=========  =========  =========
 
 Notes
 -----
