@@ -1,4 +1,4 @@
-fe_signal: front-end response to a static +-1 pF change at the 3.0 pF lock codes
+fe_signal: front-end response to a static +-1 pF change about 3.0 pF, its static charge cancelled
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -6,6 +6,14 @@ fe_signal: front-end response to a static +-1 pF change at the 3.0 pF lock codes
 .include ../spice/frontend.spice
 .include ../spice/fine_dac.spice
 .param vddd=1.2 change=0
+
+* codes that cancel the static 3.0 pF at this corner's MIM scale, counting the
+* pad and the sense node's own 50 fF
+.param mim = {cap_carea/1.5e-15}
+.param node = 3.55
+.param coarse = {floor((0.5*node - 0.55*mim)/(0.2*mim))}
+.param xfine = {1 - (0.5*node - 0.2*coarse*mim)/mim}
+.param fine = {max(0, min(255, floor((xfine - 0.15)/0.3*256 + 0.5)))}
 
 * supplies ramp from zero, so no operating point is needed
 vdda vdda 0 pwl(0 0 0.5u {vdd})
@@ -17,7 +25,7 @@ xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 clkgen
 xbias ibias iref_fe iref_int1 iref_int2 iref_buf vdda 0 bias
 xvcm vdda 0 vcm_fe vcm_mod vcm_ref
 xcodes coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vddd 0
-+ code_source coarse=5 fine=85 vlogic={vddd}
++ code_source coarse={coarse} fine={fine} vlogic={vddd}
 xfine fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vctrl iref_buf vdda 0 fine_dac
 
 csensor plate 0 {3p + change}
@@ -31,12 +39,12 @@ xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
 
 .option method=gear reltol=1e-4 klu
 .control
-save v(fe_p) v(fe_n) v(vcm_fe) v(xfe.sum_p) v(xfe.sum_n)
+save v(fe_p) v(fe_n) v(vcm_fe)
 alterparam change = -1p
 reset
 tran 1n 5.6u 0 5n uic
 let d = v(fe_p) - v(fe_n)
-let common = (v(xfe.sum_p) + v(xfe.sum_n))/2 - v(vcm_fe)
+let common = (v(fe_p) + v(fe_n))/2 - v(vcm_fe)
 meas tran out_minus find d at=5.48u
 meas tran cm_minus find common at=5.48u
 meas tran vcm_minus avg v(vcm_fe) from=4.5u to=5.5u
@@ -45,7 +53,7 @@ alterparam change = 0
 reset
 tran 1n 5.6u 0 5n uic
 let d = v(fe_p) - v(fe_n)
-let common = (v(xfe.sum_p) + v(xfe.sum_n))/2 - v(vcm_fe)
+let common = (v(fe_p) + v(fe_n))/2 - v(vcm_fe)
 meas tran out_zero find d at=5.48u
 meas tran cm_zero find common at=5.48u
 meas tran vcm_zero avg v(vcm_fe) from=4.5u to=5.5u
@@ -54,7 +62,7 @@ alterparam change = 1p
 reset
 tran 1n 5.6u 0 5n uic
 let d = v(fe_p) - v(fe_n)
-let common = (v(xfe.sum_p) + v(xfe.sum_n))/2 - v(vcm_fe)
+let common = (v(fe_p) + v(fe_n))/2 - v(vcm_fe)
 meas tran out_plus find d at=5.48u
 meas tran cm_plus find common at=5.48u
 meas tran vcm_plus avg v(vcm_fe) from=4.5u to=5.5u

@@ -225,6 +225,23 @@ test ideal-corners {ideal codes are 5, 4 and 6 at MIM scales 1.0, 1.1 and 0.9} -
     list [measure::ideal_coarse 1.0] [measure::ideal_coarse 1.1] [measure::ideal_coarse 0.9]
 } -result {5 4 6}
 
+# values at a time
+test value-between {a value halfway between samples is interpolated} -body {
+    format %.6f [measure::value_at {0 1e-9 2e-9} {0.0 0.2 0.6} 1.5e-9]
+} -result 0.400000
+test value-sample {a value on a sample is that sample} -body {
+    measure::value_at {0 1e-9 2e-9} {0.0 0.2 0.6} 1e-9
+} -result 0.2
+test value-outside {a time after the run fails} -body {
+    measure::value_at {0 1e-9} {0.0 0.2} 3e-9
+} -returnCodes error -match glob -result {*outside the run}
+test before-cut {samples before a time are kept, the rest dropped} -body {
+    measure::before {0 1 2 3} {5 6 7 8} 2
+} -result {{0 1} {5 6}}
+test before-empty {a time before the second sample fails} -body {
+    measure::before {0 1 2} {5 6 7} 0.5
+} -returnCodes error -match glob -result {no samples before*}
+
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)
 cleanupTests

@@ -81,6 +81,41 @@ proc measure::last_high {times clock} {
     return [list $start $end]
 }
 
+# value at a time, by linear interpolation between samples
+proc measure::value_at {times values at} {
+    if {$at < [lindex $times 0] || $at > [lindex $times end]} {
+        error "[format %g $at] s lies outside the run"
+    }
+    set previous {}
+    foreach time $times value $values {
+        if {$time >= $at} {
+            if {$previous eq {} || $time == $at} {
+                return $value
+            }
+            lassign $previous time0 value0
+            return [expr {$value0 + ($value - $value0) * ($at - $time0) / ($time - $time0)}]
+        }
+        set previous [list $time $value]
+    }
+}
+
+# samples before a time, as {times values}
+proc measure::before {times values limit} {
+    set kept_times {}
+    set kept_values {}
+    foreach time $times value $values {
+        if {$time >= $limit} {
+            break
+        }
+        lappend kept_times $time
+        lappend kept_values $value
+    }
+    if {[llength $kept_times] < 2} {
+        error "no samples before [format %g $limit] s"
+    }
+    return [list $kept_times $kept_values]
+}
+
 # time from start until value stays within fraction of its value at end, and
 # the step from the last value before start
 proc measure::settle {times values start end fraction} {

@@ -42,25 +42,73 @@ proc loop_figures {folder {name loop}} {
     return [list $crossing $margin $beta [expr {$crossing / $beta}]]
 }
 
+# the phase-2 ends of the last window and of the one before it
+proc phase_two_end {times phase2 early2 before} {
+    lassign [measure::before $times $phase2 $before] head_times head_phase2
+    set start [lindex [measure::last_high $head_times $head_phase2] 0]
+    lassign [measure::before $times $early2 $before] head_times head_early2
+    set end [lindex [measure::last_high $head_times $head_early2] 1]
+    if {$end <= $start} {
+        error "phase 2 from [format %g $start] s has no end before [format %g $before] s"
+    }
+    return [list $start $end]
+}
+
+# each fixture's operating-point value against its transient value
+proc fixtures {folder name limit} {
+    set table [measure::table [file join $folder ${name}.txt]]
+    set worst 0
+    foreach held [measure::column $table held] tied [measure::column $table tied] {
+        set worst [expr {max($worst, abs($tied - $held))}]
+    }
+    puts [format "${name}_worst_mv = %.3f" [expr {$worst * 1e3}]]
+    if {$worst > $limit} {
+        error "a fixture sits [format %.1f [expr {$worst * 1e3}]] mV from its transient value"
+    }
+}
+
 proc fe_settle {folder} {
     set step [measure::table [file join $folder fe_step.txt]]
     set times [measure::column $step time]
     set values [measure::column $step vd]
-    # phase 2 starts as p2 rises, and integrator 1 takes its sample as p2e falls
-    set start [lindex [measure::last_high $times [measure::column $step phase2]] 0]
-    set end [lindex [measure::last_high $times [measure::column $step early2]] 1]
+    set common [measure::column $step cm]
+    set phase2 [measure::column $step phase2]
+    set early2 [measure::column $step early2]
+
+    # phase 2 starts as p2 rises, and integrator 1 takes its sample as p2e falls;
+    # the step is taken from the autozeroed output, as p1e falls
+    lassign [phase_two_end $times $phase2 $early2 [lindex $times end]] start end
+    lassign [measure::before $times [measure::column $step early1] $start] head_times head_early1
+    set zero [measure::value_at $times $values [lindex [measure::last_high $head_times $head_early1] 1]]
     lassign [measure::settle $times $values $start $end 0.001] settle change final
+    set step_v [expr {$final - $zero}]
+    lassign [phase_two_end $times $phase2 $early2 [expr {$start - 1e-8}]] start_before end_before
+    set drift [expr {$final - [measure::value_at $times $values $end_before]}]
+    set common_final [measure::value_at $times $common $end]
+    set common_late [measure::value_at $times $common [expr {$start + 350e-9}]]
     puts [format "settle_ns = %.2f" [expr {$settle * 1e9}]]
-    puts [format "final_v = %.4f" $final]
-    if {![file exists [file join $folder loop_voltage.txt]]} {
-        puts "no loop gain: the deck found the phase-2 operating point unbalanced"
-        return
+    puts [format "step_v = %.4f" $step_v]
+    puts [format "drift_mv = %.3f" [expr {$drift * 1e3}]]
+    puts [format "cm_350_mv = %.4f" [expr {abs($common_late - $common_final) * 1e3}]]
+    if {abs($step_v - 0.3) > 0.015} {
+        error "the step is [format %.4f $step_v] V, outside 0.3 V +- 5 %"
     }
-    lassign [loop_figures $folder] crossing margin beta gbw
-    puts [format "pm_deg = %.2f" $margin]
+    if {abs($drift) > 0.001 * abs($step_v)} {
+        error "the output still drifts [format %.3f [expr {$drift * 1e3}]] mV a cycle"
+    }
+
+    fixtures $folder ties_6pf 0.01
+    lassign [loop_figures $folder loop6] crossing margin beta gbw
+    puts [format "pm_6pf_deg = %.2f" $margin]
     puts [format "ugf_mhz = %.3f" [expr {$crossing / 1e6}]]
     puts [format "beta = %.4f" $beta]
     puts [format "gbw_mhz = %.2f" [expr {$gbw / 1e6}]]
+    fixtures $folder ties_1p5pf 0.01
+    lassign [loop_figures $folder loop1p5] crossing margin_small beta_small
+    puts [format "pm_1p5pf_deg = %.2f" $margin_small]
+    puts [format "beta_1p5pf = %.4f" $beta_small]
+    puts [format "pm_deg = %.2f" [expr {min($margin, $margin_small)}]]
+    cpu_time $folder
 }
 
 proc dac_buf_loop {folder} {
@@ -110,10 +158,11 @@ proc coarse_lock {folder} {
 proc fe_signal {folder} {
     set log [file join $folder run.log]
     lassign [measure::logged $log {out_minus out_zero out_plus}] minus zero plus
-    lassign [measure::logged $log {cm_minus cm_plus vcm_minus vcm_plus}] cm_minus cm_plus vcm_minus vcm_plus
+    lassign [measure::logged $log {cm_minus cm_zero cm_plus vcm_minus vcm_plus}] \
+        cm_minus cm_zero cm_plus vcm_minus vcm_plus
     puts [format "hd2_db = %.2f" [measure::second_harmonic $minus $zero $plus]]
     puts [format "gain_v_per_pf = %.4f" [expr {($plus - $minus) / 2.0}]]
-    puts [format "sum_cm_shift_mv = %.3f" [expr {1e3 * abs($cm_plus - $cm_minus) / 2.0}]]
+    puts [format "cm_even_mv = %.4f" [expr {1e3 * abs(($cm_plus + $cm_minus) / 2.0 - $cm_zero)}]]
     puts [format "vcm_fe_signal_mv = %.3f" [expr {1e3 * abs($vcm_plus - $vcm_minus) / 2.0}]]
 }
 
