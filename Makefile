@@ -82,10 +82,11 @@ plots:
 	test -s build/plots/coarse_lock_tt.txt
 	cd build/plots && gnuplot -e "data='coarse_lock_tt.txt'; out='../../doc/coarse_lock_tt.png'" ../../doc/plots/coarse_lock.gp
 
-test: netlist rtl logic check
+test: netlist rtl logic check core
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run $(OTA_CONFIG)
 
 clean:
 	rm -rf build

@@ -45,8 +45,9 @@ vinj_n out_n drive_n dc 0 ac 0
 iinj_p 0 out_p dc 0 ac 0
 iinj_n 0 out_n dc 0 ac 0
 
-* integrator 1 as load, its feedback held
-xint1 out_p out_n a1p a1n o1p o1n 0 vdda 0 vcm_mod p2 p2b p2e p2eb p1 p1b vdda 0 int_net
+* integrator 1 as load, its feedback held and its integrating capacitor
+* shorted, so that its OTA stays at its common mode
+xint1 out_p out_n a1p a1n o1p o1n 0 vdda vdda vcm_mod p2 p2b p2e p2eb p1 p1b vdda 0 int_net
 xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
 
 * dc fixtures for the phase-2 loop gain: 1 GH carries under 10 fA through the
@@ -202,6 +203,8 @@ let tied[9] = v(xota1.vctl)
 let tied[10] = v(a1p)
 let tied[11] = v(a1n)
 let held = {$held_plot}.held
+let node = vector(12)
+setscale node
 wrdata ties_6pf.txt held tied
 alter @vinj_p[acmag] = 0.5
 alter @vinj_n[acmag] = 0.5
@@ -296,6 +299,8 @@ let tied[9] = v(xota1.vctl)
 let tied[10] = v(a1p)
 let tied[11] = v(a1n)
 let held = {$held_plot}.held
+let node = vector(12)
+setscale node
 wrdata ties_1p5pf.txt held tied
 alter @vinj_p[acmag] = 0.5
 alter @vinj_n[acmag] = 0.5

@@ -129,3 +129,46 @@ In an ngspice let, a < is a file redirection, so the bench's convergence
 check first never ran. The decks use lt and gt, and a code counts only when
 exactly one output tap and two segment taps are on and Vctrl lies within
 5 mV of the tap voltage.
+
+Sensor-side feedback
+--------------------
+
+The first cut fed back on both summing nodes, so half of the signal charge
+moved both nodes together and the front end's second harmonic came to -33 dB
+at -6 dBFS. C_F (2.4 pF) now sits on sum_p alone, outn drives a 2.4 pF load
+capacitor, and sum_n holds its phase-1 value on 10 pF. The fe_signal run at tt
+after the change gives -66.7 dB, an even shift of the output common mode of
+0.07 mV and 1.47 mV of vcm_fe movement.
+
+With every bottom plate driven by a 0.13 um switch, the C_C and C_A plates
+lifted sum_p by 0.32 V within a few nanoseconds at 6 pF, before the sensor's
+charge arrived through its 2 kohm lead. The drivers are now 0.5/0.6 um a unit
+(C_A 0.5/0.5 um), and sum_p moves by 2 to 15 mV. Slower drivers overshoot the
+other way: with 1 um lengths the output rose 130 mV past its final value at
+ss_hot and took 386 ns to settle, and 0.6 um left 172 to 270 ns there.
+
+A pull-down as strong as the pull-up would carry 90 uA in each NMOS cascode
+branch. This kit's lv NMOS keeps an output conductance of about 0.55 times its
+current per volt at any length from 2 to 4 um and any drain voltage up to
+0.5 V (an Early voltage near 2 V), so the NMOS side's output resistance falls
+with the square of its current. At 80 uA a branch the OTA gave 53.5 dB at
+ss_hot, under the 55 dB row. The sinks carry 30 uA (twice the first cut), the
+gain is 62.8 dB at ss_hot at zero output and 58.3 dB at 0.25 V a side, and the
+phase-2 common-mode kick is left small by the slowed bottom plates instead.
+The CMFB's controlled share of the folding source grew from a quarter to 40 of
+116 fingers, which lets the loop pull the outputs down by more than the sinks
+alone.
+
+The switched-capacitor CMFB corrected its common mode by a third a cycle with
+Cs at half of Cc, so the front-end output still drifted by several
+millivolts a cycle after seven cycles. Cs is now four times Cc (1.2 pF against
+0.3 pF) and the drift after five cycles is under 0.05 mV.
+
+The output common mode in phase 2 differs from its phase-1 value by 4 to 8 mV,
+from the charge of the CMFB's vctl switch amplified by the small share of Cc in
+vctl's capacitance, and sum_n keeps up to 1 mV of its reset switch's charge.
+Both count twice in the differential output, so a step aimed at 0.3 V from the
+charge alone came out 3 to 10 % large depending on the corner. The offset is
+static, so the canceller absorbs it at lock. fe_settle measures the step of its
+fifth cycle and moves the fine code by that error before the cycles it
+judges.
