@@ -20,6 +20,8 @@ xl7 p2e vssa cap_cmim w=25.8u l=25.8u
 xl8 p2eb vssa cap_cmim w=25.8u l=25.8u
 
 .control
+set wr_singlescale
+set wr_vecnames
 save p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vdda#branch
 tran 0.1n 4u
 let h = 0.5*v(vdda)[0]
@@ -44,24 +46,29 @@ meas tran t2er10 when v(p2e)=lo rise=1 td=2.9u
 meas tran p1_rise trig v(p1) val=lo rise=1 td=2.4u targ v(p1) val=hi rise=1 td=2.4u
 meas tran p1_fall trig v(p1) val=hi fall=1 td=2.9u targ v(p1) val=lo fall=1 td=2.9u
 meas tran iavg avg vdda#branch from=2u to=3u
+meas tran supply find v(vdda) at=2u
 
-let gaps = vector(4)
-let gaps[0] = t1er - t2f
-let gaps[1] = t1ebf - t2bf
-let gaps[2] = t2er - t1f
-let gaps[3] = t2ebf - t1bf
-let leads = vector(2)
-let leads[0] = t1f - t1ef
-let leads[1] = t2f - t2ef
-let edges = vector(2)
-let edges[0] = p1_rise
-let edges[1] = p1_fall
-let gap_ns = vecmin(gaps)*1e9
-let gap_max_ns = vecmax(gaps)*1e9
-let gap_strict_ns = (t2er10 - t1f10)*1e9
-let lead_ns = vecmin(leads)*1e9
-let edge_ns = vecmax(edges)*1e9
-let power_uw = -iavg*v(vdda)[0]*1e6
-print gap_ns gap_max_ns gap_strict_ns lead_ns edge_ns power_uw
+* one row of edge times for the post script
+set wave = $curplot
+setplot new
+let row = vector(1)
+let t2f = {$wave}.t2f
+let t2bf = {$wave}.t2bf
+let t1er = {$wave}.t1er
+let t1ebf = {$wave}.t1ebf
+let t2ef = {$wave}.t2ef
+let t1ef = {$wave}.t1ef
+let t1f = {$wave}.t1f
+let t1bf = {$wave}.t1bf
+let t2er = {$wave}.t2er
+let t2ebf = {$wave}.t2ebf
+let t1f10 = {$wave}.t1f10
+let t2er10 = {$wave}.t2er10
+let p1_rise = {$wave}.p1_rise
+let p1_fall = {$wave}.p1_fall
+let iavg = {$wave}.iavg
+let supply = {$wave}.supply
+setscale row
+wrdata clkgen_edges.txt t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf t1f10 t2er10 p1_rise p1_fall iavg supply
 .endc
 .end

@@ -22,6 +22,8 @@ xlq q vssa cap_cmim w=8.2u l=8.2u
 xlqb qb vssa cap_cmim w=8.2u l=8.2u
 
 .control
+set wr_singlescale
+set wr_vecnames
 save clk q qb vdda vdda#branch
 tran 0.05n 5u
 let h = 0.5*v(vdda)[0]
@@ -40,21 +42,30 @@ meas tran tb4 when v(qb)=h rise=1 td=4.4u
 meas tran q_held_high find v(q) at=2.45u
 meas tran q_held_low find v(q) at=3.45u
 meas tran iavg avg vdda#branch from=1u to=5u
+meas tran supply find v(vdda) at=1u
 
-let small = vector(4)
-let small[0] = tq1 - tc1
-let small[1] = tb1 - tc1
-let small[2] = tq2 - tc2
-let small[3] = tb2 - tc2
-let large = vector(4)
-let large[0] = tq3 - tc3
-let large[1] = tb3 - tc3
-let large[2] = tq4 - tc4
-let large[3] = tb4 - tc4
-let decision_1mv_ns = vecmax(small)*1e9
-let decision_100mv_ns = vecmax(large)*1e9
-let hold_ok = (q_held_high gt 0.9*v(vdda)[0]) * (q_held_low lt 0.1*v(vdda)[0])
-let current_ua = -iavg*1e6
-print decision_1mv_ns decision_100mv_ns hold_ok current_ua
+
+* one row of edge times for the post script
+set wave = $curplot
+setplot new
+let row = vector(1)
+let tc1 = {$wave}.tc1
+let tq1 = {$wave}.tq1
+let tb1 = {$wave}.tb1
+let tc2 = {$wave}.tc2
+let tq2 = {$wave}.tq2
+let tb2 = {$wave}.tb2
+let tc3 = {$wave}.tc3
+let tq3 = {$wave}.tq3
+let tb3 = {$wave}.tb3
+let tc4 = {$wave}.tc4
+let tq4 = {$wave}.tq4
+let tb4 = {$wave}.tb4
+let q_held_high = {$wave}.q_held_high
+let q_held_low = {$wave}.q_held_low
+let iavg = {$wave}.iavg
+let supply = {$wave}.supply
+setscale row
+wrdata cmp_edges.txt tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 q_held_high q_held_low iavg supply
 .endc
 .end

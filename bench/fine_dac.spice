@@ -35,77 +35,69 @@ iref vdda iref 5u
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 op
 set first = $curplot
 let logic = v(vddd)
 setplot new
 set results = $curplot
 let logic = {$first}.logic
-let vctrl = vector(256)
-let passed = 0
-let tail_vsd = 0
-let code = 0
+let code = vector(256)
+let vctrl = code*0
+let vdac = code*0
+let low_end = code*0
+let high_end = code*0
+let supply = code*0
+let tail_vsd = code*0
+let index = 0
 
-while code lt 256
-  let bit = code - 2*floor(code/2)
+while index lt 256
+  let bit = index - 2*floor(index/2)
   let drive = bit*logic
   alter vb0 dc = $&drive
-  let bit = floor(code/2) - 2*floor(code/4)
+  let bit = floor(index/2) - 2*floor(index/4)
   let drive = bit*logic
   alter vb1 dc = $&drive
-  let bit = floor(code/4) - 2*floor(code/8)
+  let bit = floor(index/4) - 2*floor(index/8)
   let drive = bit*logic
   alter vb2 dc = $&drive
-  let bit = floor(code/8) - 2*floor(code/16)
+  let bit = floor(index/8) - 2*floor(index/16)
   let drive = bit*logic
   alter vb3 dc = $&drive
-  let bit = floor(code/16) - 2*floor(code/32)
+  let bit = floor(index/16) - 2*floor(index/32)
   let drive = bit*logic
   alter vb4 dc = $&drive
-  let bit = floor(code/32) - 2*floor(code/64)
+  let bit = floor(index/32) - 2*floor(index/64)
   let drive = bit*logic
   alter vb5 dc = $&drive
-  let bit = floor(code/64) - 2*floor(code/128)
+  let bit = floor(index/64) - 2*floor(index/128)
   let drive = bit*logic
   alter vb6 dc = $&drive
-  let bit = floor(code/128)
+  let bit = floor(index/128)
   let drive = bit*logic
   alter vb7 dc = $&drive
   op
   set point = $curplot
-
-* a failed op falls back silently to a transient one, so a point counts only with both string
-* ends within half a segment of their taps, the dac output between them and the buffer following it
-  let supply = v(vdda)
-  let lower = 0.15 + 0.3*floor({$results}.code/16)/16
-  let low_ok = abs(v(xdac.low_end)/supply - lower) lt 0.3/32
-  let high_ok = abs(v(xdac.high_end)/supply - lower - 0.3/16) lt 0.3/32
-  let inside = v(vdac) ge v(xdac.low_end) and v(vdac) le v(xdac.high_end)
-  let settled = low_ok and high_ok and inside and abs(v(vctrl) - v(vdac)) lt 5m
-  let now = v(vctrl)
-  let vsd = v(vdda) - v(xbuf.tail)
+  let point_vctrl = v(vctrl)
+  let point_vdac = v(vdac)
+  let point_low = v(xdac.low_end)
+  let point_high = v(xdac.high_end)
+  let point_supply = v(vdda)
+  let point_vsd = v(vdda) - v(xbuf.tail)
 
   setplot $results
-  let vctrl[code] = {$point}.now
-  let good = 0
-  let good = {$point}.settled
-  if good = 1
-    let passed = passed + 1
-  end
-  if code = 255
-    let tail_vsd = {$point}.vsd
-  end
+  let vctrl[index] = {$point}.point_vctrl
+  let vdac[index] = {$point}.point_vdac
+  let low_end[index] = {$point}.point_low
+  let high_end[index] = {$point}.point_high
+  let supply[index] = {$point}.point_supply
+  let tail_vsd[index] = {$point}.point_vsd
   destroy $point
-  let code = code + 1
+  let index = index + 1
 end
 
-let steps = vctrl[1,255] - vctrl[0,254]
-let step_min_mv = 1000*vecmin(steps)
-if passed = 256
-  echo "step_min_mv = $&step_min_mv"
-  echo "tail_vsd = $&tail_vsd"
-else
-  echo "fine_dac: only $&passed of 256 operating points passed the DC check, no figure printed"
-end
+setscale code
+wrdata fine_dac_codes.txt vctrl vdac low_end high_end supply tail_vsd
 .endc
 .end

@@ -1,5 +1,5 @@
 * ota_dc: incremental dc gain and output swing of the ota, cmfb clocked
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 * rshunt gives the floating cmfb and input nodes a dc path for the operating point
@@ -131,162 +131,48 @@ vsn sns 0 pwl(
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn) v(vcm_fe)
 tran 10n 48.99u
 linearize v(outp) v(outn) v(inp) v(inn) v(vcm_fe)
+set wave = $curplot
 
-* settled values at the end of each phase 2
-let nstep = 41
+* settled values at the end of each phase 2, one row a step
 let first = 8
 let period = 1u
 let dt = 10n
-let vod = vector(nstep) * 0
-let vid = vector(nstep) * 0
-let vop = vector(nstep) * 0
-let von = vector(nstep) * 0
-let vref = vector(nstep) * 0
-let ok = 1
+let vid = vector(41)*0
+let vop = vid
+let von = vid
+let vref = vid
+let complete = 1
 let k = 0
-while k < nstep
-  let idx = floor(((first + k) * period + 980n) / dt + 0.5)
-  if idx < length(time)
-    let vop[k] = v(outp)[idx]
-    let von[k] = v(outn)[idx]
-    let vod[k] = v(outp)[idx] - v(outn)[idx]
-    let vid[k] = v(inp)[idx] - v(inn)[idx]
-    let vref[k] = v(vcm_fe)[idx]
+while k lt 41
+  let index = floor(((first + k)*period + 980n)/dt + 0.5)
+  if index lt length(time)
+    let vid[k] = v(inp)[index] - v(inn)[index]
+    let vop[k] = v(outp)[index]
+    let von[k] = v(outn)[index]
+    let vref[k] = v(vcm_fe)[index]
   else
-    let ok = 0
+    let complete = 0
   end
   let k = k + 1
 end
 
-* incremental gain of each interval, placed at its midpoint
-let gdb = vector(nstep - 1) * 0
-let mid = vector(nstep - 1) * 0
-let k = 0
-while k < nstep - 1
-  let dvi = vid[k + 1] - vid[k]
-  let dvo = vod[k + 1] - vod[k]
-  if dvi * dvo > 0
-    let gdb[k] = 20 * log10(dvo / dvi)
-  else
-    let gdb[k] = -100
-  end
-  let mid[k] = (vod[k + 1] + vod[k]) / 2
-  let k = k + 1
+setplot new
+let step = vector(41)
+let vid = {$wave}.vid
+let vop = {$wave}.vop
+let von = {$wave}.von
+let vref = {$wave}.vref
+let complete = {$wave}.complete
+setscale step
+if complete = 1
+  wrdata ota_steps.txt vid vop von vref
+else
+  echo "ota_dc: the run ended before the last step, no table written"
 end
-
-* gain at zero differential output
-let kz = -1
-let k = 0
-while k < nstep - 2
-  if mid[k] <= 0
-    if mid[k + 1] > 0
-      let kz = k
-    end
-  end
-  let k = k + 1
-end
-let gain_db = -100
-if kz >= 0
-  let w = (0 - mid[kz]) / (mid[kz + 1] - mid[kz])
-  let gain_db = gdb[kz] + w * (gdb[kz + 1] - gdb[kz])
-end
-
-* outward from zero while the gain holds 55 dB, then the 55 dB crossing
-let swing_v = 0
-let span_p = 0
-let span_n = 0
-if kz >= 0
-  let k = kz + 1
-  let done = 0
-  while done = 0
-    if gdb[k] < 55
-      let done = 1
-    else
-      if k = nstep - 2
-        let done = 2
-      else
-        let k = k + 1
-      end
-    end
-  end
-  if done = 2
-    let xo = vod[nstep - 1]
-  else
-    if k > kz + 1
-      let w = (gdb[k - 1] - 55) / (gdb[k - 1] - gdb[k])
-      let xo = mid[k - 1] + w * (mid[k] - mid[k - 1])
-    else
-      let xo = 0
-    end
-  end
-  let j = 0
-  while vod[j + 1] < xo
-    if j = nstep - 2
-      break
-    end
-    let j = j + 1
-  end
-  let w = (xo - vod[j]) / (vod[j + 1] - vod[j])
-  let pout = vop[j] + w * (vop[j + 1] - vop[j]) - vref[j]
-  let nout = vref[j] - (von[j] + w * (von[j + 1] - von[j]))
-  let span_p = pout
-  if nout < span_p
-    let span_p = nout
-  end
-
-  let k = kz
-  let done = 0
-  while done = 0
-    if gdb[k] < 55
-      let done = 1
-    else
-      if k = 0
-        let done = 2
-      else
-        let k = k - 1
-      end
-    end
-  end
-  if done = 2
-    let xo = vod[0]
-  else
-    if k < kz
-      let w = (gdb[k + 1] - 55) / (gdb[k + 1] - gdb[k])
-      let xo = mid[k + 1] + w * (mid[k] - mid[k + 1])
-    else
-      let xo = 0
-    end
-  end
-  let j = 0
-  while vod[j + 1] < xo
-    if j = nstep - 2
-      break
-    end
-    let j = j + 1
-  end
-  let w = (xo - vod[j]) / (vod[j + 1] - vod[j])
-  let pout = vref[j] - (vop[j] + w * (vop[j + 1] - vop[j]))
-  let nout = von[j] + w * (von[j + 1] - von[j]) - vref[j]
-  let span_n = pout
-  if nout < span_n
-    let span_n = nout
-  end
-  let swing_v = span_p
-  if span_n < swing_v
-    let swing_v = span_n
-  end
-end
-
-if ok = 0
-  let gain_db = -100
-  let swing_v = 0
-end
-print gain_db
-print swing_v
-echo per-interval gain in dB against the midpoint differential output in V
-print mid gdb
 .endc
 .end

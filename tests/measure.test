@@ -25,6 +25,9 @@ test table-ragged {a short line fails} -body {
 test table-headless {a table without names fails} -body {
     measure::table [write_table headless.txt " 0 1\n 1e-9 2\n"]
 } -returnCodes error -match glob -result {*no header*}
+test table-empty {a header without rows fails} -body {
+    measure::table [write_table empty.txt " time vd\n"]
+} -returnCodes error -match glob -result {*no data}
 test table-read {columns come back by name} -body {
     measure::column [measure::table [write_table good.txt " time vd\n 0 1\n 1e-9 2\n"]] vd
 } -result {1 2}
@@ -224,6 +227,174 @@ test code-level {a low logic level fails} -body {
 test ideal-corners {ideal codes are 5, 4 and 6 at MIM scales 1.0, 1.1 and 0.9} -body {
     list [measure::ideal_coarse 1.0] [measure::ideal_coarse 1.1] [measure::ideal_coarse 0.9]
 } -result {5 4 6}
+
+# worst picks
+test worst-min {the smallest value is found in either order} -body {
+    list [measure::worst {3.0 -1.5 2.0} min] [measure::worst {2.0 -1.5 3.0} min]
+} -result {-1.5 -1.5}
+test worst-max {the largest value is found in either order} -body {
+    list [measure::worst {1e-9 4e-9 2e-9} max] [measure::worst {4e-9 2e-9 1e-9} max]
+} -result {4e-9 4e-9}
+test worst-empty {an empty list fails} -body {
+    measure::worst {} min
+} -returnCodes error -match glob -result {*no values*}
+test worst-garbled {a value that is no number fails} -body {
+    measure::worst {1.0 n/a} max
+} -returnCodes error -match glob -result {*is not a number}
+test worst-sense {an unknown sense fails} -body {
+    measure::worst {1.0 2.0} mean
+} -returnCodes error -match glob -result {*no such sense*}
+test step-smallest {the smallest rise is found wherever it lies} -body {
+    list [measure::smallest_step {0 2 3 6}] [measure::smallest_step {0 1 3 6}]
+} -result {1 1}
+test step-falling {a falling step comes back negative} -body {
+    measure::smallest_step {0.10 0.12 0.11 0.13}
+} -result [expr {0.11 - 0.12}]
+test step-single {a single value fails} -body {
+    measure::smallest_step {0.1}
+} -returnCodes error -match glob -result {*fewer than two*}
+
+# a differential transfer vod = a tanh(1000 vid / a): 60 dB at zero, and an
+# incremental gain of 1000 (1 - (vod/a)^2) that reaches 55 dB at
+# vod = a sqrt(1 - 10^(-5/20)); a differs below and above zero
+proc tanh_transfer {below above {reference 0.6}} {
+    set inputs {}
+    set positive {}
+    set negative {}
+    set references {}
+    for {set index -20} {$index <= 20} {incr index} {
+        set a [expr {$index < 0 ? $below : $above}]
+        set output [expr {0.95 * $a * $index / 20.0}]
+        lappend inputs [expr {$a / 2000.0 * log((1 + $output / $a) / (1 - $output / $a))}]
+        lappend positive [expr {$reference + $output / 2}]
+        lappend negative [expr {$reference - $output / 2}]
+        lappend references $reference
+    }
+    return [list $inputs $positive $negative $references]
+}
+set held [expr {sqrt(1 - pow(10, -5 / 20.0))}]
+test transfer-gain {the gain at zero output is 60 dB} -body {
+    lassign [tanh_transfer 0.6 0.6] inputs positive negative
+    set outputs [lmap plus $positive minus $negative {expr {$plus - $minus}}]
+    expr {abs([measure::gain_at_zero $inputs $outputs] - 60) < 0.05}
+} -result 1
+test transfer-range {the 55 dB levels lie at -a sqrt(1 - 10^(-1/4)) and +a sqrt(...)} -body {
+    lassign [tanh_transfer 0.5 0.6] inputs positive negative
+    set outputs [lmap plus $positive minus $negative {expr {$plus - $minus}}]
+    lassign [measure::held_range $inputs $outputs 55] low high
+    expr {abs($low / (-0.5 * $held) - 1) < 0.01 && abs($high / (0.6 * $held) - 1) < 0.01}
+} -result 1
+test transfer-swing {the swing is the narrower side's half, in either order} -body {
+    set swings {}
+    foreach {below above} {0.5 0.6 0.6 0.5} {
+        lassign [tanh_transfer $below $above] inputs positive negative references
+        lappend swings [measure::held_swing $inputs $positive $negative $references 55]
+    }
+    lmap swing $swings {expr {abs($swing / (0.25 * $held) - 1) < 0.01}}
+} -result {1 1}
+test transfer-reference {a reference off the output midpoint narrows the swing by its offset} -body {
+    lassign [tanh_transfer 0.6 0.6] inputs positive negative references
+    set shifted [lmap value $references {expr {$value + 0.02}}]
+    set centred [measure::held_swing $inputs $positive $negative $references 55]
+    set off [measure::held_swing $inputs $positive $negative $shifted 55]
+    format %.4f [expr {$centred - $off}]
+} -result 0.0200
+test transfer-inverted {an inverted transfer gives no gain} -body {
+    lassign [tanh_transfer 0.6 0.6] inputs positive negative
+    set outputs [lmap plus $positive minus $negative {expr {$minus - $plus}}]
+    measure::gain_at_zero $inputs $outputs
+} -returnCodes error -match glob -result {*never passes through zero}
+test transfer-low-gain {a transfer under the limit at zero holds no swing} -body {
+    lassign [tanh_transfer 0.6 0.6] inputs positive negative references
+    expr {[measure::held_swing $inputs $positive $negative $references 61] == 0}
+} -result 1
+test transfer-short {a transfer of two points fails} -body {
+    measure::gain_at_zero {0 1} {0 1}
+} -returnCodes error -match glob -result {*at least three*}
+
+# figures of the post script from tables that a deck would write
+source [file join $here .. bench common post.tcl]
+proc write_folder {name file text} {
+    set folder [makeDirectory $name]
+    set channel [open [file join $folder $file] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+test ota-figures {the post script prints gain and swing of a known transfer} -body {
+    lassign [tanh_transfer 0.5 0.6] inputs positive negative references
+    set text " step vid vop von vref\n"
+    set step 0
+    foreach vid $inputs vop $positive von $negative vref $references {
+        append text " [incr step] $vid $vop $von $vref\n"
+    }
+    ota_dc [write_folder ota_known ota_steps.txt $text]
+} -output "gain_db = 59.9*\nswing_v = 0.16*\n" -match glob
+test ota-missing {a missing table fails} -body {
+    ota_dc [makeDirectory ota_empty]
+} -returnCodes error -match glob -result {*no such table}
+test ota-garbled {a garbled table fails} -body {
+    ota_dc [write_folder ota_garbled ota_steps.txt " step vid vop von vref\n 0 -1e-3 0.4 0.8 0.6\n 1 0 ** 0.6 0.6\n"]
+} -returnCodes error -match glob -result {*is not a number}
+
+set edges " row t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf t1f10 t2er10 p1_rise p1_fall iavg supply\n"
+set clock_row " 0 2.514e-6 2.515e-6 2.523e-6 2.522e-6 2.510e-6 3.010e-6 3.014e-6 3.016e-6 3.022e-6 3.026e-6 3.015e-6 3.0222e-6 1.7e-9 1.5e-9 -1e-5 1.2\n"
+test clock-figures {the gaps are the smallest and largest of the four pairs} -body {
+    clkgen_gap [write_folder clock_known clkgen_edges.txt $edges$clock_row]
+} -output "gap_ns = 7.0000\ngap_max_ns = 10.0000\ngap_strict_ns = 7.2000\nlead_ns = 4.0000\nedge_ns = 1.7000\npower_uw = 12.000\n"
+test clock-missing {a table without a needed column fails} -body {
+    clkgen_gap [write_folder clock_short clkgen_edges.txt " row t2f\n 0 2.5e-6\n"]
+} -returnCodes error -match glob -result {*no vector*}
+test clock-rows {a table of two rows fails} -body {
+    clkgen_gap [write_folder clock_rows clkgen_edges.txt $edges$clock_row$clock_row]
+} -returnCodes error -match glob -result {*not one}
+
+set decisions " row tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 q_held_high q_held_low iavg supply\n"
+test comparator-figures {the slowest decision of each input level is printed} -body {
+    cmp_decision [write_folder comparator_known cmp_edges.txt "$decisions 0 1.5e-6 1.502e-6 1.503e-6 2.5e-6 2.504e-6 2.501e-6 3.5e-6 3.501e-6 3.5015e-6 4.5e-6 4.5012e-6 4.5011e-6 1.2 1e-7 -2e-7 1.2\n"]
+} -output "decision_1mv_ns = 4.0000\ndecision_100mv_ns = 1.5000\nhold_ok = 1\ncurrent_ua = 0.20000\n"
+test comparator-order {the slowest decision is found in the other order too} -body {
+    cmp_decision [write_folder comparator_order cmp_edges.txt "$decisions 0 1.5e-6 1.504e-6 1.501e-6 2.5e-6 2.502e-6 2.503e-6 3.5e-6 3.5015e-6 3.501e-6 4.5e-6 4.5011e-6 4.5012e-6 1.2 1e-7 -2e-7 1.2\n"]
+} -output "decision_1mv_ns = 4.0000\ndecision_100mv_ns = 1.5000\nhold_ok = 1\ncurrent_ua = 0.20000\n"
+test comparator-wrong {an edge found a cycle late (a wrong decision) fails} -body {
+    cmp_decision [write_folder comparator_wrong cmp_edges.txt "$decisions 0 1.5e-6 1.502e-6 1.503e-6 2.5e-6 4.502e-6 2.501e-6 3.5e-6 3.501e-6 3.5015e-6 4.5e-6 4.5012e-6 4.5011e-6 1.2 1e-7 -2e-7 1.2\n"]
+} -returnCodes error -match glob -result {*no decision*}
+
+# fine DAC codes: an ideal string of 256 equal steps between 0.15 and 0.45 of 1.2 V
+proc dac_table {{change {}}} {
+    set text " code vctrl vdac low_end high_end supply tail_vsd\n"
+    for {set code 0} {$code < 256} {incr code} {
+        set low [expr {1.2 * (0.15 + 0.3 * ($code / 16) / 16.0)}]
+        set high [expr {$low + 1.2 * 0.3 / 16}]
+        set vdac [expr {$low + ($high - $low) * ($code % 16 + 0.5) / 16.0}]
+        set vctrl $vdac
+        if {$change ne {}} {
+            lassign $change at name value
+            if {$code == $at} {
+                set $name $value
+            }
+        }
+        append text " $code $vctrl $vdac $low $high 1.2 [expr {0.3 - $code * 1e-4}]\n"
+    }
+    return $text
+}
+test dac-figures {an ideal string steps by 1.40625 mV} -body {
+    fine_dac [write_folder dac_ideal fine_dac_codes.txt [dac_table]]
+} -output "step_min_mv = 1.40625\ntail_vsd = 0.2745\n"
+test dac-backstep {a code 2 mV low gives a negative step} -body {
+    set low [expr {1.2 * (0.15 + 0.3 * 7 / 16.0)}]
+    set vdac [expr {$low + 1.2 * 0.3 / 16 * 1.5 / 16}]
+    fine_dac [write_folder dac_back fine_dac_codes.txt [dac_table [list 113 vctrl [expr {$vdac - 0.002}]]]]
+} -output "step_min_mv = -0.59375\ntail_vsd = 0.2745\n"
+test dac-unsettled {a point whose string end is off its tap fails} -body {
+    fine_dac [write_folder dac_off fine_dac_codes.txt [dac_table {40 low 0.1}]]
+} -returnCodes error -match glob -result {*codes 40*}
+test dac-short {a table short of 256 codes fails} -body {
+    fine_dac [write_folder dac_short fine_dac_codes.txt " code vctrl vdac low_end high_end supply tail_vsd\n 0 0.2 0.2 0.18 0.2025 1.2 0.3\n"]
+} -returnCodes error -match glob -result {*not 256}
+test dac-point-order {a point is judged against its own segment} -body {
+    list [measure::dac_point_settled 17 0.2039 0.2039 0.2025 0.2250 1.2] [measure::dac_point_settled 1 0.2039 0.2039 0.2025 0.2250 1.2]
+} -result {1 0}
 
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)

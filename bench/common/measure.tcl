@@ -29,7 +29,7 @@ proc measure::table {path} {
             incr index
         }
     }
-    if {$row < 3} {
+    if {$row < 2} {
         error "$path: no data"
     }
     set result {}
@@ -238,4 +238,163 @@ proc measure::ideal_coarse {scale} {
         error "no MIM scale"
     }
     return [expr {int(floor((3.5 - 1.2 * $scale) / (0.4 * $scale) + 1e-9))}]
+}
+
+# worst of a list of values: sense min or max
+proc measure::worst {values sense} {
+    if {$sense ni {min max}} {
+        error "no such sense '$sense' (min or max)"
+    }
+    if {[llength $values] == 0} {
+        error "no values to pick from"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+    return [tcl::mathfunc::$sense {*}$values]
+}
+
+# smallest rise between adjacent values, negative where the list falls
+proc measure::smallest_step {values} {
+    if {[llength $values] < 2} {
+        error "fewer than two values, so no step"
+    }
+    set steps {}
+    foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+        lappend steps [expr {$high - $low}]
+    }
+    return [worst $steps min]
+}
+
+# incremental gain in dB of each interval between adjacent points of a transfer,
+# placed at the interval's output midpoint; a flat or inverted interval counts as -100 dB
+proc measure::incremental_gain {inputs outputs} {
+    if {[llength $inputs] != [llength $outputs] || [llength $inputs] < 3} {
+        error "a transfer needs at least three points, inputs and outputs alike"
+    }
+    set result {}
+    foreach in0 [lrange $inputs 0 end-1] in1 [lrange $inputs 1 end] \
+            out0 [lrange $outputs 0 end-1] out1 [lrange $outputs 1 end] {
+        set rise_in [expr {$in1 - $in0}]
+        set rise_out [expr {$out1 - $out0}]
+        if {$rise_in * $rise_out > 0} {
+            set gain [expr {20 * log10($rise_out / $rise_in)}]
+        } else {
+            set gain -100.0
+        }
+        lappend result [list [expr {($out0 + $out1) / 2.0}] $gain]
+    }
+    return $result
+}
+
+# index of the interval whose midpoint pair brackets zero output (the last one)
+proc measure::zero_interval {intervals} {
+    set found -1
+    for {set index 0} {$index < [llength $intervals] - 1} {incr index} {
+        set here [lindex $intervals $index 0]
+        set next [lindex $intervals [expr {$index + 1}] 0]
+        if {$here <= 0 && $next > 0} {
+            set found $index
+        }
+    }
+    if {$found < 0} {
+        error "the output never passes through zero"
+    }
+    return $found
+}
+
+# incremental gain in dB at zero output
+proc measure::gain_at_zero {inputs outputs} {
+    set intervals [incremental_gain $inputs $outputs]
+    set index [zero_interval $intervals]
+    lassign [lindex $intervals $index] mid0 gain0
+    lassign [lindex $intervals [expr {$index + 1}]] mid1 gain1
+    return [expr {$gain0 + (0.0 - $mid0) / ($mid1 - $mid0) * ($gain1 - $gain0)}]
+}
+
+# output levels below and above zero at which the incremental gain first falls
+# under limit_db walking outward from zero; the sweep's ends where it never does
+proc measure::held_range {inputs outputs limit_db} {
+    set intervals [incremental_gain $inputs $outputs]
+    set index [zero_interval $intervals]
+    set zero [list 0.0 [gain_at_zero $inputs $outputs]]
+    if {[lindex $zero 1] < $limit_db} {
+        return {0.0 0.0}
+    }
+    set range {}
+    foreach side {below above} {
+        if {$side eq "below"} {
+            set walk [lreverse [lrange $intervals 0 $index]]
+            set end [lindex $outputs 0]
+        } else {
+            set walk [lrange $intervals [expr {$index + 1}] end]
+            set end [lindex $outputs end]
+        }
+        set level $end
+        set previous $zero
+        foreach point $walk {
+            lassign $point mid gain
+            if {$gain < $limit_db} {
+                lassign $previous mid0 gain0
+                set level [expr {$mid0 + ($gain0 - $limit_db) / ($gain0 - $gain) * ($mid - $mid0)}]
+                break
+            }
+            set previous $point
+        }
+        lappend range $level
+    }
+    return $range
+}
+
+# value of a sampled quantity where a rising list of levels reaches level
+proc measure::at_level {levels values level} {
+    if {[llength $levels] != [llength $values] || [llength $levels] < 2} {
+        error "levels and values must pair up, two at least"
+    }
+    set last [expr {[llength $levels] - 2}]
+    set index 0
+    while {$index < $last && [lindex $levels [expr {$index + 1}]] < $level} {
+        incr index
+    }
+    set level0 [lindex $levels $index]
+    set level1 [lindex $levels [expr {$index + 1}]]
+    if {$level1 == $level0} {
+        error "two equal levels at point $index"
+    }
+    set value0 [lindex $values $index]
+    set value1 [lindex $values [expr {$index + 1}]]
+    return [expr {$value0 + ($level - $level0) / ($level1 - $level0) * ($value1 - $value0)}]
+}
+
+# smaller per-side excursion from the reference over which a differential
+# amplifier holds limit_db of incremental gain
+proc measure::held_swing {inputs positive negative reference limit_db} {
+    set outputs [lmap plus $positive minus $negative {expr {$plus - $minus}}]
+    lassign [held_range $inputs $outputs $limit_db] low high
+    set spans {}
+    foreach level [list $low $high] sign {-1 1} {
+        set plus [at_level $outputs $positive $level]
+        set minus [at_level $outputs $negative $level]
+        set middle [at_level $outputs $reference $level]
+        lappend spans [expr {$sign * ($plus - $middle)}] [expr {$sign * ($middle - $minus)}]
+    }
+    return [worst $spans min]
+}
+
+# an operating point of the fine DAC counts only with both string ends within
+# half a segment of their taps (0.15 to 0.45 of the supply in 16 segments), the
+# output between them and the buffer within 5 mV of it, because a failed op
+# falls back silently to a transient one
+proc measure::dac_point_settled {code vctrl vdac low high supply} {
+    if {$supply <= 0} {
+        error "no supply at code $code"
+    }
+    set lower [expr {0.15 + 0.3 * ($code / 16) / 16.0}]
+    set half [expr {0.3 / 32}]
+    return [expr {abs($low / $supply - $lower) < $half
+        && abs($high / $supply - $lower - 0.3 / 16) < $half
+        && $vdac >= $low && $vdac <= $high
+        && abs($vctrl - $vdac) < 5e-3}]
 }

@@ -117,6 +117,89 @@ proc fe_signal {folder} {
     puts [format "vcm_fe_signal_mv = %.3f" [expr {1e3 * abs($vcm_plus - $vcm_minus) / 2.0}]]
 }
 
+# settled points of the ota's transfer, 55 dB held
+proc ota_dc {folder} {
+    set steps [measure::table [file join $folder ota_steps.txt]]
+    set inputs [measure::column $steps vid]
+    set positive [measure::column $steps vop]
+    set negative [measure::column $steps von]
+    set outputs [lmap plus $positive minus $negative {expr {$plus - $minus}}]
+    puts [format "gain_db = %.4f" [measure::gain_at_zero $inputs $outputs]]
+    puts [format "swing_v = %.5f" [measure::held_swing $inputs $positive $negative [measure::column $steps vref] 55]]
+}
+
+# values of a one-row table by name
+proc row_values {path names} {
+    set table [measure::table $path]
+    set values {}
+    foreach name $names {
+        set column [measure::column $table $name]
+        if {[llength $column] != 1} {
+            error "$path: $name has [llength $column] values, not one"
+        }
+        lappend values [lindex $column 0]
+    }
+    return $values
+}
+
+# non-overlap gaps at both clock edges, each phase against its complement
+proc clkgen_gap {folder} {
+    lassign [row_values [file join $folder clkgen_edges.txt] \
+        {t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf t1f10 t2er10 p1_rise p1_fall iavg supply}] \
+        t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf t1f10 t2er10 p1_rise p1_fall iavg supply
+    set gaps [list [expr {$t1er - $t2f}] [expr {$t1ebf - $t2bf}] [expr {$t2er - $t1f}] [expr {$t2ebf - $t1bf}]]
+    set leads [list [expr {$t1f - $t1ef}] [expr {$t2f - $t2ef}]]
+    puts [format "gap_ns = %.4f" [expr {[measure::worst $gaps min] * 1e9}]]
+    puts [format "gap_max_ns = %.4f" [expr {[measure::worst $gaps max] * 1e9}]]
+    puts [format "gap_strict_ns = %.4f" [expr {($t2er10 - $t1f10) * 1e9}]]
+    puts [format "lead_ns = %.4f" [expr {[measure::worst $leads min] * 1e9}]]
+    puts [format "edge_ns = %.4f" [expr {[measure::worst [list $p1_rise $p1_fall] max] * 1e9}]]
+    puts [format "power_uw = %.3f" [expr {-$iavg * $supply * 1e6}]]
+}
+
+# decision times after each rising clock edge; an edge of q or qb found outside
+# its own clock cycle means that the comparator decided the other way
+proc cmp_decision {folder} {
+    set names {tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 q_held_high q_held_low iavg supply}
+    lassign [row_values [file join $folder cmp_edges.txt] $names] \
+        tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 high low iavg supply
+    set delays {}
+    foreach clock [list $tc1 $tc1 $tc2 $tc2 $tc3 $tc3 $tc4 $tc4] edge [list $tq1 $tb1 $tq2 $tb2 $tq3 $tb3 $tq4 $tb4] {
+        set delay [expr {$edge - $clock}]
+        if {$delay <= 0 || $delay >= 0.5e-6} {
+            error "no decision within the clock's high half after the edge at $clock s"
+        }
+        lappend delays $delay
+    }
+    puts [format "decision_1mv_ns = %.4f" [expr {[measure::worst [lrange $delays 0 3] max] * 1e9}]]
+    puts [format "decision_100mv_ns = %.4f" [expr {[measure::worst [lrange $delays 4 7] max] * 1e9}]]
+    puts "hold_ok = [expr {$high > 0.9 * $supply && $low < 0.1 * $supply}]"
+    puts [format "current_ua = %.5f" [expr {-$iavg * 1e6}]]
+}
+
+# settled Vctrl over all 256 codes
+proc fine_dac {folder} {
+    set table [measure::table [file join $folder fine_dac_codes.txt]]
+    set codes [measure::column $table code]
+    set vctrl [measure::column $table vctrl]
+    if {[llength $codes] != 256} {
+        error "[llength $codes] codes in the table, not 256"
+    }
+    set unsettled {}
+    foreach code $codes output $vctrl vdac [measure::column $table vdac] \
+            low [measure::column $table low_end] high [measure::column $table high_end] \
+            supply [measure::column $table supply] {
+        if {![measure::dac_point_settled [expr {int($code)}] $output $vdac $low $high $supply]} {
+            lappend unsettled [expr {int($code)}]
+        }
+    }
+    if {$unsettled ne {}} {
+        error "[llength $unsettled] of 256 operating points failed the DC check (codes [lrange $unsettled 0 9])"
+    }
+    puts [format "step_min_mv = %.5f" [expr {1000 * [measure::smallest_step $vctrl]}]]
+    puts [format "tail_vsd = %.4f" [lindex [measure::column $table tail_vsd] 255]]
+}
+
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv bench folder
     if {$folder eq {}} {
