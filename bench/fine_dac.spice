@@ -9,6 +9,15 @@ vdda vdda 0 {vdd}
 vssa vssa 0 0
 vddd vddd 0 {vddd}
 
+* bench current into the bias cell, as the whole circuit gets it
+ibias vdda ibias 10u
+xbias ibias iref_fe iref_int1 iref_int2 iref_buf vdda vssa bias
+
+* the other references end in the diodes of their own blocks
+xdfe iref_fe iref_fe vssa vssa sg13_lv_nmos w=64u l=2u ng=16 m=1
+xdint1 iref_int1 iref_int1 vssa vssa sg13_lv_nmos w=64u l=2u ng=16 m=1
+xdint2 iref_int2 iref_int2 vssa vssa sg13_lv_nmos w=64u l=2u ng=16 m=1
+
 * code drivers
 vb7 b7 0 0
 vb6 b6 0 0
@@ -29,9 +38,8 @@ xd0 fine0 b0 vddd vssa sg13g2_buf_1
 
 * dac, buffer and C_A
 xdac fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdac vdda vssa fdac
-xbuf vdac vctrl vctrl iref vdda vssa dac_buf
+xbuf vdac vctrl vctrl iref_buf vdda vssa dac_buf
 xca vctrl vssa cap_cmim w=25.8e-6 l=25.8e-6 m=1
-iref vdda iref 5u
 
 .control
 set num_threads=1
