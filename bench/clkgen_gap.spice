@@ -41,8 +41,27 @@ meas tran t1f when v(p1)=h fall=1 td=2.9u
 meas tran t1bf when v(p1b)=h rise=1 td=2.9u
 meas tran t2er when v(p2e)=h rise=1 td=2.9u
 meas tran t2ebf when v(p2eb)=h fall=1 td=2.9u
-meas tran t1f10 when v(p1)=lo fall=1 td=2.9u
-meas tran t2er10 when v(p2e)=lo rise=1 td=2.9u
+
+* the switches conduct far below half the supply, so the strict gap runs from the
+* last gate of the old phase reaching 10 % of its swing to the first of the new one
+meas tran rise_p2_off when v(p2)=lo fall=1 td=2.4u
+meas tran rise_p2b_off when v(p2b)=hi rise=1 td=2.4u
+meas tran rise_p2e_off when v(p2e)=lo fall=1 td=2.4u
+meas tran rise_p2eb_off when v(p2eb)=hi rise=1 td=2.4u
+meas tran rise_p1_on when v(p1)=lo rise=1 td=2.4u
+meas tran rise_p1b_on when v(p1b)=hi fall=1 td=2.4u
+meas tran rise_p1e_on when v(p1e)=lo rise=1 td=2.4u
+meas tran rise_p1eb_on when v(p1eb)=hi fall=1 td=2.4u
+
+meas tran fall_p1_off when v(p1)=lo fall=1 td=2.9u
+meas tran fall_p1b_off when v(p1b)=hi rise=1 td=2.9u
+meas tran fall_p1e_off when v(p1e)=lo fall=1 td=2.9u
+meas tran fall_p1eb_off when v(p1eb)=hi rise=1 td=2.9u
+meas tran fall_p2_on when v(p2)=lo rise=1 td=2.9u
+meas tran fall_p2b_on when v(p2b)=hi fall=1 td=2.9u
+meas tran fall_p2e_on when v(p2e)=lo rise=1 td=2.9u
+meas tran fall_p2eb_on when v(p2eb)=hi fall=1 td=2.9u
+
 meas tran p1_rise trig v(p1) val=lo rise=1 td=2.4u targ v(p1) val=hi rise=1 td=2.4u
 meas tran p1_fall trig v(p1) val=hi fall=1 td=2.9u targ v(p1) val=lo fall=1 td=2.9u
 meas tran iavg avg vdda#branch from=2u to=3u
@@ -62,13 +81,27 @@ let t1f = {$wave}.t1f
 let t1bf = {$wave}.t1bf
 let t2er = {$wave}.t2er
 let t2ebf = {$wave}.t2ebf
-let t1f10 = {$wave}.t1f10
-let t2er10 = {$wave}.t2er10
+let rise_p2_off = {$wave}.rise_p2_off
+let rise_p2b_off = {$wave}.rise_p2b_off
+let rise_p2e_off = {$wave}.rise_p2e_off
+let rise_p2eb_off = {$wave}.rise_p2eb_off
+let rise_p1_on = {$wave}.rise_p1_on
+let rise_p1b_on = {$wave}.rise_p1b_on
+let rise_p1e_on = {$wave}.rise_p1e_on
+let rise_p1eb_on = {$wave}.rise_p1eb_on
+let fall_p1_off = {$wave}.fall_p1_off
+let fall_p1b_off = {$wave}.fall_p1b_off
+let fall_p1e_off = {$wave}.fall_p1e_off
+let fall_p1eb_off = {$wave}.fall_p1eb_off
+let fall_p2_on = {$wave}.fall_p2_on
+let fall_p2b_on = {$wave}.fall_p2b_on
+let fall_p2e_on = {$wave}.fall_p2e_on
+let fall_p2eb_on = {$wave}.fall_p2eb_on
 let p1_rise = {$wave}.p1_rise
 let p1_fall = {$wave}.p1_fall
 let iavg = {$wave}.iavg
 let supply = {$wave}.supply
 setscale row
-wrdata clkgen_edges.txt t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf t1f10 t2er10 p1_rise p1_fall iavg supply
+wrdata clkgen_edges.txt t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf rise_p2_off rise_p2b_off rise_p2e_off rise_p2eb_off rise_p1_on rise_p1b_on rise_p1e_on rise_p1eb_on fall_p1_off fall_p1b_off fall_p1e_off fall_p1eb_off fall_p2_on fall_p2b_on fall_p2e_on fall_p2eb_on p1_rise p1_fall iavg supply
 .endc
 .end

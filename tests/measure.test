@@ -337,11 +337,26 @@ test ota-garbled {a garbled table fails} -body {
     ota_dc [write_folder ota_garbled ota_steps.txt " step vid vop von vref\n 0 -1e-3 0.4 0.8 0.6\n 1 0 ** 0.6 0.6\n"]
 } -returnCodes error -match glob -result {*is not a number}
 
-set edges " row t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf t1f10 t2er10 p1_rise p1_fall iavg supply\n"
-set clock_row " 0 2.514e-6 2.515e-6 2.523e-6 2.522e-6 2.510e-6 3.010e-6 3.014e-6 3.016e-6 3.022e-6 3.026e-6 3.015e-6 3.0222e-6 1.7e-9 1.5e-9 -1e-5 1.2\n"
+set edges " row t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf p1_rise p1_fall iavg supply"
+set clock_row " 0 2.514e-6 2.515e-6 2.523e-6 2.522e-6 2.510e-6 3.010e-6 3.014e-6 3.016e-6 3.022e-6 3.026e-6 1.7e-9 1.5e-9 -1e-5 1.2"
+foreach edge {rise fall} old {2 1} new {1 2} at {2.5e-6 3.0e-6} {
+    foreach gate {p. p.b p.e p.eb} offset {1.0 1.5 0.5 0.8} {
+        append edges " ${edge}_[string map [list . $old] ${gate}]_off"
+        append clock_row " [expr {$at + $offset * 1e-8}]"
+    }
+    foreach gate {p. p.b p.e p.eb} offset {2.8 3.0 2.2 2.4} {
+        append edges " ${edge}_[string map [list . $new] ${gate}]_on"
+        append clock_row " [expr {$at + $offset * 1e-8 + ($edge eq "fall" ? 1e-9 : 0)}]"
+    }
+}
+append edges "\n"
+append clock_row "\n"
 test clock-figures {the gaps are the smallest and largest of the four pairs} -body {
     clkgen_gap [write_folder clock_known clkgen_edges.txt $edges$clock_row]
-} -output "gap_ns = 7.0000\ngap_max_ns = 10.0000\ngap_strict_ns = 7.2000\nlead_ns = 4.0000\nedge_ns = 1.7000\npower_uw = 12.000\n"
+} -output "gap_ns = 7.0000\ngap_max_ns = 10.0000\ngap_strict_ns = 7.0000\nlead_ns = 4.0000\nedge_ns = 1.7000\npower_uw = 12.000\n"
+test strict-gap {the strict gap runs from the last gate off to the first gate on} -body {
+    list [format %.1f [measure::strict_gap {1 3 2} {9 7 8}]] [format %.1f [measure::strict_gap {3 2 1} {7 8 9}]]
+} -result {4.0 4.0}
 test clock-missing {a table without a needed column fails} -body {
     clkgen_gap [write_folder clock_short clkgen_edges.txt " row t2f\n 0 2.5e-6\n"]
 } -returnCodes error -match glob -result {*no vector*}

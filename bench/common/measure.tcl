@@ -398,3 +398,9 @@ proc measure::dac_point_settled {code vctrl vdac low high supply} {
         && $vdac >= $low && $vdac <= $high
         && abs($vctrl - $vdac) < 5e-3}]
 }
+
+# time from the last of the old phase's gates turning off to the first of the new
+# phase's gates turning on
+proc measure::strict_gap {off_times on_times} {
+    return [expr {[worst $on_times min] - [worst $off_times max]}]
+}

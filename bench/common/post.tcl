@@ -142,19 +142,34 @@ proc row_values {path names} {
     return $values
 }
 
-# non-overlap gaps at both clock edges, each phase against its complement
+# non-overlap gaps at both clock edges: at half the swing for each phase against
+# its complement, and strict (10 % of the swing) over all gates of both phases
 proc clkgen_gap {folder} {
-    lassign [row_values [file join $folder clkgen_edges.txt] \
-        {t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf t1f10 t2er10 p1_rise p1_fall iavg supply}] \
-        t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf t1f10 t2er10 p1_rise p1_fall iavg supply
-    set gaps [list [expr {$t1er - $t2f}] [expr {$t1ebf - $t2bf}] [expr {$t2er - $t1f}] [expr {$t2ebf - $t1bf}]]
-    set leads [list [expr {$t1f - $t1ef}] [expr {$t2f - $t2ef}]]
+    set names {t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf p1_rise p1_fall iavg supply}
+    foreach edge {rise fall} old {2 1} new {1 2} {
+        foreach gate {p. p.b p.e p.eb} {
+            lappend names ${edge}_[string map [list . $old] $gate]_off ${edge}_[string map [list . $new] $gate]_on
+        }
+    }
+    set values [row_values [file join $folder clkgen_edges.txt] $names]
+    foreach name $names value $values {
+        set time($name) $value
+    }
+    set gaps [list [expr {$time(t1er) - $time(t2f)}] [expr {$time(t1ebf) - $time(t2bf)}] \
+        [expr {$time(t2er) - $time(t1f)}] [expr {$time(t2ebf) - $time(t1bf)}]]
+    set leads [list [expr {$time(t1f) - $time(t1ef)}] [expr {$time(t2f) - $time(t2ef)}]]
+    set strict {}
+    foreach edge {rise fall} {
+        set off [lmap name [array names time ${edge}_*_off] {set time($name)}]
+        set on [lmap name [array names time ${edge}_*_on] {set time($name)}]
+        lappend strict [measure::strict_gap $off $on]
+    }
     puts [format "gap_ns = %.4f" [expr {[measure::worst $gaps min] * 1e9}]]
     puts [format "gap_max_ns = %.4f" [expr {[measure::worst $gaps max] * 1e9}]]
-    puts [format "gap_strict_ns = %.4f" [expr {($t2er10 - $t1f10) * 1e9}]]
+    puts [format "gap_strict_ns = %.4f" [expr {[measure::worst $strict min] * 1e9}]]
     puts [format "lead_ns = %.4f" [expr {[measure::worst $leads min] * 1e9}]]
-    puts [format "edge_ns = %.4f" [expr {[measure::worst [list $p1_rise $p1_fall] max] * 1e9}]]
-    puts [format "power_uw = %.3f" [expr {-$iavg * $supply * 1e6}]]
+    puts [format "edge_ns = %.4f" [expr {[measure::worst [list $time(p1_rise) $time(p1_fall)] max] * 1e9}]]
+    puts [format "power_uw = %.3f" [expr {-$time(iavg) * $time(supply) * 1e6}]]
 }
 
 # decision times after each rising clock edge; an edge of q or qb found outside
