@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/readout.toml
 
-.PHONY: all netlist rtl logic check typ review plots test clean
+.PHONY: all netlist rtl logic check typ review plots test clean mc crossings
 
 all: netlist rtl
 
@@ -50,6 +50,17 @@ typ: netlist rtl
 review: netlist rtl
 	signoff sim bench/review.toml fe_code_step --corner tt
 	signoff sim $(CONFIG) fe_signal --corner tt
+
+# mismatch samples outside CI, recorded in doc/design_review.rst
+MC := bench/mc.toml
+mc: netlist
+	signoff sim -j 1 $(MC) fine_dac --corner ss_cold
+	signoff sim -j 1 $(MC) cmp_decision --corner ss_cold
+	signoff sim -j 1 $(MC) cmp_offset --corner ss_cold
+
+# each block's shortest bench at the crossings, recorded in doc/design_review.rst
+crossings: netlist
+	signoff sim -j 2 bench/crossings.toml ota_dc fine_dac cmp_decision clkgen_gap dac_buf_loop
 
 # datasheet plots from the coarse_lock run of a whole sign-off run (or set LOCK_RUN)
 LOCK_RUN ?= build/signoff/readout/spec/coarse_lock/tt

@@ -411,6 +411,45 @@ test dac-point-order {a point is judged against its own segment} -body {
     list [measure::dac_point_settled 17 0.2039 0.2039 0.2025 0.2250 1.2] [measure::dac_point_settled 1 0.2039 0.2039 0.2025 0.2250 1.2]
 } -result {1 0}
 
+# comparator trip points: decisions of a ramp that flips at +3 mV
+proc ramp {from to offset} {
+    for {set index 0} {$index < 60} {incr index} {
+        set input [expr {$from + ($to - $from) * $index / 59.0}]
+        lappend inputs $input
+        lappend decisions [expr {$input > $offset ? 1.08 : 0.0}]
+    }
+    return [list $inputs $decisions [lrepeat 60 1.08]]
+}
+test trip-rising {a rising ramp trips within half a step of +3 mV} -body {
+    lassign [ramp -0.015 0.015 0.003] inputs decisions supplies
+    expr {abs([measure::trip $inputs $decisions $supplies] - 0.003) < 0.26e-3}
+} -result 1
+test trip-falling {a falling ramp trips there too, not at -3 mV} -body {
+    lassign [ramp 0.015 -0.015 0.003] inputs decisions supplies
+    expr {abs([measure::trip $inputs $decisions $supplies] - 0.003) < 0.26e-3}
+} -result 1
+test trip-none {a ramp that never flips fails} -body {
+    lassign [ramp -0.015 0.015 0.02] inputs decisions supplies
+    measure::trip $inputs $decisions $supplies
+} -returnCodes error -match glob -result {*change 0 times*}
+test trip-chatter {decisions that flip back and forth fail} -body {
+    measure::trip {-2e-3 -1e-3 0 1e-3} {0 1.08 0 1.08} {1.08 1.08 1.08 1.08}
+} -returnCodes error -match glob -result {*change 3 times*}
+test offset-figures {the offset is the mean of both trip points and keeps its sign} -body {
+    set text " cycle input decision supply\n"
+    set cycle 0
+    foreach {from to} {-0.015 0.015 0.015 -0.015} {
+        lassign [ramp $from $to -0.004] inputs decisions
+        foreach input $inputs decision $decisions {
+            append text " [incr cycle] $input $decision 1.08\n"
+        }
+    }
+    cmp_offset [write_folder offset_known cmp_offset_cycles.txt $text]
+} -output "offset_mv = -4.*\noffset_abs_mv = 4.*\n" -match glob
+test offset-missing {a missing table fails} -body {
+    cmp_offset [makeDirectory offset_empty]
+} -returnCodes error -match glob -result {*no such table}
+
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)
 cleanupTests

@@ -404,3 +404,27 @@ proc measure::dac_point_settled {code vctrl vdac low high supply} {
 proc measure::strict_gap {off_times on_times} {
     return [expr {[worst $on_times min] - [worst $off_times max]}]
 }
+
+# input at which a monotonic sweep flips the decisions (each judged against half
+# the supply), midway between the two samples around the one change
+proc measure::trip {inputs decisions supplies} {
+    if {[llength $inputs] != [llength $decisions] || [llength $inputs] != [llength $supplies]} {
+        error "inputs, decisions and supplies differ in length"
+    }
+    set changes {}
+    set previous {}
+    foreach input $inputs decision $decisions supply $supplies {
+        if {$supply <= 0} {
+            error "no supply"
+        }
+        set bit [expr {$decision > $supply / 2.0}]
+        if {$previous ne {} && $bit != [lindex $previous 1]} {
+            lappend changes [expr {([lindex $previous 0] + $input) / 2.0}]
+        }
+        set previous [list $input $bit]
+    }
+    if {[llength $changes] != 1} {
+        error "the decisions change [llength $changes] times over the sweep, not once"
+    }
+    return [lindex $changes 0]
+}

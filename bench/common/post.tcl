@@ -215,6 +215,19 @@ proc fine_dac {folder} {
     puts [format "tail_vsd = %.4f" [lindex [measure::column $table tail_vsd] 255]]
 }
 
+# offset as the mean of the trip points of the rising and falling ramps, 0.5 mV apart
+proc cmp_offset {folder} {
+    set table [measure::table [file join $folder cmp_offset_cycles.txt]]
+    set inputs [measure::column $table input]
+    set decisions [measure::column $table decision]
+    set supplies [measure::column $table supply]
+    set half [expr {[llength $inputs] / 2}]
+    set rising [measure::trip [lrange $inputs 0 [expr {$half - 1}]] [lrange $decisions 0 [expr {$half - 1}]] [lrange $supplies 0 [expr {$half - 1}]]]
+    set falling [measure::trip [lrange $inputs $half end] [lrange $decisions $half end] [lrange $supplies $half end]]
+    puts [format "offset_mv = %.3f" [expr {1e3 * ($rising + $falling) / 2.0}]]
+    puts [format "offset_abs_mv = %.3f" [expr {1e3 * abs($rising + $falling) / 2.0}]]
+}
+
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv bench folder
     if {$folder eq {}} {
