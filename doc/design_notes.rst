@@ -122,10 +122,13 @@ H/(1 - H), was 81 degrees where a true loop break gave 45. The input pair's
 gate-to-tail capacitance, with the well on the source, closes a second loop
 through the string's tap impedance of up to 480 kohm. The pair was cut from
 160 um / 1 um to 80 um / 0.5 um, the Miller capacitor raised from 1.5 to
-2.5 pF and its nulling resistor from 5 to 10 kohm, which leaves at least 102
-degrees in place.
+2.5 pF and its nulling resistor from 5 to 10 kohm. With the buffer fed from the
+bias cell, dac_buf_loop gives 94.3 degrees at ss_hot and 97.7 to
+111.0 degrees at tt, ss_cold and ff_cold (`signoff sim signoff/readout.toml
+dac_buf_loop --corner CORNER` at commit 8375589).
 
 In an ngspice let, a < is a file redirection, so the bench's convergence
-check first never ran. The decks use lt and gt, and a code counts only when
-exactly one output tap and two segment taps are on and Vctrl lies within
-5 mV of the tap voltage.
+check first never ran. The decks use lt and gt. The check now sits in the post
+script, and a code counts only when both string ends lie within half a segment
+of their taps, the tap voltage lies between them and Vctrl lies within 5 mV of
+it.

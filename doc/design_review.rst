@@ -45,7 +45,10 @@ First review
      - serious
      - GBW of at least 55 MHz into 2.2 pF (front-end OTA at 280 uA),
        C_CDS at least ten times the OTA input, lead and switch in the budget.
-     - fe_settle at every corner, printing beta and gbw_mhz beside settle_ns.
+     - fe_settle at every corner, which prints the feedback factor (beta)
+       and GBW (gbw_mhz) of its phase-2 loop gain beside settle_ns. The two
+       are printed only once that loop gain runs, which waits on the
+       phase-margin row (signoff/pending).
    * - R5
      - Short-channel transmission gates with 0.54 V on both sides were off
        at ss_cold, so the sensor alone needed 780 ns to settle.
