@@ -24,9 +24,23 @@ xlqb qb vssa cap_cmim w=8.2u l=8.2u
 .control
 set wr_singlescale
 set wr_vecnames
-save clk q qb vdda vdda#branch
+save clk q qb xdut.sp xdut.sn vdda vdda#branch
 tran 0.05n 5u
 let h = 0.5*v(vdda)[0]
+
+* q or qb toggles only where the decision differs from the last one, which an
+* offset above 1 mV prevents, so each edge time starts at -1 and keeps it when its
+* meas fails; the latch inputs fall once in every decision whichever way it goes
+let latch = (v(xdut.sp) + v(xdut.sn))/2
+let latch_level = 0.75*v(vdda)[0]
+let tq1 = -1
+let tb1 = -1
+let tq2 = -1
+let tb2 = -1
+let tq3 = -1
+let tb3 = -1
+let tq4 = -1
+let tb4 = -1
 meas tran tc1 when v(clk)=h rise=1 td=1.4u
 meas tran tq1 when v(q)=h rise=1 td=1.4u
 meas tran tb1 when v(qb)=h fall=1 td=1.4u
@@ -39,11 +53,14 @@ meas tran tb3 when v(qb)=h fall=1 td=3.4u
 meas tran tc4 when v(clk)=h rise=1 td=4.4u
 meas tran tq4 when v(q)=h fall=1 td=4.4u
 meas tran tb4 when v(qb)=h rise=1 td=4.4u
+meas tran tl1 when latch=latch_level fall=1 td=1.4u
+meas tran tl2 when latch=latch_level fall=1 td=2.4u
+meas tran tl3 when latch=latch_level fall=1 td=3.4u
+meas tran tl4 when latch=latch_level fall=1 td=4.4u
 meas tran q_held_high find v(q) at=2.45u
 meas tran q_held_low find v(q) at=3.45u
 meas tran iavg avg vdda#branch from=1u to=5u
 meas tran supply find v(vdda) at=1u
-
 
 * one row of edge times for the post script
 set wave = $curplot
@@ -61,11 +78,15 @@ let tb3 = {$wave}.tb3
 let tc4 = {$wave}.tc4
 let tq4 = {$wave}.tq4
 let tb4 = {$wave}.tb4
+let tl1 = {$wave}.tl1
+let tl2 = {$wave}.tl2
+let tl3 = {$wave}.tl3
+let tl4 = {$wave}.tl4
 let q_held_high = {$wave}.q_held_high
 let q_held_low = {$wave}.q_held_low
 let iavg = {$wave}.iavg
 let supply = {$wave}.supply
 setscale row
-wrdata cmp_edges.txt tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 q_held_high q_held_low iavg supply
+wrdata cmp_edges.txt tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 tl1 tl2 tl3 tl4 q_held_high q_held_low iavg supply
 .endc
 .end

@@ -364,16 +364,22 @@ test clock-rows {a table of two rows fails} -body {
     clkgen_gap [write_folder clock_rows clkgen_edges.txt $edges$clock_row$clock_row]
 } -returnCodes error -match glob -result {*not one}
 
-set decisions " row tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 q_held_high q_held_low iavg supply\n"
+set decisions " row tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 tl1 tl2 tl3 tl4 q_held_high q_held_low iavg supply\n"
 test comparator-figures {the slowest decision of each input level is printed} -body {
-    cmp_decision [write_folder comparator_known cmp_edges.txt "$decisions 0 1.5e-6 1.502e-6 1.503e-6 2.5e-6 2.504e-6 2.501e-6 3.5e-6 3.501e-6 3.5015e-6 4.5e-6 4.5012e-6 4.5011e-6 1.2 1e-7 -2e-7 1.2\n"]
-} -output "decision_1mv_ns = 4.0000\ndecision_100mv_ns = 1.5000\nhold_ok = 1\ncurrent_ua = 0.20000\n"
+    cmp_decision [write_folder comparator_known cmp_edges.txt "$decisions 0 1.5e-6 1.502e-6 1.503e-6 2.5e-6 2.504e-6 2.501e-6 3.5e-6 3.501e-6 3.5015e-6 4.5e-6 4.5012e-6 4.5011e-6 1.5007e-6 2.5009e-6 3.5005e-6 4.5006e-6 1.2 1e-7 -2e-7 1.2\n"]
+} -output "decision_1mv_ns = 4.0000\ndecision_100mv_ns = 1.5000\nlatch_1mv_ns = 0.9000\nlatch_100mv_ns = 0.6000\nhold_ok = 1\ncurrent_ua = 0.20000\n"
 test comparator-order {the slowest decision is found in the other order too} -body {
-    cmp_decision [write_folder comparator_order cmp_edges.txt "$decisions 0 1.5e-6 1.504e-6 1.501e-6 2.5e-6 2.502e-6 2.503e-6 3.5e-6 3.5015e-6 3.501e-6 4.5e-6 4.5011e-6 4.5012e-6 1.2 1e-7 -2e-7 1.2\n"]
-} -output "decision_1mv_ns = 4.0000\ndecision_100mv_ns = 1.5000\nhold_ok = 1\ncurrent_ua = 0.20000\n"
-test comparator-wrong {an edge found a cycle late (a wrong decision) fails} -body {
-    cmp_decision [write_folder comparator_wrong cmp_edges.txt "$decisions 0 1.5e-6 1.502e-6 1.503e-6 2.5e-6 4.502e-6 2.501e-6 3.5e-6 3.501e-6 3.5015e-6 4.5e-6 4.5012e-6 4.5011e-6 1.2 1e-7 -2e-7 1.2\n"]
-} -returnCodes error -match glob -result {*no decision*}
+    cmp_decision [write_folder comparator_order cmp_edges.txt "$decisions 0 1.5e-6 1.504e-6 1.501e-6 2.5e-6 2.502e-6 2.503e-6 3.5e-6 3.5015e-6 3.501e-6 4.5e-6 4.5011e-6 4.5012e-6 1.5009e-6 2.5007e-6 3.5006e-6 4.5005e-6 1.2 1e-7 -2e-7 1.2\n"]
+} -output "decision_1mv_ns = 4.0000\ndecision_100mv_ns = 1.5000\nlatch_1mv_ns = 0.9000\nlatch_100mv_ns = 0.6000\nhold_ok = 1\ncurrent_ua = 0.20000\n"
+test comparator-wrong {an edge found a cycle late (a wrong decision) leaves the q figures out} -body {
+    cmp_decision [write_folder comparator_wrong cmp_edges.txt "$decisions 0 1.5e-6 1.502e-6 1.503e-6 2.5e-6 4.502e-6 2.501e-6 3.5e-6 3.501e-6 3.5015e-6 4.5e-6 4.5012e-6 4.5011e-6 1.5007e-6 2.5009e-6 3.5005e-6 4.5006e-6 1.2 1e-7 -2e-7 1.2\n"]
+} -output "q_edges_missing = 1\nlatch_1mv_ns = 0.9000\nlatch_100mv_ns = 0.6000\nhold_ok = 1\ncurrent_ua = 0.20000\n"
+test comparator-no-edge {a failed edge meas (left at -1) leaves the q figures out} -body {
+    cmp_decision [write_folder comparator_failed cmp_edges.txt "$decisions 0 1.5e-6 1.502e-6 1.503e-6 2.5e-6 2.502e-6 2.501e-6 3.5e-6 -1 -1 4.5e-6 4.5012e-6 4.5011e-6 1.5007e-6 2.5009e-6 3.5005e-6 4.5006e-6 1.2 1e-7 -2e-7 1.2\n"]
+} -output "q_edges_missing = 2\n*" -match glob
+test comparator-latch {a latch input that never moves fails} -body {
+    cmp_decision [write_folder comparator_latch cmp_edges.txt "$decisions 0 1.5e-6 1.502e-6 1.503e-6 2.5e-6 2.502e-6 2.501e-6 3.5e-6 3.501e-6 3.5015e-6 4.5e-6 4.5012e-6 4.5011e-6 1.5007e-6 -1 3.5005e-6 4.5006e-6 1.2 1e-7 -2e-7 1.2\n"]
+} -returnCodes error -match glob -result {*latch inputs did not move*}
 
 # fine DAC codes: an ideal string of 256 equal steps between 0.15 and 0.45 of 1.2 V
 proc dac_table {{change {}}} {
@@ -449,6 +455,41 @@ test offset-figures {the offset is the mean of both trip points and keeps its si
 test offset-missing {a missing table fails} -body {
     cmp_offset [makeDirectory offset_empty]
 } -returnCodes error -match glob -result {*no such table}
+
+# switch groups: every switch 100 ohm except the ones named, over five levels of 1.2 V
+set switch_names {sense sum_p_reset sum_n_reset cf_reset_p cf_reset_n cf_out_p cf_out_n cc_1 cc_2 cc_4 cc_8 cds_p cds_n cmfb_out_p cmfb_out_n cmfb_vcm_p cmfb_vcm_n cmfb_vctl_p cmfb_vctl_n cmfb_pbias_p cmfb_pbias_n}
+proc switch_table {changes} {
+    set text " level vdda_level $::switch_names\n"
+    foreach level {0 0.3 0.6 0.9 1.2} {
+        append text " $level 1.2"
+        foreach name $::switch_names {
+            set value 100
+            if {[dict exists $changes $name $level]} {
+                set value [dict get $changes $name $level]
+            }
+            append text " $value"
+        }
+        append text "\n"
+    }
+    return $text
+}
+test switch-groups {each group prints its worst switch, in either order of the pair} -body {
+    set first [switch_table {sense {0.6 900} sum_p_reset {0.3 450} cf_out_n {0.9 700}}]
+    set second [switch_table {sense {0.6 900} sum_n_reset {0.3 450} cf_out_p {0.9 700}}]
+    set outputs {}
+    foreach text [list $first $second] name {switch_first switch_second} {
+        lappend outputs [exec tclsh [file join $here .. bench common post.tcl] switch_ron [write_folder $name switch_ron.txt $text]]
+    }
+    lmap output $outputs {regexp -all -inline {ron_(?:sense|sum_reset|cf_out|cf_reset)_max_ohm = \S+} $output}
+} -result [lrepeat 2 {{ron_sense_max_ohm = 900.0} {ron_sum_reset_max_ohm = 450.0} {ron_cf_reset_max_ohm = 100.0} {ron_cf_out_max_ohm = 700.0}}]
+test switch-pmos-half {a PMOS-only switch is judged over the upper half of the sweep alone} -body {
+    set output [exec tclsh [file join $here .. bench common post.tcl] switch_ron \
+        [write_folder switch_pmos switch_ron.txt [switch_table {cmfb_vctl_p {0 1e6 0.6 300} cmfb_pbias_n {0.3 1e5 1.2 250}}]]]
+    regexp -inline {ron_cmfb_pmos_max_ohm = \S+} $output
+} -result {{ron_cmfb_pmos_max_ohm = 300.0}}
+test switch-missing {a table without a switch's column fails} -body {
+    switch_ron [write_folder switch_short switch_ron.txt " level vdda_level sense\n 0 1.2 100\n 1.2 1.2 100\n"]
+} -returnCodes error -match glob -result {*no vector sum_p_reset*}
 
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)

@@ -172,22 +172,39 @@ proc clkgen_gap {folder} {
     puts [format "power_uw = %.3f" [expr {-$time(iavg) * $time(supply) * 1e6}]]
 }
 
-# decision times after each rising clock edge; an edge of q or qb found outside
-# its own clock cycle means that the comparator decided the other way
+# decision times after each rising clock edge (1 mV in the first two cycles,
+# 100 mV in the last two): to the edge of q or qb, which exists only where the
+# decision toggles the latch, and to the latch's set or reset input, which exists
+# in every decision
 proc cmp_decision {folder} {
-    set names {tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 q_held_high q_held_low iavg supply}
+    set names {tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 tl1 tl2 tl3 tl4 q_held_high q_held_low iavg supply}
     lassign [row_values [file join $folder cmp_edges.txt] $names] \
-        tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 high low iavg supply
+        tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 tl1 tl2 tl3 tl4 high low iavg supply
     set delays {}
+    set missing 0
     foreach clock [list $tc1 $tc1 $tc2 $tc2 $tc3 $tc3 $tc4 $tc4] edge [list $tq1 $tb1 $tq2 $tb2 $tq3 $tb3 $tq4 $tb4] {
         set delay [expr {$edge - $clock}]
         if {$delay <= 0 || $delay >= 0.5e-6} {
-            error "no decision within the clock's high half after the edge at $clock s"
+            incr missing
         }
         lappend delays $delay
     }
-    puts [format "decision_1mv_ns = %.4f" [expr {[measure::worst [lrange $delays 0 3] max] * 1e9}]]
-    puts [format "decision_100mv_ns = %.4f" [expr {[measure::worst [lrange $delays 4 7] max] * 1e9}]]
+    set latch {}
+    foreach clock [list $tc1 $tc2 $tc3 $tc4] edge [list $tl1 $tl2 $tl3 $tl4] {
+        set delay [expr {$edge - $clock}]
+        if {$delay <= 0 || $delay >= 0.5e-6} {
+            error "the latch inputs did not move within the clock's high half after the edge at $clock s"
+        }
+        lappend latch $delay
+    }
+    if {$missing == 0} {
+        puts [format "decision_1mv_ns = %.4f" [expr {[measure::worst [lrange $delays 0 3] max] * 1e9}]]
+        puts [format "decision_100mv_ns = %.4f" [expr {[measure::worst [lrange $delays 4 7] max] * 1e9}]]
+    } else {
+        puts "q_edges_missing = $missing"
+    }
+    puts [format "latch_1mv_ns = %.4f" [expr {[measure::worst [lrange $latch 0 1] max] * 1e9}]]
+    puts [format "latch_100mv_ns = %.4f" [expr {[measure::worst [lrange $latch 2 3] max] * 1e9}]]
     puts "hold_ok = [expr {$high > 0.9 * $supply && $low < 0.1 * $supply}]"
     puts [format "current_ua = %.5f" [expr {-$iavg * 1e6}]]
 }
@@ -226,6 +243,43 @@ proc cmp_offset {folder} {
     set falling [measure::trip [lrange $inputs $half end] [lrange $decisions $half end] [lrange $supplies $half end]]
     puts [format "offset_mv = %.3f" [expr {1e3 * ($rising + $falling) / 2.0}]]
     puts [format "offset_abs_mv = %.3f" [expr {1e3 * abs($rising + $falling) / 2.0}]]
+}
+
+# worst on-resistance of each switch group over the sweep from vssa to vdda; the
+# PMOS-only CMFB switches pass vctl and pbias, so they are judged over the upper half
+proc switch_ron {folder} {
+    set table [measure::table [file join $folder switch_ron.txt]]
+    set levels [measure::column $table level]
+    set supply [lindex [measure::column $table vdda_level] 0]
+    set groups {
+        sense {sense}
+        sum_reset {sum_p_reset sum_n_reset}
+        cf_reset {cf_reset_p cf_reset_n}
+        cf_out {cf_out_p cf_out_n}
+        cc_1 {cc_1}
+        cc_2 {cc_2}
+        cc_4 {cc_4}
+        cc_8 {cc_8}
+        cds {cds_p cds_n}
+        cmfb_out {cmfb_out_p cmfb_out_n}
+        cmfb_vcm {cmfb_vcm_p cmfb_vcm_n}
+    }
+    foreach {group names} $groups {
+        set values {}
+        foreach name $names {
+            lappend values {*}[measure::column $table $name]
+        }
+        puts [format "ron_%s_max_ohm = %.1f" $group [measure::worst $values max]]
+    }
+    set values {}
+    foreach name {cmfb_vctl_p cmfb_vctl_n cmfb_pbias_p cmfb_pbias_n} {
+        foreach level $levels value [measure::column $table $name] {
+            if {$level >= $supply / 2} {
+                lappend values $value
+            }
+        }
+    }
+    puts [format "ron_cmfb_pmos_max_ohm = %.1f" [measure::worst $values max]]
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {
