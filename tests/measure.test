@@ -459,9 +459,9 @@ test offset-missing {a missing table fails} -body {
 # switch groups: every switch 100 ohm except the ones named, over five levels of 1.2 V
 set switch_names {sense sum_p_reset sum_n_reset cf_reset_p cf_reset_n cf_out_p cf_out_n cc_1 cc_2 cc_4 cc_8 cds_p cds_n cmfb_out_p cmfb_out_n cmfb_vcm_p cmfb_vcm_n cmfb_vctl_p cmfb_vctl_n cmfb_pbias_p cmfb_pbias_n}
 proc switch_table {changes} {
-    set text " level vdda_level $::switch_names\n"
+    set text " sweep swept vdda_level $::switch_names\n"
     foreach level {0 0.3 0.6 0.9 1.2} {
-        append text " $level 1.2"
+        append text " $level $level 1.2"
         foreach name $::switch_names {
             set value 100
             if {[dict exists $changes $name $level]} {
@@ -488,7 +488,7 @@ test switch-pmos-half {a PMOS-only switch is judged over the upper half of the s
     regexp -inline {ron_cmfb_pmos_max_ohm = \S+} $output
 } -result {{ron_cmfb_pmos_max_ohm = 300.0}}
 test switch-missing {a table without a switch's column fails} -body {
-    switch_ron [write_folder switch_short switch_ron.txt " level vdda_level sense\n 0 1.2 100\n 1.2 1.2 100\n"]
+    switch_ron [write_folder switch_short switch_ron.txt " sweep swept vdda_level sense\n 0 0 1.2 100\n 1.2 1.2 1.2 100\n"]
 } -returnCodes error -match glob -result {*no vector sum_p_reset*}
 
 set failed $tcltest::numTests(Failed)

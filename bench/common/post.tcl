@@ -249,7 +249,7 @@ proc cmp_offset {folder} {
 # PMOS-only CMFB switches pass vctl and pbias, so they are judged over the upper half
 proc switch_ron {folder} {
     set table [measure::table [file join $folder switch_ron.txt]]
-    set levels [measure::column $table level]
+    set levels [measure::column $table swept]
     set supply [lindex [measure::column $table vdda_level] 0]
     set groups {
         sense {sense}
