@@ -132,3 +132,61 @@ check first never ran. The decks use lt and gt. The check now sits in the post
 script, and a code counts only when both string ends lie within half a segment
 of their taps, the tap voltage lies between them and Vctrl lies within 5 mV of
 it.
+
+Mid-rail switch resistance
+--------------------------
+
+The switch bench (switch_ron) holds each switch of cv_net, cc_bank and ota on
+through its own phase inputs, forces its two terminals 5 mV apart and sweeps
+them together from vssa to vdda. Every switch peaks near 0.63 V at ss_cold,
+where the NMOS side is nearly off and the PMOS side has little gate drive. The
+sense switch is a row of its own (at most 1 kohm). The others are listed below
+with the capacitance that each one charges and the time constant at its worst
+point, against a phase of about 490 ns (`signoff sim signoff/readout.toml
+switch_ron --corner ss_cold` at commit 820159b).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Worst (kohm)
+     - Capacitance (pF)
+     - Time constant (ns)
+   * - sense (XMscn, XMscp), with the 2 kohm lead
+     - 0.84
+     - 6.5
+     - 18
+   * - sum_p and sum_n resets (XMrpn/XMrpp, XMrnn/XMrnp)
+     - 1.67
+     - 17.2 (sum_p at 6 pF), 10 (sum_n)
+     - 29, 17
+   * - C_F reset (XMfrpn, XMfrpp)
+     - 7.35
+     - 2.4
+     - 18
+   * - C_F output switch (XMfopn, XMfopp)
+     - 3.45
+     - 2.4
+     - 8.3
+   * - C_C bottoms to vcm_fe, 1, 2, 4 and 8 units
+     - 15.3, 7.35, 3.41, 1.60
+     - 0.4, 0.8, 1.6, 3.2
+     - 6.1, 5.9, 5.5, 5.1
+   * - CDS (MAZ1, MAZ2)
+     - 1.69
+     - 2.2 (C_CDS)
+     - 3.7
+   * - CMFB plates to outp, outn and vcm (MS0, MS2, MS4, MS6)
+     - 15.9
+     - 0.15
+     - 2.4
+   * - CMFB plates to vctl and pbias, PMOS only (MS1P, MS3P, MS5P, MS7P)
+     - 280 at 0.54 V, 76 at 0.63 V
+     - 0.15
+     - 42, 11
+
+The C_F output switch sits inside the phase-2 loop, so its 8.3 ns adds a pole
+near 19 MHz to the feedback path that the front-end margin must carry. The
+PMOS-only CMFB switches are judged over the upper half of the sweep, since
+vctl and pbias sit there, and they are the slowest switches of the circuit at
+0.54 V.

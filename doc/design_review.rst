@@ -53,10 +53,10 @@ First review
      - Short-channel transmission gates with 0.54 V on both sides were off
        at ss_cold, so the sensor alone needed 780 ns to settle.
      - serious
-     - Mid-rail switches use L of 0.3 um or more. The sense switch is
-       0.55 kohm at ss_cold.
-     - fe_settle at ss_cold with the real sense switch. No switch sweep
-       bench yet.
+     - Mid-rail switches use L of 0.3 um or more. The sense switch is at
+       most 0.84 kohm from vssa to vdda at ss_cold.
+     - switch_ron at ss_cold (own row sense_switch, the other switches in
+       the design notes); fe_settle at ss_cold with the real sense switch.
    * - R6
      - About 600 PSP devices at 2.7 ms an iteration gave 18 minutes for 100
        cycles, and the planned CI runs came to 165 minutes.
