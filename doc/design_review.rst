@@ -158,3 +158,137 @@ cycles then cost 2139 s of CPU at tt with reltol 1e-4 (25 s a cycle, four
 corners side by side on eight cores), against the plan's 4.8 s a cycle, so
 the plan's budget of 100 cycles in 8 minutes is missed by a factor of five.
 The bench now stops at 70 us, 65 edges after reset release.
+
+Mismatch runs
+-------------
+
+`make mc` runs 30 fixed-seed mismatch samples at ss_cold through its own
+configuration (bench/mc.toml), outside CI. The runs below were made on
+2026-12-22.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Over 30 samples
+     - Row
+     - Run
+   * - fine_dac.step_min_mv
+     - 1.090 to 1.195 mV
+     - above 0 mV, met
+     - fine_dac at commit b982c29
+   * - fine_dac.tail_vsd
+     - 0.182 to 0.198 V
+     - at least 0.1 V (plan), met
+     - fine_dac at commit b982c29
+   * - cmp_offset.offset_mv
+     - -10.04 to +9.33 mV, sigma 4.37 mV
+     - at most 25 mV either way (stretch), met
+     - cmp_offset at commit b982c29
+   * - cmp_decision.latch_1mv_ns
+     - 1.23 to 3.20 ns
+     - at most 20 ns, met
+     - cmp_decision at commit 9f26ac3
+
+The comparator's decision is timed at its latch's set and reset inputs, which
+move in every decision. In 23 of the 30 samples the offset exceeded 1 mV, so
+both 1 mV inputs were decided the same way and q did not toggle. In the other
+7 samples q followed the 1 mV inputs within 3.35 to 5.08 ns
+(cmp_decision.decision_1mv_ns).
+
+Crossings
+---------
+
+Each block's shortest bench was run once at the crossings of process, supply,
+temperature and passives that the specification's ranges allow (`make
+crossings`, configuration bench/crossings.toml, at commit 820159b on
+2026-12-22). The passives are typical except where named. Every row held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - OTA gain (dB)
+     - OTA swing (V)
+     - DAC step (mV)
+     - Buffer tail (V)
+     - Buffer margin (deg)
+     - Strict gap (ns)
+     - Decision, 1 mV (ns)
+   * - ss, 1.08 V, -20 C
+     - 66.4
+     - 0.348
+     - 1.227
+     - 0.192
+     - 100.1
+     - 7.74
+     - 3.21
+   * - sf, 1.08 V, -20 C
+     - 66.9
+     - 0.348
+     - 1.231
+     - 0.261
+     - 101.1
+     - 7.04
+     - 2.41
+   * - fs, 1.08 V, -20 C
+     - 66.7
+     - 0.348
+     - 1.224
+     - 0.215
+     - 102.6
+     - 6.93
+     - 2.32
+   * - ff, 1.08 V, 85 C
+     - 64.9
+     - 0.279
+     - 1.155
+     - 0.371
+     - 92.0
+     - 8.65
+     - 1.70
+   * - fs, 1.08 V, 85 C
+     - 64.4
+     - 0.280
+     - 1.199
+     - 0.299
+     - 91.4
+     - 9.19
+     - 2.18
+   * - sf, 1.08 V, 85 C
+     - 64.4
+     - 0.280
+     - 1.216
+     - 0.347
+     - 90.0
+     - 9.20
+     - 2.28
+   * - ss, 1.08 V, 85 C, res and cap bcs
+     - 63.9
+     - 0.282
+     - 1.217
+     - 0.271
+     - 83.9
+     - 10.26
+     - 2.79
+   * - ff, 1.32 V, -20 C, res and cap wcs
+     - 70.0
+     - 0.465
+     - 1.326
+     - 0.419
+     - 104.0
+     - 5.08
+     - 1.15
+   * - Row
+     - 55
+     - 0.25
+     - above 0
+     - 0.1
+     - 60
+     - 5
+     - 20
+
+The strict clock gap has the least margin. It is 5.08 ns against 5 ns at ff
+with wcs passives, and 5.19 ns at the locked ff_cold corner. The buffer's
+margin falls to 83.9 degrees with bcs passives at ss and 85 C, below the
+94.3 degrees of the locked corners, and still above the 60 degree row.
