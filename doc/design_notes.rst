@@ -138,8 +138,9 @@ Mid-rail switch resistance
 
 The switch bench (switch_ron) holds each switch of cv_net, cc_bank and ota on
 through its own phase inputs, forces its two terminals 5 mV apart and sweeps
-them together from vssa to vdda. Every switch peaks near 0.63 V at ss_cold,
-where the NMOS side is nearly off and the PMOS side has little gate drive. The
+them together from vssa to vdda. Every transmission gate peaks near 0.63 V at
+ss_cold, where the NMOS side is nearly off and the PMOS side has little gate
+drive. The
 sense switch is a row of its own (at most 1 kohm). The others are listed below
 with the capacitance that each one charges and the time constant at its worst
 point, against a phase of about 490 ns (`signoff sim signoff/readout.toml
