@@ -166,6 +166,171 @@ proc fe_signal {folder} {
     puts [format "vcm_fe_signal_mv = %.3f" [expr {1e3 * abs($vcm_plus - $vcm_minus) / 2.0}]]
 }
 
+# settled points of the ota's transfer, 55 dB held
+proc ota_dc {folder} {
+    set steps [measure::table [file join $folder ota_steps.txt]]
+    set inputs [measure::column $steps vid]
+    set positive [measure::column $steps vop]
+    set negative [measure::column $steps von]
+    set outputs [lmap plus $positive minus $negative {expr {$plus - $minus}}]
+    puts [format "gain_db = %.4f" [measure::gain_at_zero $inputs $outputs]]
+    puts [format "swing_v = %.5f" [measure::held_swing $inputs $positive $negative [measure::column $steps vref] 55]]
+}
+
+# values of a one-row table by name
+proc row_values {path names} {
+    set table [measure::table $path]
+    set values {}
+    foreach name $names {
+        set column [measure::column $table $name]
+        if {[llength $column] != 1} {
+            error "$path: $name has [llength $column] values, not one"
+        }
+        lappend values [lindex $column 0]
+    }
+    return $values
+}
+
+# non-overlap gaps at both clock edges: at half the swing for each phase against
+# its complement, and strict (10 % of the swing) over all gates of both phases
+proc clkgen_gap {folder} {
+    set names {t2f t2bf t1er t1ebf t2ef t1ef t1f t1bf t2er t2ebf p1_rise p1_fall iavg supply}
+    foreach edge {rise fall} old {2 1} new {1 2} {
+        foreach gate {p. p.b p.e p.eb} {
+            lappend names ${edge}_[string map [list . $old] $gate]_off ${edge}_[string map [list . $new] $gate]_on
+        }
+    }
+    set values [row_values [file join $folder clkgen_edges.txt] $names]
+    foreach name $names value $values {
+        set time($name) $value
+    }
+    set gaps [list [expr {$time(t1er) - $time(t2f)}] [expr {$time(t1ebf) - $time(t2bf)}] \
+        [expr {$time(t2er) - $time(t1f)}] [expr {$time(t2ebf) - $time(t1bf)}]]
+    set leads [list [expr {$time(t1f) - $time(t1ef)}] [expr {$time(t2f) - $time(t2ef)}]]
+    set strict {}
+    foreach edge {rise fall} {
+        set off [lmap name [array names time ${edge}_*_off] {set time($name)}]
+        set on [lmap name [array names time ${edge}_*_on] {set time($name)}]
+        lappend strict [measure::strict_gap $off $on]
+    }
+    puts [format "gap_ns = %.4f" [expr {[measure::worst $gaps min] * 1e9}]]
+    puts [format "gap_max_ns = %.4f" [expr {[measure::worst $gaps max] * 1e9}]]
+    puts [format "gap_strict_ns = %.4f" [expr {[measure::worst $strict min] * 1e9}]]
+    puts [format "lead_ns = %.4f" [expr {[measure::worst $leads min] * 1e9}]]
+    puts [format "edge_ns = %.4f" [expr {[measure::worst [list $time(p1_rise) $time(p1_fall)] max] * 1e9}]]
+    puts [format "power_uw = %.3f" [expr {-$time(iavg) * $time(supply) * 1e6}]]
+}
+
+# decision times after each rising clock edge (1 mV in the first two cycles,
+# 100 mV in the last two): to the edge of q or qb, which exists only where the
+# decision toggles the latch, and to the latch's set or reset input, which exists
+# in every decision
+proc cmp_decision {folder} {
+    set names {tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 tl1 tl2 tl3 tl4 q_held_high q_held_low iavg supply}
+    lassign [row_values [file join $folder cmp_edges.txt] $names] \
+        tc1 tq1 tb1 tc2 tq2 tb2 tc3 tq3 tb3 tc4 tq4 tb4 tl1 tl2 tl3 tl4 high low iavg supply
+    set delays {}
+    set missing 0
+    foreach clock [list $tc1 $tc1 $tc2 $tc2 $tc3 $tc3 $tc4 $tc4] edge [list $tq1 $tb1 $tq2 $tb2 $tq3 $tb3 $tq4 $tb4] {
+        set delay [expr {$edge - $clock}]
+        if {$delay <= 0 || $delay >= 0.5e-6} {
+            incr missing
+        }
+        lappend delays $delay
+    }
+    set latch {}
+    foreach clock [list $tc1 $tc2 $tc3 $tc4] edge [list $tl1 $tl2 $tl3 $tl4] {
+        set delay [expr {$edge - $clock}]
+        if {$delay <= 0 || $delay >= 0.5e-6} {
+            error "the latch inputs did not move within the clock's high half after the edge at $clock s"
+        }
+        lappend latch $delay
+    }
+    if {$missing == 0} {
+        puts [format "decision_1mv_ns = %.4f" [expr {[measure::worst [lrange $delays 0 3] max] * 1e9}]]
+        puts [format "decision_100mv_ns = %.4f" [expr {[measure::worst [lrange $delays 4 7] max] * 1e9}]]
+    } else {
+        puts "q_edges_missing = $missing"
+    }
+    puts [format "latch_1mv_ns = %.4f" [expr {[measure::worst [lrange $latch 0 1] max] * 1e9}]]
+    puts [format "latch_100mv_ns = %.4f" [expr {[measure::worst [lrange $latch 2 3] max] * 1e9}]]
+    puts "hold_ok = [expr {$high > 0.9 * $supply && $low < 0.1 * $supply}]"
+    puts [format "current_ua = %.5f" [expr {-$iavg * 1e6}]]
+}
+
+# settled Vctrl over all 256 codes
+proc fine_dac {folder} {
+    set table [measure::table [file join $folder fine_dac_codes.txt]]
+    set codes [measure::column $table code]
+    set vctrl [measure::column $table vctrl]
+    if {[llength $codes] != 256} {
+        error "[llength $codes] codes in the table, not 256"
+    }
+    set unsettled {}
+    foreach code $codes output $vctrl vdac [measure::column $table vdac] \
+            low [measure::column $table low_end] high [measure::column $table high_end] \
+            supply [measure::column $table supply] {
+        if {![measure::dac_point_settled [expr {int($code)}] $output $vdac $low $high $supply]} {
+            lappend unsettled [expr {int($code)}]
+        }
+    }
+    if {$unsettled ne {}} {
+        error "[llength $unsettled] of 256 operating points failed the DC check (codes [lrange $unsettled 0 9])"
+    }
+    puts [format "step_min_mv = %.5f" [expr {1000 * [measure::smallest_step $vctrl]}]]
+    puts [format "tail_vsd = %.4f" [lindex [measure::column $table tail_vsd] 255]]
+}
+
+# offset as the mean of the trip points of the rising and falling ramps, 0.5 mV apart
+proc cmp_offset {folder} {
+    set table [measure::table [file join $folder cmp_offset_cycles.txt]]
+    set inputs [measure::column $table input]
+    set decisions [measure::column $table decision]
+    set supplies [measure::column $table supply]
+    set half [expr {[llength $inputs] / 2}]
+    set rising [measure::trip [lrange $inputs 0 [expr {$half - 1}]] [lrange $decisions 0 [expr {$half - 1}]] [lrange $supplies 0 [expr {$half - 1}]]]
+    set falling [measure::trip [lrange $inputs $half end] [lrange $decisions $half end] [lrange $supplies $half end]]
+    puts [format "offset_mv = %.3f" [expr {1e3 * ($rising + $falling) / 2.0}]]
+    puts [format "offset_abs_mv = %.3f" [expr {1e3 * abs($rising + $falling) / 2.0}]]
+}
+
+# worst on-resistance of each switch group over the sweep from vssa to vdda; the
+# PMOS-only CMFB switches pass vctl and pbias, so they are judged over the upper half
+proc switch_ron {folder} {
+    set table [measure::table [file join $folder switch_ron.txt]]
+    set levels [measure::column $table swept]
+    set supply [lindex [measure::column $table vdda_level] 0]
+    set groups {
+        sense {sense}
+        sum_reset {sum_p_reset sum_n_reset}
+        cf_reset {cf_reset_p cf_reset_n}
+        cf_out {cf_out_p cf_out_n}
+        cc_1 {cc_1}
+        cc_2 {cc_2}
+        cc_4 {cc_4}
+        cc_8 {cc_8}
+        cds {cds_p cds_n}
+        cmfb_out {cmfb_out_p cmfb_out_n}
+        cmfb_vcm {cmfb_vcm_p cmfb_vcm_n}
+    }
+    foreach {group names} $groups {
+        set values {}
+        foreach name $names {
+            lappend values {*}[measure::column $table $name]
+        }
+        puts [format "ron_%s_max_ohm = %.1f" $group [measure::worst $values max]]
+    }
+    set values {}
+    foreach name {cmfb_vctl_p cmfb_vctl_n cmfb_pbias_p cmfb_pbias_n} {
+        foreach level $levels value [measure::column $table $name] {
+            if {$level >= $supply / 2} {
+                lappend values $value
+            }
+        }
+    }
+    puts [format "ron_cmfb_pmos_max_ohm = %.1f" [measure::worst $values max]]
+}
+
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv bench folder
     if {$folder eq {}} {
