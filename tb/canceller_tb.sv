@@ -121,6 +121,18 @@ module canceller_tb;
         history[0] = next;
     end
 
+    // a code may change only on the edge that starts a reset cycle, so that
+    // no counted phase 2 ever sees a code in transit
+    int code_changes_outside_reset = 0;
+    logic [11:0] code_before = 'x;
+
+    always @(posedge clk) begin
+        #1;
+        if ({coarse, fine} !== code_before && !$isunknown(code_before) && int_rst !== 1'b1)
+            code_changes_outside_reset++;
+        code_before = {coarse, fine};
+    end
+
     function automatic int unknown_outputs();
         logic [16:0] outputs;
         int count;
@@ -268,6 +280,9 @@ module canceller_tb;
         pattern_case("test majority 7 of 13", 1'b1, 4'b1010);
         pattern_case("test majority 6 of 13", 1'b1, 4'b0101);
         pattern_case("normal majority 8191 of 16381", 1'b0, 4'b1001);
+
+        report("codes change only in reset cycles", code_changes_outside_reset,
+               "every coarse or fine change of all cases above");
 
         $display("failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
