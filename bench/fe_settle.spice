@@ -78,7 +78,7 @@ vf10 f10 0 0
 vf11 f11 0 0
 vf12 f12 0 0
 
-.option method=gear reltol=1e-4 acct
+.option method=gear reltol=1e-4 klu acct
 .tran 0.2n 8.6u 0 0.5n uic
 .csparam first_fine = {fine}
 .control

@@ -37,7 +37,7 @@ C {lab_pin.sym} 480 -370 0 0 {name=l9 lab=sense}
 C {lab_pin.sym} 440 -400 0 0 {name=l10 lab=p2b}
 C {lab_pin.sym} 480 -430 0 0 {name=l11 lab=sum_p}
 C {lab_pin.sym} 480 -400 0 0 {name=l12 lab=vdda}
-T {sense to sum_p: 0.55 kohm at ss_cold with 0.54 V on both sides, under the 1 kohm budget} 560 -420 0 0 0.2 0.2 {}
+T {sense to sum_p: at most 0.84 kohm at ss_cold from vssa to vdda, under the 1 kohm budget} 560 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=Mrpn l=0.4e-6 w=8e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 0 {name=l13 lab=sum_p}
 C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=p1e}
