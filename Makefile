@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/readout.toml
 
-.PHONY: all netlist rtl logic check typ review plots test clean core drc lvs pex mc crossings
+.PHONY: all netlist rtl logic check typ corners review plots test clean core drc lvs pex mc crossings
 
 all: netlist rtl
 
@@ -66,6 +66,10 @@ check:
 typ: netlist rtl
 	signoff sim $(CONFIG) coarse_lock --corner tt
 	signoff sim $(CONFIG) power --corner tt
+
+# every bench at every corner of the lock, judged against its rows
+corners: netlist rtl core
+	signoff run $(CONFIG) --only spec
 
 # design-review runs, recorded in doc/design_review.rst
 review: netlist rtl
