@@ -78,7 +78,12 @@ vf10 f10 0 0
 vf11 f11 0 0
 vf12 f12 0 0
 
-.option method=gear reltol=1e-4 klu acct
+.option method=gear reltol=1e-4 acct
+
+* the loop gain's operating point is taken in phase 2 (clk low); at ss_cold the
+* clock generator's inverter chains defeat gmin and source stepping unless the
+* phases start from their phase-2 levels
+.nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0 v(p2e)={vdd} v(p2eb)=0 v(clk)=0
 .tran 0.2n 8.6u 0 0.5n uic
 .csparam first_fine = {fine}
 .control
@@ -329,6 +334,6 @@ let is_im = imag(is)
 let if_re = real(if)
 let if_im = imag(if)
 wrdata loop1p5_current.txt is_re is_im if_re if_im
-rusage all
+
 .endc
 .end

@@ -108,7 +108,6 @@ proc fe_settle {folder} {
     puts [format "pm_1p5pf_deg = %.2f" $margin_small]
     puts [format "beta_1p5pf = %.4f" $beta_small]
     puts [format "pm_deg = %.2f" [expr {min($margin, $margin_small)}]]
-    cpu_time $folder
 }
 
 proc dac_buf_loop {folder} {
