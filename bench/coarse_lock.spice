@@ -36,12 +36,7 @@ xlogic clk rst_n test_mode bit coarse3 coarse2 coarse1 coarse0
 xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 int_rst bit readout
 
-* chgtol 1e-13 raises the charge floor of the truncation error test, which
-* sets the time steps at every clock edge. It saves a third of the Newton
-* iterations and moves the front-end samples by less than 0.1 mV. With it
-* alone the run at tt stopped with "timestep too small" at a phase-1 edge
-* (6.527 us), and 1 Tohm from every node to ground (rshunt) carries it on.
-.option method=gear reltol=1e-4 chgtol=1e-13 rshunt=1e12 klu acct
+.option method=gear reltol=1e-4 klu acct
 .save v(clk) v(bit) v(int_rst) v(coarse_lock) v(coarse3) v(coarse2) v(coarse1) v(coarse0)
 + v(xdut.fe_p) v(xdut.fe_n) v(xdut.xmod.o1p) v(xdut.xmod.o1n) v(xdut.xmod.o2p) v(xdut.xmod.o2n) v(xdut.vctrl)
 + v(vddd) v(mim_scale)
