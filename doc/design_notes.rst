@@ -57,6 +57,13 @@ cards twice, and the second evaluation of every param measure fails. The
 coarse-lock deck therefore measures only times and levels, and its post
 script counts the edges and forms the code error.
 
+With chgtol raised from 1e-14 to 1e-13, which saves a third of the Newton
+iterations, the coarse-lock run stopped with "timestep too small" (a step of
+6.25e-21 s) at tt at 6.527 us, and with 1 Tohm shunts on every node
+(rshunt = 1e12) at ss_hot at 31.54 us, both on a rising edge of phase 1. A
+larger itl4 left the tt run unchanged, iteration for iteration. The deck
+keeps the default chgtol.
+
 Double-injection loop gain
 --------------------------
 

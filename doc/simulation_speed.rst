@@ -1,0 +1,141 @@
+Whole-circuit simulation time
+=============================
+
+The whole-circuit benches run the readout at transistor level with the
+canceller in d_cosim. The coarse_lock deck holds 550 MOS devices (510 in the
+readout and 40 in the kit cells of the bench and of the canceller's outputs),
+and almost all of its CPU time is spent evaluating them at every Newton
+iteration. The cost of a clock cycle is therefore set by the number of time
+points, by the Newton iterations that each of them takes and by the device
+count. The budget is 8 s of one core a cycle at tt.
+
+Time points
+-----------
+
+Each clock edge sets off five bursts of short time steps within 30 ns: the
+bench clock with the canceller's input events, the early phase turning off,
+the late phase turning off, the early phase turning on and the late phase
+turning on. A half cycle takes about 490 time points, 360 of them in the
+first 30 ns after the edge with steps of 5 to 45 ps, and about 90 at the
+5 ns maximum step in the settled part of the phase.
+
+The number of steps in a burst is set by the charge tolerance of the
+truncation error test and not by the speed of the phase edges. Drivers four
+times weaker in clkgen stretched every burst in time, and the number of time
+points fell by 2 % only (run R7 below). A looser charge floor (chgtol)
+shortens the bursts, but the deck then stops at some corners (see Settings).
+
+Settings
+--------
+
+The coarse_lock deck uses these simulator settings.
+
+============  =====  ==============================================
+Setting       Value  Reason
+============  =====  ==============================================
+method        gear   convergence of the SG13G2 MOS at every corner
+reltol        1e-4   reltol 1e-3 stopped at ss_hot and ff_cold
+chgtol        1e-14  default, see below
+solver        KLU    matrix factorisation
+xtrtol        7      puts back the default trtol with XSPICE present
+maximum step  5 ns   settled part of each phase
+============  =====  ==============================================
+
+The default chgtol together with reltol 1e-4 sets a floor of 1e-18 C on the
+charge error allowed at each step, far below the charge that any switch
+moves. Raising chgtol to 1e-13 saves a third of the Newton iterations and
+moves the front-end samples by less than 0.1 mV (run R3), and the full run at
+ss_cold then costs 7.5 s a cycle with the first cut's code. The full run at
+tt, however, stopped with "timestep too small" (a step of 6.25e-21 s) at
+6.527 us, and with 1 Tohm shunts on every node (rshunt = 1e12) the run at
+ss_hot stopped the same way at 31.54 us, both on a rising edge of phase 1. A
+larger itl4 left the tt run unchanged, iteration for iteration. The deck
+keeps the default until the cause of these stops is known.
+
+Circuit
+-------
+
+Two changes remove 44 transistors without changing a function.
+
+=====================  =======  =====  ===================================
+Cell                   Before   After  Change
+=====================  =======  =====  ===================================
+int_net, int_net2      50 each  42     the n side's feedback steering uses
+                                       the p side's NAND gates, since
+                                       NAND(bitb, pi) and NAND(bit, pi) are
+                                       the same signals with bit and bitb
+                                       swapped
+canceller outputs      56       28     kit inverters (sg13g2_inv_1 and, on
+                                       int_rst, sg13g2_inv_2) driven from
+                                       complemented bridges replace the
+                                       buffers, whose output stages are the
+                                       same devices
+=====================  =======  =====  ===================================
+
+Timing runs
+-----------
+
+Timing runs are the coarse_lock deck at tt cut to 12 us (supply ramp, four
+cycles of reset and eight cycles of the first search window), run on one
+thread with ``rusage all``. A 100 nA current into the second integrator's
+positive output fixes the sign of the decisions taken while both integrators
+are held in reset, which otherwise follow numerical noise and give each run
+its own bit history. Front-end samples are the differential front-end output
+at the end of each phase 2 (the rising edge of the bench clock), and
+integrator samples are the differential output of the first integrator at
+the end of phase 1 and of the second at the end of phase 2. Differences are
+the largest over all cycles against run R2. CPU times on the shared machine
+vary by about 10 % between runs, and the iteration counts are exact.
+
+====  ===============================  ======  ==========  ========  ========  =======  ========
+Run   Deck                             CPU, s  Newton      Accepted  Rejected  Front    Integ-
+                                               iterations  points    points    end, mV  rators,
+                                                                                        mV
+====  ===============================  ======  ==========  ========  ========  =======  ========
+R2    first cut                        168.4   54157       11845     3913      --       --
+R3    chgtol 1e-13                     100.2   36728       6771      1675      0.079    0.077
+R4    maximum step 20 ns               165.2   51869       10574     3934      0.043    0.089
+R5    shared steering gates            165.9   53916       11820     3904      0.020    0.039
+R6    canceller output inverters       161.7   54104       11855     3891      0.023    0.008
+R7    clkgen drivers four times        164.6   53905       11641     3846      0.342    0.788
+      weaker
+R8    comparator latch without its     167.0   53321       11720     3842      0.012    see below
+      inverters (-8 MOS)
+R9    chgtol 3e-13                     96.9    30011       5013      1062      2.472    6.631
+R13   two-stage gap chains in clkgen   152.8   51127       11158     3662      0.221    0.485
+      (-8 MOS)
+R10   R13 with the complement drivers  147.3   48779       10806     3582      10.1     see below
+      fed from the chain taps
+R14   R3, R5 and R6 together           98.4    36582       6795      1697      0.066    0.083
+R15   R14 with a 20 ns maximum step    92.1    34330       5449      1766      0.110    0.231
+====  ===============================  ======  ==========  ========  ========  =======  ========
+
+R5 and R6 are taken. R8 decided low on a +4.5 mV input after three low
+decisions, and R10 decided differently from cycle 11 on. The comparator's
+inverter pairs keep the state-dependent input capacitance of the NAND latch
+off the regenerating nodes, so they stay. A front-end shift of a few tenths
+of a millivolt is integrated by the first integrator, so every change of the
+clock edges shows up in the integrator samples. The gap chains of R13 were
+sized (L = 3 um and 2.9 um) to keep the non-overlap gap at 6.33 ns at
+ff_cold (6.25 ns before) and the early lead at 4.25 ns at tt (4.22 ns
+before), and still moved the front-end output, so clkgen is left as it is.
+
+Full runs
+---------
+
+The full coarse_lock bench (70 us) ran through ``signoff sim
+signoff/readout.toml coarse_lock --corner CORNER``, one corner or two at
+once. The first cut's codes at ss_hot, ss_cold and ff_cold are those of the
+sign-off run of commit 95c431f, whose circuit and deck are the first cut's.
+
+========  ==================  ==================  ========================
+Corner    First cut           This cut            CPU a cycle
+========  ==================  ==================  ========================
+tt        code 5, 64 cycles   TT                  12.9 s before, TTCPU now
+ss_hot    code 5, 64 cycles   SH                  SHCPU
+ss_cold   code 5, 64 cycles   SC                  SCCPU
+ff_cold   code 7, 64 cycles   FC                  FCCPU
+========  ==================  ==================  ========================
+
+The budget of 8 s a cycle at tt is not met. The only measured step that
+reaches it is chgtol 1e-13, which stops the run at two of the four corners.
