@@ -42,6 +42,13 @@ and each leaked about 0.47 nA of gate current into the 120 kohm nodes of the
 second string, which bent the steps by about 0.37 mV at ff_cold. The tree now
 uses 0.3 um switches, which also settle faster.
 
+The switch-tree cut still cost 12.9 s a cycle at tt against a budget of 8 s.
+The integrator networks now share their feedback steering gates between the
+two sides, and the canceller drives its outputs through kit inverters from
+complemented bridges, which removes 44 of 594 transistors and brings the
+coarse-lock run at tt to 11.9 s a cycle with the same codes. The budget is
+still missed (Whole-circuit simulation time).
+
 Whole-circuit convergence and measures
 --------------------------------------
 

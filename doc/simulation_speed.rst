@@ -83,32 +83,35 @@ are held in reset, which otherwise follow numerical noise and give each run
 its own bit history. Front-end samples are the differential front-end output
 at the end of each phase 2 (the rising edge of the bench clock), and
 integrator samples are the differential output of the first integrator at
-the end of phase 1 and of the second at the end of phase 2. Differences are
-the largest over all cycles against run R2. CPU times on the shared machine
+the end of phase 1 and of the second at the end of phase 2. Integrator
+updates are the changes of those outputs over one cycle, leaving out the
+cycles that start or end in reset. Differences are the largest over all
+cycles against run R2. CPU times on the shared machine
 vary by about 10 % between runs, and the iteration counts are exact.
 
-====  ===============================  ======  ==========  ========  ========  =======  ========
-Run   Deck                             CPU, s  Newton      Accepted  Rejected  Front    Integ-
-                                               iterations  points    points    end, mV  rators,
-                                                                                        mV
-====  ===============================  ======  ==========  ========  ========  =======  ========
-R2    first cut                        168.4   54157       11845     3913      --       --
-R3    chgtol 1e-13                     100.2   36728       6771      1675      0.079    0.077
-R4    maximum step 20 ns               165.2   51869       10574     3934      0.043    0.089
-R5    shared steering gates            165.9   53916       11820     3904      0.020    0.039
-R6    canceller output inverters       161.7   54104       11855     3891      0.023    0.008
-R7    clkgen drivers four times        164.6   53905       11641     3846      0.342    0.788
+====  ===============================  ======  ==========  ===========  ========  ========  ========
+Run   Deck                             CPU, s  Newton      Accepted,    Front     Integ-    Integ-
+                                               iterations  rejected     end, mV   rator     rator
+                                                           points                 outputs,  updates,
+                                                                                  mV        mV
+====  ===============================  ======  ==========  ===========  ========  ========  ========
+R2    first cut                        168.4   54157       11845, 3913  --        --        --
+R3    chgtol 1e-13                     100.2   36728       6771, 1675   0.079     0.077     0.025
+R4    maximum step 20 ns               165.2   51869       10574, 3934  0.043     0.089     0.022
+R5    shared steering gates            165.9   53916       11820, 3904  0.020     0.039     0.010
+R6    canceller output inverters       161.7   54104       11855, 3891  0.023     0.008     0.003
+R7    clkgen drivers four times        164.6   53905       11641, 3846  0.342     0.788     0.226
       weaker
-R8    comparator latch without its     167.0   53321       11720     3842      0.012    see below
-      inverters (-8 MOS)
-R9    chgtol 3e-13                     96.9    30011       5013      1062      2.472    6.631
-R13   two-stage gap chains in clkgen   152.8   51127       11158     3662      0.221    0.485
+R8    comparator latch without its     167.0   53321       11720, 3842  0.012     a bit     a bit
+      inverters (-8 MOS)                                                          differs   differs
+R9    chgtol 3e-13                     96.9    30011       5013, 1062   2.472     6.631     1.683
+R13   two-stage gap chains in clkgen   152.8   51127       11158, 3662  0.221     0.485     0.117
       (-8 MOS)
-R10   R13 with the complement drivers  147.3   48779       10806     3582      10.1     see below
-      fed from the chain taps
-R14   R3, R5 and R6 together           98.4    36582       6795      1697      0.066    0.083
-R15   R14 with a 20 ns maximum step    92.1    34330       5449      1766      0.110    0.231
-====  ===============================  ======  ==========  ========  ========  =======  ========
+R10   R13 with the complement drivers  147.3   48779       10806, 3582  10.1      a bit     a bit
+      fed from the chain taps                                                     differs   differs
+R14   R3, R5 and R6 together           98.4    36582       6795, 1697   0.066     0.083     0.023
+R15   R14 with a 20 ns maximum step    92.1    34330       5449, 1766   0.110     0.231     0.059
+====  ===============================  ======  ==========  ===========  ========  ========  ========
 
 R5 and R6 are taken. R8 decided low on a +4.5 mV input after three low
 decisions, and R10 decided differently from cycle 11 on. The comparator's
@@ -125,17 +128,33 @@ Full runs
 
 The full coarse_lock bench (70 us) ran through ``signoff sim
 signoff/readout.toml coarse_lock --corner CORNER``, one corner or two at
-once. The first cut's codes at ss_hot, ss_cold and ff_cold are those of the
-sign-off run of commit 95c431f, whose circuit and deck are the first cut's.
+once, on the circuit of R5 and R6 with the first cut's settings. The first
+cut's codes at ss_hot, ss_cold and ff_cold are those of the sign-off run of
+commit 95c431f, whose circuit and deck are the first cut's, and its figures
+at tt come from the same command on the first cut.
 
-========  ==================  ==================  ========================
-Corner    First cut           This cut            CPU a cycle
-========  ==================  ==================  ========================
-tt        code 5, 64 cycles   TT                  12.9 s before, TTCPU now
-ss_hot    code 5, 64 cycles   SH                  SHCPU
-ss_cold   code 5, 64 cycles   SC                  SCCPU
-ff_cold   code 7, 64 cycles   FC                  FCCPU
-========  ==================  ==================  ========================
+========  =================  =================  ===========  ===========
+Corner    First cut          This cut           CPU a cycle  CPU a cycle
+                                                first cut    this cut
+========  =================  =================  ===========  ===========
+tt        code 5, 64 cycles  code 5, 64 cycles  12.9 s       11.9 s
+ss_hot    code 5, 64 cycles  code 5, 64 cycles  --           11.9 s
+ss_cold   code 5, 64 cycles  SCCODE             --           SCCPU
+ff_cold   code 7, 64 cycles  FCCODE             --           FCCPU
+========  =================  =================  ===========  ===========
 
-The budget of 8 s a cycle at tt is not met. The only measured step that
-reaches it is chgtol 1e-13, which stops the run at two of the four corners.
+At tt the two full runs took 315508 and 314530 Newton iterations, with
+68805 and 68747 accepted and 22777 and 22727 rejected time points. All 69
+bit decisions agree. The front-end samples differ by at most 0.038 mV and
+the integrator updates by at most 0.028 mV (56 updates). The integrator
+outputs differ by up to 0.24 mV late in a search window, where 15 updates
+have added up.
+
+With chgtol 1e-13 and rshunt 1e12 the full run at tt took 214504 Newton
+iterations and 9.1 s a cycle, with code 5 in 64 cycles, while other runs
+loaded the machine. With chgtol 1e-13 alone the full run at ss_cold took
+7.5 s a cycle, with code 5 in 64 cycles.
+
+The budget of 8 s a cycle at tt is not met. The circuit changes save about
+8 % of the CPU time, and the only measured step that reaches the budget,
+chgtol 1e-13, stops the run at two corners.
