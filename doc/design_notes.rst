@@ -42,12 +42,13 @@ and each leaked about 0.47 nA of gate current into the 120 kohm nodes of the
 second string, which bent the steps by about 0.37 mV at ff_cold. The tree now
 uses 0.3 um switches, which also settle faster.
 
-The switch-tree cut still cost 12.9 s a cycle at tt against a budget of 8 s.
-The integrator networks now share their feedback steering gates between the
-two sides, and the canceller drives its outputs through kit inverters from
-complemented bridges, which removes 44 of 594 transistors and brings the
-coarse-lock run at tt to 11.9 s a cycle with the same codes. The budget is
-still missed (Whole-circuit simulation time).
+The switch-tree cut still costs 12.9 s a cycle at tt against a budget of 8 s.
+Sharing the feedback steering gates between the two sides of each
+integrator network, and driving the canceller outputs through kit inverters
+from complemented bridges, removed 44 of 594 transistors and brought the
+coarse-lock run at tt to 11.9 s a cycle with the same code, but the run at
+ff_cold then stopped on a phase-1 edge (next section), so both changes were
+withdrawn (Whole-circuit simulation time).
 
 Whole-circuit convergence and measures
 --------------------------------------
@@ -64,12 +65,13 @@ cards twice, and the second evaluation of every param measure fails. The
 coarse-lock deck therefore measures only times and levels, and its post
 script counts the edges and forms the code error.
 
-With chgtol raised from 1e-14 to 1e-13, which saves a third of the Newton
-iterations, the coarse-lock run stopped with "timestep too small" (a step of
-6.25e-21 s) at tt at 6.527 us, and with 1 Tohm shunts on every node
-(rshunt = 1e12) at ss_hot at 31.54 us, both on a rising edge of phase 1. A
-larger itl4 left the tt run unchanged, iteration for iteration. The deck
-keeps the default chgtol.
+The coarse-lock run stopped with "timestep too small" (a step of
+6.25e-21 s) on a rising edge of phase 1 in three runs: at tt with chgtol
+1e-13 (6.527 us), at ss_hot with chgtol 1e-13 and rshunt 1e12 (31.54 us),
+and at ff_cold with the first cut's settings and the 44 transistors above
+removed (49.52 us). A larger itl4, or a bit bridge with hysteresis, left the
+tt run unchanged up to the stop. The cause is not found. The first cut's
+deck and circuit, which went through at every corner in sign-off, are kept.
 
 Double-injection loop gain
 --------------------------

@@ -2,12 +2,13 @@ Whole-circuit simulation time
 =============================
 
 The whole-circuit benches run the readout at transistor level with the
-canceller in d_cosim. The coarse_lock deck holds 550 MOS devices (510 in the
-readout and 40 in the kit cells of the bench and of the canceller's outputs),
+canceller in d_cosim. The coarse_lock deck holds 594 MOS devices (526 in the
+readout and 68 in the kit cells of the bench and of the canceller's outputs),
 and almost all of its CPU time is spent evaluating them at every Newton
 iteration. The cost of a clock cycle is therefore set by the number of time
 points, by the Newton iterations that each of them takes and by the device
-count. The budget is 8 s of one core a cycle at tt.
+count. The budget is 8 s of one core a cycle at tt, and the deck takes
+12.9 s.
 
 Time points
 -----------
@@ -23,7 +24,7 @@ The number of steps in a burst is set by the charge tolerance of the
 truncation error test and not by the speed of the phase edges. Drivers four
 times weaker in clkgen stretched every burst in time, and the number of time
 points fell by 2 % only (run R7 below). A looser charge floor (chgtol)
-shortens the bursts, but the deck then stops at some corners (see Settings).
+shortens the bursts.
 
 Settings
 --------
@@ -35,7 +36,7 @@ Setting       Value  Reason
 ============  =====  ==============================================
 method        gear   convergence of the SG13G2 MOS at every corner
 reltol        1e-4   reltol 1e-3 stopped at ss_hot and ff_cold
-chgtol        1e-14  default, see below
+chgtol        1e-14  default
 solver        KLU    matrix factorisation
 xtrtol        7      puts back the default trtol with XSPICE present
 maximum step  5 ns   settled part of each phase
@@ -44,18 +45,37 @@ maximum step  5 ns   settled part of each phase
 The default chgtol together with reltol 1e-4 sets a floor of 1e-18 C on the
 charge error allowed at each step, far below the charge that any switch
 moves. Raising chgtol to 1e-13 saves a third of the Newton iterations and
-moves the front-end samples by less than 0.1 mV (run R3), and the full run at
-ss_cold then costs 7.5 s a cycle with the first cut's code. The full run at
-tt, however, stopped with "timestep too small" (a step of 6.25e-21 s) at
-6.527 us, and with 1 Tohm shunts on every node (rshunt = 1e12) the run at
-ss_hot stopped the same way at 31.54 us, both on a rising edge of phase 1. A
-larger itl4 left the tt run unchanged, iteration for iteration. The deck
-keeps the default until the cause of these stops is known.
+moves the front-end samples by less than 0.1 mV (run R3).
 
-Circuit
--------
+Stops on the phase-1 edge
+-------------------------
 
-Two changes remove 44 transistors without changing a function.
+Three full runs stopped with "timestep too small" and a step of 6.25e-21 s,
+each on a rising edge of phase 1, where the comparator is strobed and the
+first integrator starts its charge transfer.
+
+========  =========  ===========================================  ===========
+Corner    Stop       Deck                                         Newton
+                                                                  iterations
+========  =========  ===========================================  ===========
+tt        6.527 us   chgtol 1e-13                                 45128
+ss_hot    31.54 us   chgtol 1e-13 and rshunt 1e12                 --
+ff_cold   49.52 us   first cut's settings, circuit of R5 and R6   478568
+========  =========  ===========================================  ===========
+
+The stop at ff_cold comes with the first cut's settings, so it is not caused
+by chgtol. Every change of settings or circuit moves the run onto another
+trajectory, and some trajectories meet the stop. At tt a larger itl4, and a
+separate bit bridge with thresholds at 30 % and 70 % of vddd, left the run
+unchanged iteration for iteration up to the stop. With rshunt 1e12 the tt run
+went through. The deck and the circuit therefore stay as in the first cut,
+which goes through at every corner, until the cause of the stop is found.
+
+Candidate changes
+-----------------
+
+Two changes remove 44 transistors without changing a function. They are
+measured here but not taken, because the run at ff_cold stopped with them.
 
 =====================  =======  =====  ===================================
 Cell                   Before   After  Change
@@ -113,7 +133,7 @@ R14   R3, R5 and R6 together           98.4    36582       6795, 1697   0.066   
 R15   R14 with a 20 ns maximum step    92.1    34330       5449, 1766   0.110     0.231     0.059
 ====  ===============================  ======  ==========  ===========  ========  ========  ========
 
-R5 and R6 are taken. R8 decided low on a +4.5 mV input after three low
+R5 and R6 are the candidate changes above. R8 decided low on a +4.5 mV input after three low
 decisions, and R10 decided differently from cycle 11 on. The comparator's
 inverter pairs keep the state-dependent input capacitance of the NAND latch
 off the regenerating nodes, so they stay. A front-end shift of a few tenths
@@ -128,19 +148,20 @@ Full runs
 
 The full coarse_lock bench (70 us) ran through ``signoff sim
 signoff/readout.toml coarse_lock --corner CORNER``, one corner or two at
-once, on the circuit of R5 and R6 with the first cut's settings. The first
-cut's codes at ss_hot, ss_cold and ff_cold are those of the sign-off run of
-commit 95c431f, whose circuit and deck are the first cut's, and its figures
-at tt come from the same command on the first cut.
+once. The candidate column is the circuit of R5 and R6 with the first cut's
+settings. The first cut's codes at ss_hot, ss_cold and ff_cold are those of
+the sign-off run of commit 95c431f, whose circuit and deck are the ones
+kept, and its figures at tt come from the same command on that circuit.
 
 ========  =================  =================  ===========  ===========
-Corner    First cut          This cut           CPU a cycle  CPU a cycle
-                                                first cut    this cut
+Corner    First cut          Candidate          CPU a cycle  CPU a cycle
+                                                first cut    candidate
 ========  =================  =================  ===========  ===========
 tt        code 5, 64 cycles  code 5, 64 cycles  12.9 s       11.9 s
 ss_hot    code 5, 64 cycles  code 5, 64 cycles  --           11.9 s
 ss_cold   code 5, 64 cycles  SCCODE             --           SCCPU
-ff_cold   code 7, 64 cycles  FCCODE             --           FCCPU
+ff_cold   code 7, 64 cycles  stopped at         --           --
+                             49.52 us
 ========  =================  =================  ===========  ===========
 
 At tt the two full runs took 315508 and 314530 Newton iterations, with
@@ -153,8 +174,8 @@ have added up.
 With chgtol 1e-13 and rshunt 1e12 the full run at tt took 214504 Newton
 iterations and 9.1 s a cycle, with code 5 in 64 cycles, while other runs
 loaded the machine. With chgtol 1e-13 alone the full run at ss_cold took
-7.5 s a cycle, with code 5 in 64 cycles.
+7.5 s a cycle, with code 5 in 64 cycles, on the candidate circuit.
 
-The budget of 8 s a cycle at tt is not met. The circuit changes save about
-8 % of the CPU time, and the only measured step that reaches the budget,
-chgtol 1e-13, stops the run at two corners.
+The budget of 8 s a cycle at tt is not met. The candidate circuit saves
+about 8 % of the CPU time and chgtol 1e-13 about a third, and neither is
+taken while a run can stop on the phase-1 edge.
