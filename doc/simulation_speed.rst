@@ -159,7 +159,7 @@ Corner    First cut          Candidate          CPU a cycle  CPU a cycle
 ========  =================  =================  ===========  ===========
 tt        code 5, 64 cycles  code 5, 64 cycles  12.9 s       11.9 s
 ss_hot    code 5, 64 cycles  code 5, 64 cycles  --           11.9 s
-ss_cold   code 5, 64 cycles  SCCODE             --           SCCPU
+ss_cold   code 5, 64 cycles  code 5, 64 cycles  --           13.0 s
 ff_cold   code 7, 64 cycles  stopped at         --           --
                              49.52 us
 ========  =================  =================  ===========  ===========
