@@ -67,9 +67,10 @@ The stop at ff_cold comes with the first cut's settings, so it is not caused
 by chgtol. Every change of settings or circuit moves the run onto another
 trajectory, and some trajectories meet the stop. At tt a larger itl4, and a
 separate bit bridge with thresholds at 30 % and 70 % of vddd, left the run
-unchanged iteration for iteration up to the stop. With rshunt 1e12 the tt run
-went through. The deck and the circuit therefore stay as in the first cut,
-which goes through at every corner, until the cause of the stop is found.
+unchanged iteration for iteration up to the stop, and so did gmin 1e-10.
+With rshunt 1e12, or with xtrtol 5, the tt run went past the stop. The deck
+and the circuit therefore stay as in the first cut, which went through at
+every corner in sign-off, until the cause of the stop is found.
 
 Candidate changes
 -----------------
