@@ -107,8 +107,8 @@ integrator samples are the differential output of the first integrator at
 the end of phase 1 and of the second at the end of phase 2. Integrator
 updates are the changes of those outputs over one cycle, leaving out the
 cycles that start or end in reset. Differences are the largest over all
-cycles against run R2. CPU times on the shared machine
-vary by about 10 % between runs, and the iteration counts are exact.
+cycles against run R2. CPU times on the shared machine vary by about 10 %
+between runs, and the iteration counts are exact.
 
 ====  ===============================  ======  ==========  ===========  ========  ========  ========
 Run   Deck                             CPU, s  Newton      Accepted,    Front     Integ-    Integ-
@@ -134,9 +134,9 @@ R14   R3, R5 and R6 together           98.4    36582       6795, 1697   0.066   
 R15   R14 with a 20 ns maximum step    92.1    34330       5449, 1766   0.110     0.231     0.059
 ====  ===============================  ======  ==========  ===========  ========  ========  ========
 
-R5 and R6 are the candidate changes above. R8 decided low on a +4.5 mV input after three low
-decisions, and R10 decided differently from cycle 11 on. The comparator's
-inverter pairs keep the state-dependent input capacitance of the NAND latch
+R5 and R6 are the candidate changes above. R8 decided low on a +4.5 mV
+input after three low decisions, and R10 decided differently from cycle 11
+on. The comparator's inverter pairs keep the state-dependent input capacitance of the NAND latch
 off the regenerating nodes, so they stay. A front-end shift of a few tenths
 of a millivolt is integrated by the first integrator, so every change of the
 clock edges shows up in the integrator samples. The gap chains of R13 were
