@@ -137,9 +137,10 @@ R15   R14 with a 20 ns maximum step    92.1    34330       5449, 1766   0.110   
 R5 and R6 are the candidate changes above. R8 decided low on a +4.5 mV
 input after three low decisions, and R10 decided differently from cycle 11
 on. The comparator's inverter pairs keep the state-dependent input
-capacitance of the NAND latch off the regenerating nodes, so they stay. A front-end shift of a few tenths
-of a millivolt is integrated by the first integrator, so every change of the
-clock edges shows up in the integrator samples. The gap chains of R13 were
+capacitance of the NAND latch off the regenerating nodes, so they stay. A
+front-end shift of a few tenths of a millivolt is integrated by the first
+integrator, so every change of the clock edges shows up in the integrator
+samples. The gap chains of R13 were
 sized (L = 3 um and 2.9 um) to keep the non-overlap gap at 6.33 ns at
 ff_cold (6.25 ns before) and the early lead at 4.25 ns at tt (4.22 ns
 before), and still moved the front-end output, so clkgen is left as it is.
