@@ -154,7 +154,8 @@ once. The candidate column is the circuit of R5 and R6 with the first cut's
 settings. The first cut's codes at ss_hot, ss_cold and ff_cold are those of
 the sign-off run of commit 95c431f, whose circuit and deck are the ones
 kept. The first cut's runs at tt, ss_hot and ff_cold were also made with the
-same command on the kept circuit and gave the same codes.
+same command on the kept circuit and gave the same codes. CPU a cycle is the
+bench's cpu_s over its 70 cycles, on a machine shared with other runs.
 
 ========  =================  =================  ===========  ===========
 Corner    First cut          Candidate          CPU a cycle  CPU a cycle
