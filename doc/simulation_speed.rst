@@ -153,7 +153,7 @@ signoff/readout.toml coarse_lock --corner CORNER``, one corner or two at
 once. The candidate column is the circuit of R5 and R6 with the first cut's
 settings. The first cut's codes at ss_hot, ss_cold and ff_cold are those of
 the sign-off run of commit 95c431f, whose circuit and deck are the ones
-kept. The first cut's runs at tt, ss_hot and ff_cold were also made with the
+kept. The first cut's runs at every corner were also made with the
 same command on the kept circuit and gave the same codes. CPU a cycle is the
 bench's cpu_s over its 70 cycles, on a machine shared with other runs.
 
@@ -163,7 +163,7 @@ Corner    First cut          Candidate          CPU a cycle  CPU a cycle
 ========  =================  =================  ===========  ===========
 tt        code 5, 64 cycles  code 5, 64 cycles  12.9 s       11.9 s
 ss_hot    code 5, 64 cycles  code 5, 64 cycles  12.7 s       11.9 s
-ss_cold   code 5, 64 cycles  code 5, 64 cycles  --           13.0 s
+ss_cold   code 5, 64 cycles  code 5, 64 cycles  12.6 s       13.0 s
 ff_cold   code 7, 64 cycles  stopped at         14.5 s       --
                              49.52 us
 ========  =================  =================  ===========  ===========
