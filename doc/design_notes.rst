@@ -42,6 +42,14 @@ and each leaked about 0.47 nA of gate current into the 120 kohm nodes of the
 second string, which bent the steps by about 0.37 mV at ff_cold. The tree now
 uses 0.3 um switches, which also settle faster.
 
+The switch-tree cut still costs 12.9 s a cycle at tt against a budget of 8 s.
+Sharing the feedback steering gates between the two sides of each
+integrator network, and driving the canceller outputs through kit inverters
+from complemented bridges, removed 44 of 594 transistors and brought the
+coarse-lock run at tt to 11.9 s a cycle with the same code, but the run at
+ff_cold then stopped on a phase-1 edge (next section), so both changes were
+withdrawn (Whole-circuit simulation time).
+
 Whole-circuit convergence and measures
 --------------------------------------
 
@@ -56,6 +64,14 @@ With the analysis started from .control alone, ngspice evaluates the .meas
 cards twice, and the second evaluation of every param measure fails. The
 coarse-lock deck therefore measures only times and levels, and its post
 script counts the edges and forms the code error.
+
+The coarse-lock run stopped with "timestep too small" (a step of
+6.25e-21 s) on a rising edge of phase 1 in three runs: at tt with chgtol
+1e-13 (6.527 us), at ss_hot with chgtol 1e-13 and rshunt 1e12 (31.54 us),
+and at ff_cold with the first cut's settings and the 44 transistors above
+removed (49.52 us). A larger itl4, or a bit bridge with hysteresis, left the
+tt run unchanged up to the stop. The cause is not found. The first cut's
+deck and circuit, which went through at every corner in sign-off, are kept.
 
 Double-injection loop gain
 --------------------------

@@ -1,0 +1,185 @@
+Whole-circuit simulation time
+=============================
+
+The whole-circuit benches run the readout at transistor level with the
+canceller in d_cosim. The coarse_lock deck holds 594 MOS devices (526 in the
+readout and 68 in the kit cells of the bench and of the canceller's outputs),
+and almost all of its CPU time is spent evaluating them at every Newton
+iteration. The cost of a clock cycle is therefore set by the number of time
+points, by the Newton iterations that each of them takes and by the device
+count. The budget is 8 s of one core a cycle at tt, and the deck takes
+12.9 s.
+
+Time points
+-----------
+
+Each clock edge sets off five bursts of short time steps within 30 ns: the
+bench clock with the canceller's input events, the early phase turning off,
+the late phase turning off, the early phase turning on and the late phase
+turning on. A half cycle takes about 490 time points, 360 of them in the
+first 30 ns after the edge with steps of 5 to 45 ps, and about 90 at the
+5 ns maximum step in the settled part of the phase.
+
+The number of steps in a burst is set by the charge tolerance of the
+truncation error test and not by the speed of the phase edges. Drivers four
+times weaker in clkgen stretched every burst in time, and the number of time
+points fell by 2 % only (run R7 below). A looser charge floor (chgtol)
+shortens the bursts.
+
+Settings
+--------
+
+The coarse_lock deck uses these simulator settings.
+
+============  =====  ==============================================
+Setting       Value  Reason
+============  =====  ==============================================
+method        gear   convergence of the SG13G2 MOS at every corner
+reltol        1e-4   reltol 1e-3 stopped at ss_hot and ff_cold
+chgtol        1e-14  default
+solver        KLU    matrix factorisation
+xtrtol        7      puts back the default trtol with XSPICE present
+maximum step  5 ns   settled part of each phase
+============  =====  ==============================================
+
+The default chgtol together with reltol 1e-4 sets a floor of 1e-18 C on the
+charge error allowed at each step, far below the charge that any switch
+moves. Raising chgtol to 1e-13 saves a third of the Newton iterations and
+moves the front-end samples by less than 0.1 mV (run R3).
+
+Stops on the phase-1 edge
+-------------------------
+
+Three full runs stopped with "timestep too small" and a step of 6.25e-21 s,
+each on a rising edge of phase 1, where the comparator is strobed and the
+first integrator starts its charge transfer.
+
+========  =========  ===========================================  ===========
+Corner    Stop       Deck                                         Newton
+                                                                  iterations
+========  =========  ===========================================  ===========
+tt        6.527 us   chgtol 1e-13                                 45128
+ss_hot    31.54 us   chgtol 1e-13 and rshunt 1e12                 --
+ff_cold   49.52 us   first cut's settings, circuit of R5 and R6   478568
+========  =========  ===========================================  ===========
+
+The stop at ff_cold comes with the first cut's settings, so it is not caused
+by chgtol. Every change of settings or circuit moves the run onto another
+trajectory, and some trajectories meet the stop. At tt a larger itl4, and a
+separate bit bridge with thresholds at 30 % and 70 % of vddd, left the run
+unchanged iteration for iteration up to the stop, and so did gmin 1e-10.
+With rshunt 1e12, or with xtrtol 5, the tt run went past the stop. The deck
+and the circuit therefore stay as in the first cut, which went through at
+every corner in sign-off, until the cause of the stop is found.
+
+Candidate changes
+-----------------
+
+Two changes remove 44 transistors without changing a function. They are
+measured here but not taken, because the run at ff_cold stopped with them.
+
+=====================  =======  =====  ===================================
+Cell                   Before   After  Change
+=====================  =======  =====  ===================================
+int_net, int_net2      50 each  42     the n side's feedback steering uses
+                                       the p side's NAND gates, since
+                                       NAND(bitb, pi) and NAND(bit, pi) are
+                                       the same signals with bit and bitb
+                                       swapped
+canceller outputs      56       28     kit inverters (sg13g2_inv_1 and, on
+                                       int_rst, sg13g2_inv_2) driven from
+                                       complemented bridges replace the
+                                       buffers, whose output stages are the
+                                       same devices
+=====================  =======  =====  ===================================
+
+Timing runs
+-----------
+
+Timing runs are the coarse_lock deck at tt cut to 12 us (supply ramp, four
+cycles of reset and eight cycles of the first search window), run on one
+thread with ``rusage all``. A 100 nA current into the second integrator's
+positive output fixes the sign of the decisions taken while both integrators
+are held in reset, which otherwise follow numerical noise and give each run
+its own bit history. Front-end samples are the differential front-end output
+at the end of each phase 2 (the rising edge of the bench clock), and
+integrator samples are the differential output of the first integrator at
+the end of phase 1 and of the second at the end of phase 2. Integrator
+updates are the changes of those outputs over one cycle, leaving out the
+cycles that start or end in reset. Differences are the largest over all
+cycles against run R2. CPU times on the shared machine vary by about 10 %
+between runs, and the iteration counts are exact.
+
+====  ===============================  ======  ==========  ===========  ========  ========  ========
+Run   Deck                             CPU, s  Newton      Accepted,    Front     Integ-    Integ-
+                                               iterations  rejected     end, mV   rator     rator
+                                                           points                 outputs,  updates,
+                                                                                  mV        mV
+====  ===============================  ======  ==========  ===========  ========  ========  ========
+R2    first cut                        168.4   54157       11845, 3913  --        --        --
+R3    chgtol 1e-13                     100.2   36728       6771, 1675   0.079     0.077     0.025
+R4    maximum step 20 ns               165.2   51869       10574, 3934  0.043     0.089     0.022
+R5    shared steering gates            165.9   53916       11820, 3904  0.020     0.039     0.010
+R6    canceller output inverters       161.7   54104       11855, 3891  0.023     0.008     0.003
+R7    clkgen drivers four times        164.6   53905       11641, 3846  0.342     0.788     0.226
+      weaker
+R8    comparator latch without its     167.0   53321       11720, 3842  0.012     a bit     a bit
+      inverters (-8 MOS)                                                          differs   differs
+R9    chgtol 3e-13                     96.9    30011       5013, 1062   2.472     6.631     1.683
+R13   two-stage gap chains in clkgen   152.8   51127       11158, 3662  0.221     0.485     0.117
+      (-8 MOS)
+R10   R13 with the complement drivers  147.3   48779       10806, 3582  10.1      a bit     a bit
+      fed from the chain taps                                                     differs   differs
+R14   R3, R5 and R6 together           98.4    36582       6795, 1697   0.066     0.083     0.023
+R15   R14 with a 20 ns maximum step    92.1    34330       5449, 1766   0.110     0.231     0.059
+====  ===============================  ======  ==========  ===========  ========  ========  ========
+
+R5 and R6 are the candidate changes above. R8 decided low on a +4.5 mV
+input after three low decisions, and R10 decided differently from cycle 11
+on. The comparator's inverter pairs keep the state-dependent input
+capacitance of the NAND latch off the regenerating nodes, so they stay. A
+front-end shift of a few tenths of a millivolt is integrated by the first
+integrator, so every change of the clock edges shows up in the integrator
+samples. The gap chains of R13 were
+sized (L = 3 um and 2.9 um) to keep the non-overlap gap at 6.33 ns at
+ff_cold (6.25 ns before) and the early lead at 4.25 ns at tt (4.22 ns
+before), and still moved the front-end output, so clkgen is left as it is.
+
+Full runs
+---------
+
+The full coarse_lock bench (70 us) ran through ``signoff sim
+signoff/readout.toml coarse_lock --corner CORNER``, one corner or two at
+once. The candidate column is the circuit of R5 and R6 with the first cut's
+settings. The first cut's codes at ss_hot, ss_cold and ff_cold are those of
+the sign-off run of commit 95c431f, whose circuit and deck are the ones
+kept. The first cut's runs at every corner were also made with the
+same command on the kept circuit and gave the same codes. CPU a cycle is the
+bench's cpu_s over its 70 cycles, on a machine shared with other runs.
+
+========  =================  =================  ===========  ===========
+Corner    First cut          Candidate          CPU a cycle  CPU a cycle
+                                                first cut    candidate
+========  =================  =================  ===========  ===========
+tt        code 5, 64 cycles  code 5, 64 cycles  12.9 s       11.9 s
+ss_hot    code 5, 64 cycles  code 5, 64 cycles  12.7 s       11.9 s
+ss_cold   code 5, 64 cycles  code 5, 64 cycles  12.6 s       13.0 s
+ff_cold   code 7, 64 cycles  stopped at         14.5 s       --
+                             49.52 us
+========  =================  =================  ===========  ===========
+
+At tt the two full runs took 315508 and 314530 Newton iterations, with
+68805 and 68747 accepted and 22777 and 22727 rejected time points. All 69
+bit decisions agree. The front-end samples differ by at most 0.038 mV and
+the integrator updates by at most 0.028 mV (56 updates). The integrator
+outputs differ by up to 0.24 mV late in a search window, where 15 updates
+have added up.
+
+With chgtol 1e-13 and rshunt 1e12 the full run at tt took 214504 Newton
+iterations and 9.1 s a cycle, with code 5 in 64 cycles, while other runs
+loaded the machine. With chgtol 1e-13 alone the full run at ss_cold took
+7.5 s a cycle, with code 5 in 64 cycles, on the candidate circuit.
+
+The budget of 8 s a cycle at tt is not met. The candidate circuit saves
+about 8 % of the CPU time and chgtol 1e-13 about a third, and neither is
+taken while a run can stop on the phase-1 edge.
