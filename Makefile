@@ -75,6 +75,7 @@ corners: netlist rtl core
 review: netlist rtl
 	signoff sim bench/review.toml fe_code_step --corner tt
 	signoff sim $(CONFIG) fe_signal --corner tt
+	signoff sim bench/review.toml fe_small_step --corner ff_cold
 
 # mismatch samples outside CI, recorded in doc/design_review.rst
 MC := bench/mc.toml

@@ -46,9 +46,9 @@ First review
      - GBW of at least 55 MHz into 2.2 pF (front-end OTA at 280 uA),
        C_CDS at least ten times the OTA input, lead and switch in the budget.
      - fe_settle at every corner, which prints the feedback factor (beta)
-       and GBW (gbw_mhz) of its phase-2 loop gain beside settle_ns. The two
-       are printed only once that loop gain runs, which waits on the
-       phase-margin row (signoff/pending).
+       and GBW (gbw_mhz) of its phase-2 loop gain beside settle_ns: beta
+       0.066 to 0.072 and 69 to 122 MHz at 6 pF, settling in 227 to 315 ns
+       on the schematic.
    * - R5
      - Short-channel transmission gates with 0.54 V on both sides were off
        at ss_cold, so the sensor alone needed 780 ns to settle.
@@ -98,12 +98,11 @@ Second review
        which bends the transfer by dC / (2 (C_F + C_n)): about -33 dB of
        second harmonic at -6 dBFS.
      - serious
-     - Not fixed yet. The summing nodes need an input common-mode loop that
-       holds them near vcm_fe in phase 2, and the model must carry the
-       dC-dependent transfer.
-     - fe_signal: -33.4 dB and a common-mode shift of +-25.4 mV at tt,
-       -32.7 to -34.2 dB over the corners. Unmet and listed on
-       signoff/pending.
+     - Feedback on the sensor side alone (S1 to S4 below): C_F on sum_p,
+       a load capacitor on outn, sum_n held on its own 10 pF.
+     - fe_signal at every corner (own rows fe_second_harmonic and
+       fe_output_cm_even): -66.7 dB and an even common-mode shift of
+       0.07 mV at tt.
    * - C2
      - With 20 kohm of source resistance, the sensor's signal charge moved
        vcm_fe by about +-9 mV at 1 kHz, and VCM multiplies C_S, which gave
@@ -112,8 +111,73 @@ Second review
      - vcm_fe comes from a 5 kohm / 5 kohm rppd divider (2.5 kohm source,
        120 uA) with 40 pF of MIM decoupling. The model's share of the term
        is not built yet.
-     - fe_signal: +-0.97 mV at tt, 0.92 to 0.99 mV over the corners,
-       against an own row of 2 mV.
+     - fe_signal at every corner (own row vcm_fe_signal): 1.47 mV at tt
+       with the sensor-side front end.
+
+Review of the sensor-side front end
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - An input common-mode loop at ss_hot, 6 pF, left 0.18 mV of common
+       mode at 350 ns, which the summing nodes' capacitance imbalance turned
+       into 0.44 mV of differential error.
+     - serious
+     - No input common-mode loop. C_F sits on the sensor side alone and
+       sum_n receives no charge in phase 2.
+     - fe_signal (second harmonic) and fe_settle at 6 pF, every corner.
+   * - S2
+     - sum_n tied hard to vcm_fe made vcm_fe's kick a differential input
+       with a gain of 11.5.
+     - serious
+     - sum_n is reset by a switch matched to sum_p's and holds on 10 pF.
+     - fe_settle at 6 pF at every corner (settle_ns, drift_mv).
+   * - S3
+     - The settling budget kept the first cut's load, so 0.86 mS settled in
+       about 410 ns.
+     - serious
+     - Front-end OTA gm of 1.85 mS at ss_hot (180 uA tail), C_CDS 3 pF.
+     - fe_settle and its pm_deg at every corner, on the schematic and on
+       the extracted core.
+   * - S4
+     - The bottom plates lifted sum_p by 0.35 V within 2 ns, and outn
+       returned through a 15 uA sink and a 30 to 40 ns common-mode loop.
+     - serious
+     - Bottom-plate drivers slowed to the lead's time constant, a larger
+       CMFB-controlled share of the folding source, Cs four times Cc. The
+       sinks carry 30 uA, not a full pull-down (design notes, sensor-side
+       feedback).
+     - fe_settle's cm_350_mv (own row fe_output_cm_settle) and fe_signal's
+       cm_even_mv (own row fe_output_cm_even).
+   * - S5
+     - A phase-2 operating point left the high-gain outputs at a rail.
+     - serious
+     - Floating and high-gain nodes tied through 1 GH to their transient
+       values, checked within 10 mV.
+     - fe_settle (ties_6pf_worst_mv, ties_1p5pf_worst_mv); the small-step
+       check below.
+   * - S6
+     - 730 whole-circuit cycles at 25 s a cycle did not fit a 2-core CI.
+     - serious
+     - Whole-circuit cycles timed against 8 s of one core.
+     - doc/simulation_speed.rst; cpu_s of coarse_lock and power. The 8 s
+       budget is not met (signoff/pending).
+   * - S7
+     - The folding sources gave 82 uA against 85 uA, so the output common
+       mode sat 8 mV low and the differential output 16 mV off.
+     - moderate
+     - Folding sources sized to the folding current (vctl within 2.4 mV of
+       pbias at tt), matched sum_n reset.
+     - fe_settle's step from the autozeroed output (design notes); the
+       tester's reading of C waits for the scan.
 
 Review runs
 -----------
@@ -146,6 +210,17 @@ Codes 12 to 15 were not reached in that run, which stopped at the bench's
 30-minute limit. The step is 0.19 V a code against 0.20 V for an ideal
 charge amplifier, because the summing nodes share a common-mode shift (case
 C1). The vcm_fe figure at 6 pF, code 15 and ss_hot has not been run.
+
+**S5, loop margin against a small step.** The front end of fe_settle, without
+its fixtures, settled for five cycles and then took 2 fC (1 uA for 2 ns) into
+sum_p 230 ns into the sixth phase 2 (`signoff sim bench/review.toml
+fe_small_step --corner ff_cold`, the corner of the highest feedback factor).
+The differential output moved to its peak without overshoot or ringing,
+-1.21 mV at 84 ns with 6 pF and -1.66 mV at 53 ns with 1.5 pF, and then
+relaxed by 0.13 and 0.37 mV over the next 150 ns while the common-mode loop
+recentred the outputs. A loop with 60 degrees of margin would overshoot by
+about 9 %, so the run agrees with the 95 to 106 degrees that fe_settle takes
+from its fixtures.
 
 **R6, run time of the whole circuit.** Ten-cycle runs of the whole readout
 with the canceller in d_cosim were timed on one core of a loaded machine. With

@@ -110,6 +110,32 @@ proc fe_settle {folder} {
     puts [format "pm_deg = %.2f" [expr {min($margin, $margin_small)}]]
 }
 
+# response to a small charge late in a settled phase 2: its peak and its value
+# 200 ns on, for each sensor
+proc fe_small_step {folder} {
+    foreach {name label} {small_step 6pf small_step_1p5pf 1p5pf} {
+        set table [measure::table [file join $folder ${name}.txt]]
+        set times [measure::column $table time]
+        set values [measure::column $table vd]
+        set base [measure::value_at $times $values 6.249e-6]
+        set peak 0
+        set peak_time 0
+        foreach time $times value $values {
+            if {$time < 6.25e-6 || $time > 6.45e-6} {
+                continue
+            }
+            if {abs($value - $base) > abs($peak)} {
+                set peak [expr {$value - $base}]
+                set peak_time [expr {$time - 6.25e-6}]
+            }
+        }
+        set late [expr {[measure::value_at $times $values 6.45e-6] - $base}]
+        puts [format "peak_${label}_mv = %.4f" [expr {$peak * 1e3}]]
+        puts [format "peak_${label}_ns = %.1f" [expr {$peak_time * 1e9}]]
+        puts [format "late_${label}_mv = %.4f" [expr {$late * 1e3}]]
+    }
+}
+
 proc dac_buf_loop {folder} {
     set figures {}
     foreach code {0 255} {
@@ -150,6 +176,11 @@ proc coarse_lock {folder} {
     puts "code = $code"
     puts "ideal_code = $ideal"
     puts "code_error = [expr {abs($code - $ideal)}]"
+    cpu_time $folder
+}
+
+# mean analog power comes from the deck's own measures; the post adds its cost
+proc power {folder} {
     cpu_time $folder
 }
 
