@@ -166,6 +166,149 @@ proc fe_signal {folder} {
     puts [format "vcm_fe_signal_mv = %.3f" [expr {1e3 * abs($vcm_plus - $vcm_minus) / 2.0}]]
 }
 
+# every window in which a clock is high and then falls, as {start end} pairs,
+# with the edges placed as in measure::last_high
+proc high_windows {times clock} {
+    set low [tcl::mathfunc::min {*}$clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    if {$high - $low <= 0} {
+        error "the clock never switches"
+    }
+    set level [expr {($low + $high) / 2.0}]
+    set top [expr {$low + 0.98 * ($high - $low)}]
+    set windows {}
+    set start {}
+    set last_top {}
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set before [lindex $clock [expr {$index - 1}]]
+        set after [lindex $clock $index]
+        if {$after >= $top} {
+            set last_top [lindex $times $index]
+        }
+        if {$before < $level && $after >= $level} {
+            set start [lindex $times $index]
+        } elseif {$before >= $level && $after < $level && $start ne {}} {
+            lappend windows [list $start $last_top]
+            set start {}
+        }
+    }
+    if {$windows eq {}} {
+        error "the clock never completes a high window"
+    }
+    return $windows
+}
+
+# first time a rising supply reaches a share of its final value
+proc supply_reaches {times supply share} {
+    set level [expr {$share * [lindex $supply end]}]
+    set previous {}
+    foreach time $times value $supply {
+        if {$value >= $level} {
+            if {$previous eq {}} {
+                return $time
+            }
+            lassign $previous time0 value0
+            return [expr {$time0 + ($time - $time0) * ($level - $value0) / ($value - $value0)}]
+        }
+        set previous [list $time $value]
+    }
+    error "the supply never reaches [format %.0f [expr {$share * 100}]] % of its final value"
+}
+
+# first sample time from which every later sample lies within +-band
+proc settled_from {times values band} {
+    if {[llength $times] == 0 || [llength $times] != [llength $values]} {
+        error "no samples to judge"
+    }
+    if {abs([lindex $values end]) > $band} {
+        error "the last sample lies [format %.1f [expr {[lindex $values end] * 1e3}]] mV out, outside the band"
+    }
+    set from [lindex $times 0]
+    set outside 0
+    foreach time $times value $values {
+        if {abs($value) > $band} {
+            set outside 1
+        } elseif {$outside} {
+            set from $time
+            set outside 0
+        }
+    }
+    return $from
+}
+
+# output common mode of each OTA against its reference, taken at the end of
+# every phase: the switching edges kick it by tens of millivolts every cycle,
+# and the next stage samples it only as a phase ends
+proc startup {folder} {
+    set table [measure::table [file join $folder startup.txt]]
+    set times [measure::column $table time]
+    set ready [supply_reaches $times [measure::column $table supply] 0.9]
+    set ends {}
+    foreach phase {phase1 phase2} {
+        foreach window [high_windows $times [measure::column $table $phase]] {
+            lappend ends [lindex $window 1]
+        }
+    }
+    set ends [lsort -real $ends]
+    set worst 0
+    foreach name {fe int1 int2} {
+        set values [measure::column $table $name]
+        set samples [lmap end $ends {measure::value_at $times $values $end}]
+        set from [settled_from $ends $samples 0.02]
+        set settle [expr {max(0.0, $from - $ready)}]
+        puts [format "settle_${name}_us = %.3f" [expr {$settle * 1e6}]]
+        set worst [expr {max($worst, $settle)}]
+    }
+    puts [format "settle_us = %.3f" [expr {$worst * 1e6}]]
+    cpu_time $folder
+}
+
+# Vctrl at each end of phase 1 against its value before the clock starts
+proc kick_of {table} {
+    set times [measure::column $table time]
+    set vctrl [measure::column $table vctrl]
+    set windows [high_windows $times [measure::column $table phase1]]
+    set first [lindex $windows 0 0]
+    set settled [measure::value_at $times $vctrl [expr {$first - 20e-9}]]
+    set earlier [measure::value_at $times $vctrl [expr {$first - 1.02e-6}]]
+    if {abs($settled - $earlier) > 1e-4} {
+        error "Vctrl still moves [format %.3f [expr {($settled - $earlier) * 1e3}]] mV in the microsecond before the clock"
+    }
+    set worst 0
+    foreach window $windows {
+        set end [lindex $window 1]
+        set worst [expr {max($worst, abs([measure::value_at $times $vctrl $end] - $settled))}]
+    }
+    return [list $worst $settled]
+}
+
+proc vctrl_kick {folder} {
+    set worst 0
+    foreach code {0 255} {
+        lassign [kick_of [measure::table [file join $folder code$code.txt]]] kick settled
+        puts [format "vctrl_code${code}_v = %.5f" $settled]
+        puts [format "kick_code${code}_mv = %.4f" [expr {$kick * 1e3}]]
+        set worst [expr {max($worst, $kick)}]
+    }
+    puts [format "kick_mv = %.4f" [expr {$worst * 1e3}]]
+    cpu_time $folder
+}
+
+# integrator 1 in phase 1 and integrator 2 in phase 2
+proc int_loop {folder} {
+    set margins {}
+    foreach name {int1 int2} phase {phase1 phase2} {
+        fixtures $folder ties_$phase 0.01
+        lassign [loop_figures $folder $name] crossing margin beta
+        puts [format "pm_${name}_deg = %.2f" $margin]
+        puts [format "ugf_${name}_mhz = %.3f" [expr {$crossing / 1e6}]]
+        puts [format "beta_${name} = %.4f" $beta]
+        lappend margins $margin
+    }
+    puts [format "pm_deg = %.2f" [tcl::mathfunc::min {*}$margins]]
+    cpu_time $folder
+}
+
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv bench folder
     if {$folder eq {}} {

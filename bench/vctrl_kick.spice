@@ -1,0 +1,70 @@
+vctrl_kick: Vctrl at the end of phase 1 against its settled value, fine codes 0 and 255
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include common/codes.spice
+.include ../spice/frontend.spice
+.include ../spice/fine_dac.spice
+.param vddd=1.2
+
+* coarse codes that keep the front end in its range at fine codes 0 and 255
+.param mim = {cap_carea/1.5e-15}
+.param node = 3.55
+.param coarse = {max(0, min(15, floor((0.5*node - 0.85*mim)/(0.2*mim) + 0.5)))}
+.param coarse_top = {max(0, min(15, floor((0.5*node - (0.85 - 0.3*255/256)*mim)/(0.2*mim) + 0.5)))}
+.csparam coarse_top = {coarse_top}
+
+* the clock stays low (phase 2, C_A on vdda) for 6 us, so Vctrl settles with
+* C_A not switching before the first phase 1
+vdda vdda 0 pwl(0 0 0.5u {vdd})
+vddd vddd 0 pwl(0 0 0.5u {vddd})
+iref vdda ibias 10u
+vclk clk_in 0 pulse(0 {vddd} 6u 2n 2n 0.498u 1u)
+xclkbuf clk clk_in vddd 0 sg13g2_buf_4
+xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 clkgen
+xbias ibias iref_fe iref_int1 iref_int2 iref_buf vdda 0 bias
+xvcm vdda 0 vcm_fe vcm_mod vcm_ref
+
+xcodes coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vddd 0
++ code_source coarse={coarse} fine=0 vlogic={vddd}
+xfine fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vctrl iref_buf vdda 0 fine_dac
+
+* 3.0 pF sensor through its 2 kohm lead, 0.5 pF of pad
+csensor plate 0 3p
+rlead plate sense 2k
+cpad sense 0 0.5p
+
+xfe sense fe_p fe_n vctrl coarse3 coarse2 coarse1 coarse0 vcm_fe iref_fe
++ p1 p1b p1e p1eb p2 p2b vdda 0 frontend
+
+.option method=gear reltol=1e-4 acct
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vctrl) v(p1) v(vddd)
+tran 0.2n 10.6u 0 2n uic
+let phase1 = v(p1)
+wrdata code0.txt vctrl phase1
+
+* code 255 on its own coarse code, set through the code sources so that the
+* run's accounting covers both transients
+let logic = v(vddd)[length(v(vddd)) - 1]
+foreach bit 7 6 5 4 3 2 1 0
+  alter @v.xcodes.vf{$bit}[dc] = $&logic
+end
+let rest = coarse_top
+let bit = 3
+foreach weight 8 4 2 1
+  let high = floor(rest/$weight)
+  let rest = rest - $weight*high
+  let level = high*logic
+  set index = "$&bit"
+  alter @v.xcodes.vc{$index}[dc] = $&level
+  let bit = bit - 1
+end
+tran 0.2n 10.6u 0 2n uic
+let phase1 = v(p1)
+wrdata code255.txt vctrl phase1
+rusage all
+.endc
+.end
