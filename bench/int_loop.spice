@@ -153,8 +153,14 @@ foreach node $ties
   let tied[index] = v($node)
   let index = index + 1
 end
+* the op plot's one-point scale refuses a longer vector under
+* wr_singlescale, so the fixtures' table is written from a plot of its own
+set op_plot = $curplot
+setplot new
 let held = {$held_plot}.held1
+let tied = {$op_plot}.tied
 wrdata ties_phase1.txt held tied
+setplot $op_plot
 alter @vinj1p[acmag] = 0.5
 alter @vinj1n[acmag] = 0.5
 alter @vinj1n[acphase] = 180
@@ -202,8 +208,12 @@ foreach node $ties
   let tied[index] = v($node)
   let index = index + 1
 end
+set op_plot = $curplot
+setplot new
 let held = {$held_plot}.held2
+let tied = {$op_plot}.tied
 wrdata ties_phase2.txt held tied
+setplot $op_plot
 alter @vinj2p[acmag] = 0.5
 alter @vinj2n[acmag] = 0.5
 alter @vinj2n[acphase] = 180

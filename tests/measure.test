@@ -242,6 +242,262 @@ test before-empty {a time before the second sample fails} -body {
     measure::before {0 1 2} {5 6 7} 0.5
 } -returnCodes error -match glob -result {no samples before*}
 
+# output of a script, captured
+proc with_output {script} {
+    set saved [info commands ::puts_original]
+    rename ::puts ::puts_original
+    set ::captured {}
+    proc ::puts {args} {
+        if {[llength $args] == 1} {
+            append ::captured [lindex $args 0] "\n"
+        } else {
+            ::puts_original {*}$args
+        }
+    }
+    set code [catch {uplevel 1 $script} message options]
+    rename ::puts {}
+    rename ::puts_original ::puts
+    if {$code} {
+        return -options $options $message
+    }
+    return $::captured
+}
+
+# clock windows, supply ramp and settling for start-up and the Vctrl kick
+source [file join $here .. bench common post.tcl]
+proc write_columns {path names columns} {
+    set channel [open $path w]
+    puts $channel " [join $names { }]"
+    foreach row [lmap index [lsearch -all [lindex $columns 0] *] {lmap column $columns {lindex $column $index}}] {
+        puts $channel " [join $row { }]"
+    }
+    close $channel
+}
+test windows-all {every completed high window is found, in order} -body {
+    set square_times {}
+    set square {}
+    for {set index 0} {$index < 400} {incr index} {
+        lappend square_times [expr {$index * 1e-8}]
+        lappend square [expr {fmod($index * 1e-8, 1e-6) < 0.5e-6 ? 0.0 : 1.2}]
+    }
+    set ends [lmap window [high_windows $square_times $square] {format %.2e [lindex $window 1]}]
+    list [llength $ends] [lindex $ends 0] [lindex $ends end]
+} -result {3 9.90e-07 2.99e-06}
+test windows-open {a clock that never falls fails} -body {
+    high_windows {0 1 2 3} {0 0 1.2 1.2}
+} -returnCodes error -match glob -result {*never completes*}
+test windows-flat {a clock that never switches fails} -body {
+    high_windows {0 1 2} {0.6 0.6 0.6}
+} -returnCodes error -match glob -result {*never switches}
+test supply-ninety {a 0.5 us ramp to 1.2 V reaches 90 % at 0.45 us} -body {
+    format %.3e [supply_reaches {0 0.25e-6 0.5e-6 1e-6} {0 0.6 1.2 1.2} 0.9]
+} -result 4.500e-07
+test supply-none {a supply that stays at zero fails} -body {
+    supply_reaches {0 1 2} {0 0 0} 0.9
+} -returnCodes error -match glob -result {*no supply*}
+test settled-last-out {the first sample after the last one outside the band counts} -body {
+    settled_from {1 2 3 4 5 6} {0.05 0.01 -0.03 0.01 0.019 -0.019} 0.02
+} -result 4
+test settled-inside {samples all inside settle at the first} -body {
+    settled_from {1 2 3} {0.01 -0.01 0.0} 0.02
+} -result 1
+test settled-end-out {a last sample outside the band fails} -body {
+    settled_from {1 2 3} {0.0 0.0 -0.021} 0.02
+} -returnCodes error -match glob -result {*outside the band}
+test settled-empty {no samples fail} -body {
+    settled_from {} {} 0.02
+} -returnCodes error -match glob -result {no samples*}
+
+# start-up: common modes that leave the band for the last time at known phase ends
+proc startup_case {folder fe int1 int2} {
+    set names {time supply fe int1 int2 phase1 phase2}
+    set columns [lrepeat 7 {}]
+    for {set index 0} {$index <= 3000} {incr index} {
+        set time [expr {$index * 1e-8}]
+        set supply [expr {min(1.2, 1.2 * $time / 0.5e-6)}]
+        set phase [expr {fmod($time, 1e-6) >= 0.5e-6}]
+        set row [list $time $supply]
+        foreach last [list $fe $int1 $int2] {
+            lappend row [expr {$time < $last ? 0.05 : 0.01}]
+        }
+        lappend row [expr {1.2 * $phase}] [expr {1.2 * !$phase}]
+        set column 0
+        foreach value $row {
+            lset columns $column [linsert [lindex $columns $column] end $value]
+            incr column
+        }
+    }
+    write_columns [file join $folder startup.txt] $names $columns
+    set channel [open [file join $folder run.log] w]
+    puts $channel "Total analysis time (seconds) = 10.0"
+    close $channel
+}
+test startup-worst-last {the OTA that settles last sets the figure} -body {
+    set folder [makeDirectory startup_a]
+    startup_case $folder 5.2e-6 12.3e-6 8.1e-6
+    startup $folder
+} -output "settle_fe_us = 5.040\nsettle_int1_us = 12.040\nsettle_int2_us = 8.040\nsettle_us = 12.040\ncpu_s = 10.0\n"
+test startup-worst-first {the same with the order of the OTAs swapped} -body {
+    set folder [makeDirectory startup_b]
+    startup_case $folder 12.3e-6 5.2e-6 8.1e-6
+    startup $folder
+} -output "settle_fe_us = 12.040\nsettle_int1_us = 5.040\nsettle_int2_us = 8.040\nsettle_us = 12.040\ncpu_s = 10.0\n"
+test startup-never {a common mode outside the band at the end fails} -body {
+    set folder [makeDirectory startup_c]
+    startup_case $folder 5.2e-6 40e-6 8.1e-6
+    startup $folder
+} -output * -returnCodes error -match glob -result {*outside the band}
+test startup-missing {a run without its table fails} -body {
+    startup [makeDirectory startup_d]
+} -returnCodes error -match glob -result {*no such table}
+
+# Vctrl kick: a settled level, then phase-1 ends at known distances from it
+proc kick_case {path offsets {drift 0}} {
+    set columns [lrepeat 3 {}]
+    for {set index 0} {$index <= 1100} {incr index} {
+        set time [expr {$index * 1e-8}]
+        set vctrl [expr {0.3 + $drift * $time / 6e-6}]
+        set phase 0.0
+        if {$time >= 6e-6} {
+            set cycle [expr {int(($time - 6e-6) / 1e-6)}]
+            set inside [expr {fmod($time - 6e-6, 1e-6)}]
+            if {$inside < 0.5e-6} {
+                set phase 1.2
+                set vctrl [expr {0.3 + $drift + ($inside < 0.1e-6 ? -0.05 : [lindex $offsets $cycle])}]
+            }
+        }
+        foreach column {0 1 2} value [list $time $vctrl $phase] {
+            lset columns $column [linsert [lindex $columns $column] end $value]
+        }
+    }
+    write_columns $path {time vctrl phase1} $columns
+}
+proc kick_log {folder} {
+    set channel [open [file join $folder run.log] w]
+    puts $channel "Total analysis time (seconds) = 51.8"
+    close $channel
+}
+test kick-worst-255 {the worst phase-1 end of the worse code is the figure} -body {
+    set folder [makeDirectory kick_a]
+    kick_case [file join $folder code0.txt] {2e-4 -3e-4 1e-4 1e-4 1e-4}
+    kick_case [file join $folder code255.txt] {1e-4 -6e-4 2e-4 1e-4 1e-4}
+    kick_log $folder
+    vctrl_kick $folder
+} -output "vctrl_code0_v = 0.30000\nkick_code0_mv = 0.3000\nvctrl_code255_v = 0.30000\nkick_code255_mv = 0.6000\nkick_mv = 0.6000\ncpu_s = 51.8\n"
+test kick-worst-0 {the same with the codes swapped} -body {
+    set folder [makeDirectory kick_b]
+    kick_case [file join $folder code0.txt] {1e-4 -6e-4 2e-4 1e-4 1e-4}
+    kick_case [file join $folder code255.txt] {2e-4 -3e-4 1e-4 1e-4 1e-4}
+    kick_log $folder
+    vctrl_kick $folder
+} -output "vctrl_code0_v = 0.30000\nkick_code0_mv = 0.6000\nvctrl_code255_v = 0.30000\nkick_code255_mv = 0.3000\nkick_mv = 0.6000\ncpu_s = 51.8\n"
+test kick-drift {Vctrl still moving before the clock fails} -body {
+    set folder [makeDirectory kick_c]
+    kick_case [file join $folder code0.txt] {1e-4 1e-4 1e-4 1e-4 1e-4} 1e-3
+    kick_case [file join $folder code255.txt] {1e-4 1e-4 1e-4 1e-4 1e-4}
+    kick_log $folder
+    vctrl_kick $folder
+} -output * -returnCodes error -match glob -result {*still moves*}
+test kick-missing {a missing code table fails} -body {
+    set folder [makeDirectory kick_d]
+    kick_case [file join $folder code0.txt] {1e-4 1e-4 1e-4 1e-4 1e-4}
+    vctrl_kick $folder
+} -output * -returnCodes error -match glob -result {*code255.txt: no such table}
+
+# loop tables of a known two-pole loop: with Zo/Zi = 1, Tv = Ti = 2T + 1
+proc loop_case {folder name second} {
+    set voltage [lrepeat 7 {}]
+    set current [lrepeat 5 {}]
+    for {set index 0} {$index <= 120} {incr index} {
+        set frequency [expr {10 ** (3 + $index * 0.05)}]
+        set first [list 1.0 [expr {$frequency / 1e3}]]
+        set pole [list 1.0 [expr {$frequency / $second}]]
+        lassign [measure::complex_divide {1000.0 0.0} [measure::complex_multiply $first $pole]] re im
+        set tv_re [expr {2 * $re + 1}]
+        set tv_im [expr {2 * $im}]
+        foreach column {0 1 2 3 4 5 6} value [list $frequency [expr {-$tv_re}] [expr {-$tv_im}] 1.0 0.0 0.5 0.0] {
+            lset voltage $column [linsert [lindex $voltage $column] end $value]
+        }
+        foreach column {0 1 2 3 4} value [list $frequency $tv_re $tv_im 1.0 0.0] {
+            lset current $column [linsert [lindex $current $column] end $value]
+        }
+    }
+    write_columns [file join $folder ${name}_voltage.txt] {frequency vo_re vo_im vf_re vf_im va_re va_im} $voltage
+    write_columns [file join $folder ${name}_current.txt] {frequency is_re is_im if_re if_im} $current
+}
+proc ties_case {folder name {offset 0.002}} {
+    write_columns [file join $folder ${name}.txt] {held held tied} \
+        [list {0.6 0.45} {0.6 0.45} [list [expr {0.6 + $offset}] 0.449]]
+}
+proc margin_of {second} {
+    set low 1e5
+    set high 1e9
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {1000.0 / hypot(1.0, $middle / 1e3) / hypot(1.0, $middle / $second)}]
+        if {$magnitude > 1} {set low $middle} else {set high $middle}
+    }
+    return [expr {180 - atan($low / 1e3) * 180 / acos(-1) - atan($low / $second) * 180 / acos(-1)}]
+}
+proc printed {output name} {
+    regexp -line "^$name = (\\S+)" $output -> value
+    return $value
+}
+test int-worst-second {the integrator with the lower margin sets pm_deg} -body {
+    set folder [makeDirectory int_a]
+    loop_case $folder int1 30e6
+    loop_case $folder int2 1e6
+    ties_case $folder ties_phase1
+    ties_case $folder ties_phase2
+    kick_log $folder
+    set output [with_output {int_loop $folder}]
+    list [expr {abs([printed $output pm_int1_deg] - [margin_of 30e6]) < 0.5}] \
+        [expr {abs([printed $output pm_int2_deg] - [margin_of 1e6]) < 0.5}] \
+        [expr {[printed $output pm_deg] == [printed $output pm_int2_deg]}]
+} -result {1 1 1}
+test int-worst-first {the same with the integrators swapped} -body {
+    set folder [makeDirectory int_b]
+    loop_case $folder int1 1e6
+    loop_case $folder int2 30e6
+    ties_case $folder ties_phase1
+    ties_case $folder ties_phase2
+    kick_log $folder
+    set output [with_output {int_loop $folder}]
+    expr {[printed $output pm_deg] == [printed $output pm_int1_deg] && [printed $output pm_deg] < 60}
+} -result 1
+test int-fixture {a fixture 20 mV off its transient value fails} -body {
+    set folder [makeDirectory int_c]
+    loop_case $folder int1 30e6
+    loop_case $folder int2 30e6
+    ties_case $folder ties_phase1
+    ties_case $folder ties_phase2 0.02
+    kick_log $folder
+    with_output {int_loop $folder}
+} -returnCodes error -match glob -result {*from its transient value}
+test cmfb-worst {the common-mode loop with the lowest margin sets pm_deg, wherever it stands} -body {
+    set results {}
+    foreach order {{1e6 30e6 30e6} {30e6 1e6 30e6} {30e6 30e6 1e6}} {
+        set folder [makeDirectory cmfb_[llength $results]]
+        foreach name {cm_fe cm_int1 cm_int2} second $order {
+            loop_case $folder $name $second
+        }
+        ties_case $folder ties_phase1
+        ties_case $folder ties_phase2
+        kick_log $folder
+        set output [with_output {cmfb_loop $folder}]
+        lappend results [expr {abs([printed $output pm_deg] - [margin_of 1e6]) < 0.5}]
+    }
+    set results
+} -result {1 1 1}
+test cmfb-missing {a missing loop table fails} -body {
+    set folder [makeDirectory cmfb_missing]
+    loop_case $folder cm_fe 30e6
+    loop_case $folder cm_int1 30e6
+    ties_case $folder ties_phase1
+    ties_case $folder ties_phase2
+    with_output {cmfb_loop $folder}
+} -returnCodes error -match glob -result {*cm_int2_voltage.txt: no such table}
+
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)
 cleanupTests

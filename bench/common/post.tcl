@@ -200,6 +200,9 @@ proc high_windows {times clock} {
 
 # first time a rising supply reaches a share of its final value
 proc supply_reaches {times supply share} {
+    if {[lindex $supply end] <= 0} {
+        error "no supply"
+    }
     set level [expr {$share * [lindex $supply end]}]
     set previous {}
     foreach time $times value $supply {
@@ -303,6 +306,21 @@ proc int_loop {folder} {
         puts [format "pm_${name}_deg = %.2f" $margin]
         puts [format "ugf_${name}_mhz = %.3f" [expr {$crossing / 1e6}]]
         puts [format "beta_${name} = %.4f" $beta]
+        lappend margins $margin
+    }
+    puts [format "pm_deg = %.2f" [tcl::mathfunc::min {*}$margins]]
+    cpu_time $folder
+}
+
+# common-mode loops: integrator 1 in phase 1, the front end and integrator 2 in phase 2
+proc cmfb_loop {folder} {
+    fixtures $folder ties_phase1 0.01
+    fixtures $folder ties_phase2 0.01
+    set margins {}
+    foreach name {fe int1 int2} {
+        lassign [loop_figures $folder cm_$name] crossing margin
+        puts [format "pm_${name}_deg = %.2f" $margin]
+        puts [format "ugf_${name}_mhz = %.3f" [expr {$crossing / 1e6}]]
         lappend margins $margin
     }
     puts [format "pm_deg = %.2f" [tcl::mathfunc::min {*}$margins]]
