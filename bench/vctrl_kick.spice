@@ -41,10 +41,11 @@ xfe sense fe_p fe_n vctrl coarse3 coarse2 coarse1 coarse0 vcm_fe iref_fe
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vctrl) v(p1) v(vddd)
+save v(vctrl) v(p1) v(p1e) v(vddd)
 tran 0.2n 10.6u 0 2n uic
 let phase1 = v(p1)
-wrdata code0.txt vctrl phase1
+let early1 = v(p1e)
+wrdata code0.txt vctrl phase1 early1
 
 * code 255 on its own coarse code, set through the code sources so that the
 * run's accounting covers both transients
@@ -64,7 +65,8 @@ foreach weight 8 4 2 1
 end
 tran 0.2n 10.6u 0 2n uic
 let phase1 = v(p1)
-wrdata code255.txt vctrl phase1
+let early1 = v(p1e)
+wrdata code255.txt vctrl phase1 early1
 rusage all
 .endc
 .end

@@ -351,26 +351,30 @@ test startup-missing {a run without its table fails} -body {
     startup [makeDirectory startup_d]
 } -returnCodes error -match glob -result {*no such table}
 
-# Vctrl kick: a settled level, then phase-1 ends at known distances from it
+# Vctrl kick: a settled level, then phase-1 ends at known distances from it,
+# and 0.4 mV more in the last 10 ns before p1 falls, after p1e has fallen
 proc kick_case {path offsets {drift 0}} {
-    set columns [lrepeat 3 {}]
+    set columns [lrepeat 4 {}]
     for {set index 0} {$index <= 1100} {incr index} {
         set time [expr {$index * 1e-8}]
         set vctrl [expr {0.3 + $drift * $time / 6e-6}]
         set phase 0.0
+        set early 0.0
         if {$time >= 6e-6} {
             set cycle [expr {int(($time - 6e-6) / 1e-6)}]
             set inside [expr {fmod($time - 6e-6, 1e-6)}]
-            if {$inside < 0.5e-6} {
+            if {$inside < 0.495e-6} {
                 set phase 1.2
-                set vctrl [expr {0.3 + $drift + ($inside < 0.1e-6 ? -0.05 : [lindex $offsets $cycle])}]
+                set early [expr {$inside < 0.485e-6 ? 1.2 : 0.0}]
+                set offset [expr {[lindex $offsets $cycle] + ($inside < 0.485e-6 ? 0 : 4e-4)}]
+                set vctrl [expr {0.3 + $drift + ($inside < 0.1e-6 ? -0.05 : $offset)}]
             }
         }
-        foreach column {0 1 2} value [list $time $vctrl $phase] {
+        foreach column {0 1 2 3} value [list $time $vctrl $phase $early] {
             lset columns $column [linsert [lindex $columns $column] end $value]
         }
     }
-    write_columns $path {time vctrl phase1} $columns
+    write_columns $path {time vctrl phase1 early1} $columns
 }
 proc kick_log {folder} {
     set channel [open [file join $folder run.log] w]
@@ -383,14 +387,14 @@ test kick-worst-255 {the worst phase-1 end of the worse code is the figure} -bod
     kick_case [file join $folder code255.txt] {1e-4 -6e-4 2e-4 1e-4 1e-4}
     kick_log $folder
     vctrl_kick $folder
-} -output "vctrl_code0_v = 0.30000\nkick_code0_mv = 0.3000\nvctrl_code255_v = 0.30000\nkick_code255_mv = 0.6000\nkick_mv = 0.6000\ncpu_s = 51.8\n"
+} -output "vctrl_code0_v = 0.30000\nkick_code0_mv = 0.3000\nrelease_code0_mv = 0.6000\nvctrl_code255_v = 0.30000\nkick_code255_mv = 0.6000\nrelease_code255_mv = 0.6000\nkick_mv = 0.6000\ncpu_s = 51.8\n"
 test kick-worst-0 {the same with the codes swapped} -body {
     set folder [makeDirectory kick_b]
     kick_case [file join $folder code0.txt] {1e-4 -6e-4 2e-4 1e-4 1e-4}
     kick_case [file join $folder code255.txt] {2e-4 -3e-4 1e-4 1e-4 1e-4}
     kick_log $folder
     vctrl_kick $folder
-} -output "vctrl_code0_v = 0.30000\nkick_code0_mv = 0.6000\nvctrl_code255_v = 0.30000\nkick_code255_mv = 0.3000\nkick_mv = 0.6000\ncpu_s = 51.8\n"
+} -output "vctrl_code0_v = 0.30000\nkick_code0_mv = 0.6000\nrelease_code0_mv = 0.6000\nvctrl_code255_v = 0.30000\nkick_code255_mv = 0.3000\nrelease_code255_mv = 0.6000\nkick_mv = 0.6000\ncpu_s = 51.8\n"
 test kick-drift {Vctrl still moving before the clock fails} -body {
     set folder [makeDirectory kick_c]
     kick_case [file join $folder code0.txt] {1e-4 1e-4 1e-4 1e-4 1e-4} 1e-3
@@ -403,6 +407,30 @@ test kick-missing {a missing code table fails} -body {
     kick_case [file join $folder code0.txt] {1e-4 1e-4 1e-4 1e-4 1e-4}
     vctrl_kick $folder
 } -output * -returnCodes error -match glob -result {*code255.txt: no such table}
+
+# the split OTA of the common-mode bench against the ota cell
+set cell_text ".subckt ota inp inn outp outn vdda vssa\nXM1 d1p inp tail vssa sg13_lv_nmos w=150u l=0.4u ng=30 m=1\nXM6 outp pcas fn vdda sg13_lv_pmos\n+ w=210u l=0.5u ng=40 m=1\nXCCP vctl outp cap_cmim w=14e-6 l=14e-6 m=1\n.ends\n"
+set split_text "title\n* split\n.subckt ota_open inp inn outp outn drivep driven vdda vssa\nXCCP vctl outp cap_cmim w=14e-6 l=14e-6 m=1\nXM6 drivep pcas fn vdda sg13_lv_pmos w=210u l=0.5u ng=40 m=1\nXM1 d1p inp tail vssa sg13_lv_nmos w=150u l=0.4u ng=30 m=1\n.ends ota_open\n"
+test split-same {a split copy with its drains joined matches the cell} -body {
+    split_matches [write_table split.sp $split_text] [write_table cell.spice $cell_text]
+} -result {}
+test split-resized {a resized device in the cell fails} -body {
+    split_matches [write_table split.sp $split_text] [write_table cell_wide.spice [string map {w=210u w=240u} $cell_text]]
+} -returnCodes error -match glob -result {*differs*}
+test split-drain {a drain left on the network side fails} -body {
+    split_matches [write_table split_drain.sp [string map {"XM6 drivep" "XM6 outn"} $split_text]] [write_table cell.spice $cell_text]
+} -returnCodes error -match glob -result {*differs*}
+test split-absent {a deck without the split copy fails} -body {
+    split_matches [write_table bare.sp "title\n.end\n"] [write_table cell.spice $cell_text]
+} -returnCodes error -match glob -result {*no subcircuit ota_open}
+
+proc split_files {folder} {
+    foreach name {run.sp cells.spice} text [list $::split_text $::cell_text] {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+}
 
 # loop tables of a known two-pole loop: with Zo/Zi = 1, Tv = Ti = 2T + 1
 proc loop_case {folder name second} {
@@ -484,6 +512,7 @@ test cmfb-worst {the common-mode loop with the lowest margin sets pm_deg, wherev
         ties_case $folder ties_phase1
         ties_case $folder ties_phase2
         kick_log $folder
+        split_files $folder
         set output [with_output {cmfb_loop $folder}]
         lappend results [expr {abs([printed $output pm_deg] - [margin_of 1e6]) < 0.5}]
     }
@@ -495,6 +524,7 @@ test cmfb-missing {a missing loop table fails} -body {
     loop_case $folder cm_int1 30e6
     ties_case $folder ties_phase1
     ties_case $folder ties_phase2
+    split_files $folder
     with_output {cmfb_loop $folder}
 } -returnCodes error -match glob -result {*cm_int2_voltage.txt: no such table}
 

@@ -266,31 +266,39 @@ proc startup {folder} {
     cpu_time $folder
 }
 
-# Vctrl at each end of phase 1 against its value before the clock starts
+# Vctrl at each end of phase 1 against its value before the clock starts. The
+# kick is read as p1e falls, the first edge that ends phase 1; as p1 itself
+# falls, a few nanoseconds later, Vctrl also carries the charge that the
+# summing-node reset injects through C_A, which is printed on its own
 proc kick_of {table} {
     set times [measure::column $table time]
     set vctrl [measure::column $table vctrl]
-    set windows [high_windows $times [measure::column $table phase1]]
-    set first [lindex $windows 0 0]
+    set early [high_windows $times [measure::column $table early1]]
+    set late [high_windows $times [measure::column $table phase1]]
+    set first [lindex $early 0 0]
     set settled [measure::value_at $times $vctrl [expr {$first - 20e-9}]]
     set earlier [measure::value_at $times $vctrl [expr {$first - 1.02e-6}]]
     if {abs($settled - $earlier) > 1e-4} {
         error "Vctrl still moves [format %.3f [expr {($settled - $earlier) * 1e3}]] mV in the microsecond before the clock"
     }
-    set worst 0
-    foreach window $windows {
-        set end [lindex $window 1]
-        set worst [expr {max($worst, abs([measure::value_at $times $vctrl $end] - $settled))}]
+    set kick 0
+    foreach window $early {
+        set kick [expr {max($kick, abs([measure::value_at $times $vctrl [lindex $window 1]] - $settled))}]
     }
-    return [list $worst $settled]
+    set release 0
+    foreach window $late {
+        set release [expr {max($release, abs([measure::value_at $times $vctrl [lindex $window 1]] - $settled))}]
+    }
+    return [list $kick $settled $release]
 }
 
 proc vctrl_kick {folder} {
     set worst 0
     foreach code {0 255} {
-        lassign [kick_of [measure::table [file join $folder code$code.txt]]] kick settled
+        lassign [kick_of [measure::table [file join $folder code$code.txt]]] kick settled release
         puts [format "vctrl_code${code}_v = %.5f" $settled]
         puts [format "kick_code${code}_mv = %.4f" [expr {$kick * 1e3}]]
+        puts [format "release_code${code}_mv = %.4f" [expr {$release * 1e3}]]
         set worst [expr {max($worst, $kick)}]
     }
     puts [format "kick_mv = %.4f" [expr {$worst * 1e3}]]
@@ -312,8 +320,45 @@ proc int_loop {folder} {
     cpu_time $folder
 }
 
+# device lines of a subcircuit, lower case, one space apart, comments and
+# continuations resolved
+proc subckt_devices {path name} {
+    if {![file readable $path]} {
+        error "$path: no netlist"
+    }
+    set channel [open $path]
+    set text [string tolower [read $channel]]
+    close $channel
+    set text [regsub -all {\n\+} $text { }]
+    set devices {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+        } elseif {$inside && [lindex $words 0] eq ".ends"} {
+            return [lsort $devices]
+        } elseif {$inside && $words ne {} && ![string match {[*$]*} [lindex $words 0]]} {
+            lappend devices [join $words { }]
+        }
+    }
+    error "$path: no subcircuit $name"
+}
+
+# the bench's ota_open against the run's ota cell, with its split drains joined
+proc split_matches {deck cells} {
+    set split [lmap line [subckt_devices $deck ota_open] {
+        regsub -all {(^| )drive([pn])( |$)} $line {\1out\2\3}
+    }]
+    set cell [subckt_devices $cells ota]
+    if {[lsort $split] ne $cell} {
+        error "ota_open differs from the ota cell"
+    }
+}
+
 # common-mode loops: integrator 1 in phase 1, the front end and integrator 2 in phase 2
 proc cmfb_loop {folder} {
+    split_matches [file join $folder run.sp] [file join $folder cells.spice]
     fixtures $folder ties_phase1 0.01
     fixtures $folder ties_phase2 0.01
     set margins {}
