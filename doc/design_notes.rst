@@ -129,3 +129,28 @@ In an ngspice let, a < is a file redirection, so the bench's convergence
 check first never ran. The decks use lt and gt, and a code counts only when
 exactly one output tap and two segment taps are on and Vctrl lies within
 5 mV of the tap voltage.
+
+Loops of the modulator and the common mode
+------------------------------------------
+
+Injection at the OTA's output pins left every common-mode loop closed, so the
+measured loop gain never reached unity (at most 0.23, cmfb_loop at tt),
+because the CMFB capacitors sense the pins inside the ota cell. The common-mode bench therefore holds a
+copy of the cell (ota_open) whose output drains are apart from the CMFB
+capacitors, the switches and the network, with the injection sources between
+them. Its post script compares the copy with the run's ota cell device by
+device and fails on any difference.
+
+The fixtures' table written after the operating point was refused by wrdata
+under wr_singlescale, since the operating point's plot has a one-point scale.
+The loop benches write it from a plot of their own.
+
+Every clock edge moves the OTAs' output common mode by up to 65 mV for a few
+nanoseconds, in every cycle (startup at tt), so a start-up judged on the continuous waveform
+never settles. The start-up bench judges the common mode at the end of each
+phase, where the next stage takes its sample.
+
+At the end of phase 1, p1e opens the summing-node reset a few nanoseconds
+before p1 releases C_A from Vctrl, and the reset's charge reaches Vctrl
+through C_A. The Vctrl kick is read as p1e falls, and the value as p1 falls is
+printed beside it (release_code0_mv, release_code255_mv).
