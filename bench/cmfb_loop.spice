@@ -114,7 +114,8 @@ xcmp o2p o2n p1 bit bitb vdda 0 cmp
 
 * dc fixtures: 1 GH carries under 10 fA through the transient and opens above
 * 1 kHz, while at dc it ties each floating, high-gain or latched node to the
-* value that the settled transient left on it
+* value that the settled transient left on it; without the two on the clock
+* generator's cross-coupled gates the operating point fails at ss_cold
 l1 out_p f1 1e9
 l2 out_n f2 1e9
 l3 xota.vctl f3 1e9
@@ -136,6 +137,8 @@ l18 bit f18 1e9
 l19 bitb f19 1e9
 l20 xcmp.outp f20 1e9
 l21 xcmp.outn f21 1e9
+l22 xclk.a1_0 f22 1e9
+l23 xclk.a2_0 f23 1e9
 vf1 f1 0 0
 vf2 f2 0 0
 vf3 f3 0 0
@@ -157,6 +160,8 @@ vf18 f18 0 0
 vf19 f19 0 0
 vf20 f20 0 0
 vf21 f21 0 0
+vf22 f22 0 0
+vf23 f23 0 0
 
 .option method=gear reltol=1e-4 acct
 .tran 0.2n 6.6u 0 0.5n uic
@@ -164,10 +169,10 @@ vf21 f21 0 0
 set wr_singlescale
 set wr_vecnames
 set ties = ( out_p out_n xota.vctl ota_inp ota_inn sum_p sum_n o1p o1n xota1.vctl a1p a1n
-+ o2p o2n xota2.vctl a2p a2n bit bitb xcmp.outp xcmp.outn )
++ o2p o2n xota2.vctl a2p a2n bit bitb xcmp.outp xcmp.outn xclk.a1_0 xclk.a2_0 )
 save v(vddd) v(out_p) v(out_n) v(xota.vctl) v(ota_inp) v(ota_inn) v(sum_p) v(sum_n)
 + v(o1p) v(o1n) v(xota1.vctl) v(a1p) v(a1n) v(o2p) v(o2n) v(xota2.vctl) v(a2p) v(a2n)
-+ v(bit) v(bitb) v(xcmp.outp) v(xcmp.outn)
++ v(bit) v(bitb) v(xcmp.outp) v(xcmp.outn) v(xclk.a1_0) v(xclk.a2_0)
 
 * late in phase 1 and late in the phase 2 after it: the fixtures' values
 stop when time > 5.95u
@@ -175,7 +180,7 @@ run
 set held_plot = $curplot
 let last = length(v(vddd)) - 1
 let logic = v(vddd)[last]
-let held1 = vector(21)
+let held1 = vector(23)
 let index = 0
 foreach node $ties
   let held1[index] = v($node)[last]
@@ -185,7 +190,7 @@ delete all
 stop when time > 6.45u
 resume
 let last = length(v(vddd)) - 1
-let held2 = vector(21)
+let held2 = vector(23)
 let index = 0
 foreach node $ties
   let held2[index] = v($node)[last]
@@ -206,7 +211,7 @@ foreach node $ties
   alter @vf{$source}[dc] = $&tie
 end
 op
-let tied = vector(21)
+let tied = vector(23)
 let index = 0
 foreach node $ties
   let tied[index] = v($node)
@@ -257,7 +262,7 @@ foreach node $ties
   alter @vf{$source}[dc] = $&tie
 end
 op
-let tied = vector(21)
+let tied = vector(23)
 let index = 0
 foreach node $ties
   let tied[index] = v($node)
