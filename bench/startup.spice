@@ -36,7 +36,7 @@ xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 int_rst bit readout
 cbit bit 0 5f
 
-.option method=gear reltol=1e-4 klu acct
+.option method=gear reltol=1e-4 acct
 .control
 set wr_singlescale
 set wr_vecnames

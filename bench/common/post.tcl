@@ -358,7 +358,7 @@ proc split_matches {deck cells} {
 
 # common-mode loops: integrator 1 in phase 1, the front end and integrator 2 in phase 2
 proc cmfb_loop {folder} {
-    split_matches [file join $folder run.sp] [file join $folder cells.spice]
+    split_matches [file join $folder run.sp] build/xschem/ota.spice
     fixtures $folder ties_phase1 0.01
     fixtures $folder ties_phase2 0.01
     set margins {}
