@@ -513,7 +513,7 @@ test cmfb-worst {the common-mode loop with the lowest margin sets pm_deg, wherev
         ties_case $folder ties_phase2
         kick_log $folder
         split_files $folder
-        set output [with_output {cmfb_loop $folder}]
+        set output [with_output {cmfb_loop $folder [file join $folder cells.spice]}]
         lappend results [expr {abs([printed $output pm_deg] - [margin_of 1e6]) < 0.5}]
     }
     set results
@@ -525,7 +525,7 @@ test cmfb-missing {a missing loop table fails} -body {
     ties_case $folder ties_phase1
     ties_case $folder ties_phase2
     split_files $folder
-    with_output {cmfb_loop $folder}
+    with_output {cmfb_loop $folder [file join $folder cells.spice]}
 } -returnCodes error -match glob -result {*cm_int2_voltage.txt: no such table}
 
 set failed $tcltest::numTests(Failed)

@@ -357,8 +357,8 @@ proc split_matches {deck cells} {
 }
 
 # common-mode loops: integrator 1 in phase 1, the front end and integrator 2 in phase 2
-proc cmfb_loop {folder} {
-    split_matches [file join $folder run.sp] build/xschem/ota.spice
+proc cmfb_loop {folder {cell build/xschem/ota.spice}} {
+    split_matches [file join $folder run.sp] $cell
     fixtures $folder ties_phase1 0.01
     fixtures $folder ties_phase2 0.01
     set margins {}
