@@ -283,6 +283,9 @@ test windows-all {every completed high window is found, in order} -body {
     set ends [lmap window [high_windows $square_times $square] {format %.2e [lindex $window 1]}]
     list [llength $ends] [lindex $ends 0] [lindex $ends end]
 } -result {3 9.90e-07 2.99e-06}
+test windows-low {a window that never reaches the top is skipped} -body {
+    high_windows {0 1 2 3 4 5 6 7 8} {0 0.7 0 0 1.2 1.2 1.2 0 0}
+} -result {{4 6}}
 test windows-open {a clock that never falls fails} -body {
     high_windows {0 1 2 3} {0 0 1.2 1.2}
 } -returnCodes error -match glob -result {*never completes*}

@@ -188,7 +188,10 @@ proc high_windows {times clock} {
         if {$before < $level && $after >= $level} {
             set start [lindex $times $index]
         } elseif {$before >= $level && $after < $level && $start ne {}} {
-            lappend windows [list $start $last_top]
+            # a window that never reached the top, as during a supply ramp, is skipped
+            if {$last_top ne {} && $last_top >= $start} {
+                lappend windows [list $start $last_top]
+            }
             set start {}
         }
     }
