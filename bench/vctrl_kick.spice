@@ -37,6 +37,10 @@ cpad sense 0 0.5p
 xfe sense fe_p fe_n vctrl coarse3 coarse2 coarse1 coarse0 vcm_fe iref_fe
 + p1 p1b p1e p1eb p2 p2b vdda 0 frontend
 
+* integrator 1 as the front end's load, its feedback held
+xint1 fe_p fe_n a1p a1n o1p o1n 0 vdda 0 vcm_mod p2 p2b p2e p2eb p1 p1b vdda 0 int_net
+xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
+
 .option method=gear reltol=1e-4 acct
 .control
 set wr_singlescale
