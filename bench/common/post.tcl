@@ -361,6 +361,215 @@ proc switch_ron {folder} {
     puts [format "ron_cmfb_pmos_max_ohm = %.1f" [measure::worst $values max]]
 }
 
+# every window in which a clock is high and then falls, as {start end} pairs,
+# with the edges placed as in measure::last_high
+proc high_windows {times clock} {
+    set low [tcl::mathfunc::min {*}$clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    if {$high - $low <= 0} {
+        error "the clock never switches"
+    }
+    set level [expr {($low + $high) / 2.0}]
+    set top [expr {$low + 0.98 * ($high - $low)}]
+    set windows {}
+    set start {}
+    set last_top {}
+    for {set index 1} {$index < [llength $times]} {incr index} {
+        set before [lindex $clock [expr {$index - 1}]]
+        set after [lindex $clock $index]
+        if {$after >= $top} {
+            set last_top [lindex $times $index]
+        }
+        if {$before < $level && $after >= $level} {
+            set start [lindex $times $index]
+        } elseif {$before >= $level && $after < $level && $start ne {}} {
+            # a window that never reached the top, as during a supply ramp, is skipped
+            if {$last_top ne {} && $last_top >= $start} {
+                lappend windows [list $start $last_top]
+            }
+            set start {}
+        }
+    }
+    if {$windows eq {}} {
+        error "the clock never completes a high window"
+    }
+    return $windows
+}
+
+# first time a rising supply reaches a share of its final value
+proc supply_reaches {times supply share} {
+    if {[lindex $supply end] <= 0} {
+        error "no supply"
+    }
+    set level [expr {$share * [lindex $supply end]}]
+    set previous {}
+    foreach time $times value $supply {
+        if {$value >= $level} {
+            if {$previous eq {}} {
+                return $time
+            }
+            lassign $previous time0 value0
+            return [expr {$time0 + ($time - $time0) * ($level - $value0) / ($value - $value0)}]
+        }
+        set previous [list $time $value]
+    }
+    error "the supply never reaches [format %.0f [expr {$share * 100}]] % of its final value"
+}
+
+# first sample time from which every later sample lies within +-band
+proc settled_from {times values band} {
+    if {[llength $times] == 0 || [llength $times] != [llength $values]} {
+        error "no samples to judge"
+    }
+    if {abs([lindex $values end]) > $band} {
+        error "the last sample lies [format %.1f [expr {[lindex $values end] * 1e3}]] mV out, outside the band"
+    }
+    set from [lindex $times 0]
+    set outside 0
+    foreach time $times value $values {
+        if {abs($value) > $band} {
+            set outside 1
+        } elseif {$outside} {
+            set from $time
+            set outside 0
+        }
+    }
+    return $from
+}
+
+# output common mode of each OTA against its reference, taken at the end of
+# every phase: the switching edges kick it by tens of millivolts every cycle,
+# and the next stage samples it only as a phase ends
+proc startup {folder} {
+    set table [measure::table [file join $folder startup.txt]]
+    set times [measure::column $table time]
+    set ready [supply_reaches $times [measure::column $table supply] 0.9]
+    set ends {}
+    foreach phase {phase1 phase2} {
+        foreach window [high_windows $times [measure::column $table $phase]] {
+            lappend ends [lindex $window 1]
+        }
+    }
+    set ends [lsort -real $ends]
+    set worst 0
+    foreach name {fe int1 int2} {
+        set values [measure::column $table $name]
+        set samples [lmap end $ends {measure::value_at $times $values $end}]
+        set from [settled_from $ends $samples 0.02]
+        set settle [expr {max(0.0, $from - $ready)}]
+        puts [format "settle_${name}_us = %.3f" [expr {$settle * 1e6}]]
+        set worst [expr {max($worst, $settle)}]
+    }
+    puts [format "settle_us = %.3f" [expr {$worst * 1e6}]]
+    cpu_time $folder
+}
+
+# Vctrl at each end of phase 1 against its value before the clock starts. The
+# kick is read as p1e falls, the first edge that ends phase 1; as p1 itself
+# falls, a few nanoseconds later, Vctrl also carries the charge that the
+# summing-node reset injects through C_A, which is printed on its own
+proc kick_of {table} {
+    set times [measure::column $table time]
+    set vctrl [measure::column $table vctrl]
+    set early [high_windows $times [measure::column $table early1]]
+    set late [high_windows $times [measure::column $table phase1]]
+    set first [lindex $early 0 0]
+    set settled [measure::value_at $times $vctrl [expr {$first - 20e-9}]]
+    set earlier [measure::value_at $times $vctrl [expr {$first - 1.02e-6}]]
+    if {abs($settled - $earlier) > 1e-4} {
+        error "Vctrl still moves [format %.3f [expr {($settled - $earlier) * 1e3}]] mV in the microsecond before the clock"
+    }
+    set kick 0
+    foreach window $early {
+        set kick [expr {max($kick, abs([measure::value_at $times $vctrl [lindex $window 1]] - $settled))}]
+    }
+    set release 0
+    foreach window $late {
+        set release [expr {max($release, abs([measure::value_at $times $vctrl [lindex $window 1]] - $settled))}]
+    }
+    return [list $kick $settled $release]
+}
+
+proc vctrl_kick {folder} {
+    set worst 0
+    foreach code {0 255} {
+        lassign [kick_of [measure::table [file join $folder code$code.txt]]] kick settled release
+        puts [format "vctrl_code${code}_v = %.5f" $settled]
+        puts [format "kick_code${code}_mv = %.4f" [expr {$kick * 1e3}]]
+        puts [format "release_code${code}_mv = %.4f" [expr {$release * 1e3}]]
+        set worst [expr {max($worst, $kick)}]
+    }
+    puts [format "kick_mv = %.4f" [expr {$worst * 1e3}]]
+    cpu_time $folder
+}
+
+# integrator 1 in phase 1 and integrator 2 in phase 2
+proc int_loop {folder} {
+    set margins {}
+    foreach name {int1 int2} phase {phase1 phase2} {
+        fixtures $folder ties_$phase 0.01
+        lassign [loop_figures $folder $name] crossing margin beta
+        puts [format "pm_${name}_deg = %.2f" $margin]
+        puts [format "ugf_${name}_mhz = %.3f" [expr {$crossing / 1e6}]]
+        puts [format "beta_${name} = %.4f" $beta]
+        lappend margins $margin
+    }
+    puts [format "pm_deg = %.2f" [tcl::mathfunc::min {*}$margins]]
+    cpu_time $folder
+}
+
+# device lines of a subcircuit, lower case, one space apart, comments and
+# continuations resolved
+proc subckt_devices {path name} {
+    if {![file readable $path]} {
+        error "$path: no netlist"
+    }
+    set channel [open $path]
+    set text [string tolower [read $channel]]
+    close $channel
+    set text [regsub -all {\n\+} $text { }]
+    set devices {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
+            set inside 1
+        } elseif {$inside && [lindex $words 0] eq ".ends"} {
+            return [lsort $devices]
+        } elseif {$inside && $words ne {} && ![string match {[*$]*} [lindex $words 0]]} {
+            lappend devices [join $words { }]
+        }
+    }
+    error "$path: no subcircuit $name"
+}
+
+# the bench's ota_open against the run's ota cell, with its split drains joined
+proc split_matches {deck cells} {
+    set split [lmap line [subckt_devices $deck ota_open] {
+        regsub -all {(^| )drive([pn])( |$)} $line {\1out\2\3}
+    }]
+    set cell [subckt_devices $cells ota]
+    if {[lsort $split] ne $cell} {
+        error "ota_open differs from the ota cell"
+    }
+}
+
+# common-mode loops: integrator 1 in phase 1, the front end and integrator 2 in phase 2
+proc cmfb_loop {folder {cell build/xschem/ota.spice}} {
+    split_matches [file join $folder run.sp] $cell
+    fixtures $folder ties_phase1 0.01
+    fixtures $folder ties_phase2 0.01
+    set margins {}
+    foreach name {fe int1 int2} {
+        lassign [loop_figures $folder cm_$name] crossing margin
+        puts [format "pm_${name}_deg = %.2f" $margin]
+        puts [format "ugf_${name}_mhz = %.3f" [expr {$crossing / 1e6}]]
+        lappend margins $margin
+    }
+    puts [format "pm_deg = %.2f" [tcl::mathfunc::min {*}$margins]]
+    cpu_time $folder
+}
+
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     lassign $argv bench folder
     if {$folder eq {}} {
