@@ -280,3 +280,10 @@ as p1e falls is the one that the charge equation sees. What Vctrl does after
 that only moves the floating sum_p, which the loop returns to its reset level
 in phase 2 with the same charge. The value as p1 falls (0.25 to 0.90 mV) is
 therefore printed and not judged.
+
+The resized front-end OTA, run by the integrators at a quarter of its current,
+left integrator 2 with 59.3 degrees in phase 2 at ff_cold (unity gain at
+52.8 MHz), because its larger folding sources load the folding nodes. A
+0.3 pF MIM on each output of int_net2 moves the crossing to 42.7 MHz and gives
+63.9 degrees there (`signoff sim signoff/readout.toml int_loop --corner
+ff_cold`).

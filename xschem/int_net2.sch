@@ -221,3 +221,12 @@ C {lab_pin.sym} 1600 430 0 0 {name=l148 lab=vssa}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1800 -400 0 0 {name=xri VDD=vdda VSS=vssa prefix=sg13g2_}
 C {lab_pin.sym} 1760 -400 0 0 {name=l149 lab=int_rst}
 C {lab_pin.sym} 1840 -400 0 0 {name=l150 lab=int_rstb}
+C {sg13g2_pr/cap_cmim.sym} 2000 -400 0 0 {name=CLp model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 -430 0 0 {name=l151 lab=outp}
+C {lab_pin.sym} 2000 -370 0 0 {name=l152 lab=vssa}
+C {sg13g2_pr/cap_cmim.sym} 2200 -400 0 0 {name=CLn model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2200 -430 0 0 {name=l153 lab=outn}
+C {lab_pin.sym} 2200 -370 0 0 {name=l154 lab=vssa}
+T {0.3 pF on each output: the larger folding sources of the resized OTA put
+its folding pole near 40 MHz at a quarter of the current, and the load moves
+the loop's crossing below it} 2000 -520 0 0 0.2 0.2 {}
