@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/readout.toml
 
-.PHONY: all netlist rtl logic check typ corners review plots test clean core drc lvs pex mc crossings
+.PHONY: all netlist rtl logic check typ corners review plots test clean core extracted drc lvs pex mc crossings
 
 all: netlist rtl
 
@@ -34,13 +34,24 @@ build/layout/ota.gds: layout/ota.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl > magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
+# netlist that every bench simulates for the ota, named by its extracted key;
+# signoff extract copies the netlist that is simulated, so merged is emptied
+# there to get Magic's
+MERGED := build/extracted/ota_merged.spice
+
+extracted: $(MERGED)
+
+$(MERGED): build/layout/ota.gds build/xschem/ota.spice layout/merge_fingers.tcl
+	signoff extract $(OTA_CONFIG) ota -D merged=
+	tclsh layout/merge_fingers.tcl build/extracted/ota.spice $@
+
 drc: core
 	signoff run $(OTA_CONFIG) --only drc
 
-lvs: core netlist
+lvs: core netlist extracted
 	signoff run $(OTA_CONFIG) --only lvs
 
-pex: core netlist
+pex: core netlist extracted
 	signoff run $(OTA_CONFIG) --only pex
 
 # canceller for d_cosim
@@ -61,6 +72,7 @@ build/tb/canceller_tb.vvp: rtl/canceller.sv tb/canceller_tb.sv
 # own tests of the measurement scripts
 check:
 	cd tests && tclsh measure.test
+	cd tests && tclsh merge.test
 
 # whole circuit at the typical corner
 typ: netlist rtl
@@ -68,7 +80,7 @@ typ: netlist rtl
 	signoff sim $(CONFIG) power --corner tt
 
 # every bench at every corner of the lock, judged against its rows
-corners: netlist rtl core
+corners: netlist rtl core extracted
 	signoff run $(CONFIG) --only spec
 
 # design-review runs, recorded in doc/design_review.rst
@@ -97,7 +109,7 @@ plots:
 	test -s build/plots/coarse_lock_tt.txt
 	cd build/plots && gnuplot -e "data='coarse_lock_tt.txt'; out='../../doc/coarse_lock_tt.png'" ../../doc/plots/coarse_lock.gp
 
-test: netlist rtl logic check core
+test: netlist rtl logic check core extracted
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
