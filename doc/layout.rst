@@ -127,6 +127,46 @@ ss_cold    65.4       0.333
 ff_cold    68.5       0.441
 =========  =========  =========
 
+Simulated netlist
+-----------------
+
+Magic extracts every drawn finger as a transistor of its own, 725 in all
+against the 42 of the schematic. The benches therefore simulate
+``build/extracted/ota_merged.spice``, which ``make extracted`` writes from
+signoff's extraction (``build/extracted/ota.spice``) with
+``layout/merge_fingers.tcl``. The targets ``test``, ``corners``, ``lvs`` and
+``pex`` build it first. Fingers of the same model, length, finger width and
+nets (drain and source either way round) become one device, with w, ng, ad,
+as, pd and ps summed. Every wiring capacitor, the port order and the net names
+are kept. A dummy has its drain and source on one net, so it can only be
+merged with other dummies, and the four input pair dummies become one device.
+The ``extracted`` key of the ota cell names this file in ``signoff/ota.toml``
+and ``signoff/readout.toml``, and signoff accepts it only if it matches the
+schematic and holds at least half of Magic's wiring capacitance. The merged
+netlist holds all 2076 fF.
+
+The table compares the netlists in ``signoff sim -j 1 signoff/ota.toml ota_dc
+--corner tt`` (Magic's netlist with ``-D merged=``, the schematic with
+``--schematic``) and in ``signoff sim -j 1 signoff/readout.toml fe_signal
+--corner tt`` (Magic's netlist named as the ota's ``extracted`` for that run).
+CPU time is the user time of the whole command.
+
+===========  ===========  =========  =========  ==============  =================
+Netlist      Transistors  Gain (dB)  Swing (V)  ota_dc CPU (s)  fe_signal CPU (s)
+===========  ===========  =========  =========  ==============  =================
+schematic    42           65.918     0.370      14              not run
+Magic's      725          65.919     0.35889    169             705
+merged       43           65.919     0.35881    21              167
+===========  ===========  =========  =========  ==============  =================
+
+The fe_signal figures moved little with the merge (hd2_db -59.23 and -59.0,
+cm_even_mv 0.088 and 0.070).
+
+Note that ``signoff extract`` copies the netlist that is simulated, so the
+Makefile runs it with ``-D merged=`` to have Magic's own written. A merged
+netlist that was left from an older layout still passes as long as its devices
+and capacitance agree, which is why it depends on the GDS in the Makefile.
+
 Notes
 -----
 
