@@ -68,6 +68,7 @@ proc merge::transistor {card} {
         if {![dict exists $parameters $key]} {
             error "'$card' has no $key"
         }
+        number [dict get $parameters $key]
     }
     return [list [lindex $words 0] $nodes $model $parameters]
 }
@@ -83,7 +84,9 @@ proc merge::key {model nodes parameters} {
     set others {}
     foreach key [lsort [dict keys $parameters]] {
         if {$key ni $summed} {
-            lappend others $key=[number [dict get $parameters $key]]
+            set value [dict get $parameters $key]
+            catch {set value [number $value]}
+            lappend others $key=$value
         } elseif {$key ne "w" && $key ne "ng"} {
             lappend others $key
         }
