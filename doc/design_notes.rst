@@ -281,6 +281,22 @@ that only moves the floating sum_p, which the loop returns to its reset level
 in phase 2 with the same charge. The value as p1 falls (0.25 to 0.90 mV) is
 therefore printed and not judged.
 
+Drawn OTA core
+--------------
+
+The first drawing placed vctl's spine beside outn's, which coupled 16.3 fF from
+outn into the CMFB's sense node against 1.4 fF from outp. The CMFB then held a
+weighted common mode, and on the extracted core the true output common mode
+followed the signal by 5.7 mV per pF (fe_signal at tt), which cut the gain to
+0.471 V/pF and the second harmonic to -59.2 dB. vctl's spine now lies between
+the two outputs' spines (16.2 fF to each), and the output common mode moves by
+under 0.2 mV over +-1 pF. The second harmonic on the extracted core stays at
+-58.9 dB at tt against -66.7 dB on the schematic. Its even term is 1.1 mV
+against 0.46 mV, and its cause is not found yet (signoff/pending).
+
+Integrator loops
+----------------
+
 The resized front-end OTA, run by the integrators at a quarter of its current,
 left integrator 2 with 59.3 degrees in phase 2 at ff_cold (unity gain at
 52.8 MHz), because its larger folding sources load the folding nodes. A

@@ -414,6 +414,12 @@ while {[llength $left]} {
     lappend order $net
     set left [lsearch -all -inline -not -exact $left $net]
 }
+# vctl's spine between the outputs' spines, and each output beside its own
+# folding node, so that both outputs couple equally into the cmfb's sense node
+set block {sp fp outn vctl outp fn sn}
+set at [tcl::mathfunc::min {*}[lmap net $block {lsearch $order $net}]]
+set order [linsert [lmap net $order {expr {$net in $block ? [continue] : $net}}] $at {*}$block]
+
 set x [expr {-$channel / 2.0}]
 foreach net $order {
     set sw [spinewidth $net]
