@@ -47,8 +47,8 @@ First review
        C_CDS at least ten times the OTA input, lead and switch in the budget.
      - fe_settle at every corner, which prints the feedback factor (beta)
        and GBW (gbw_mhz) of its phase-2 loop gain beside settle_ns: beta
-       0.066 to 0.072 and 69 to 122 MHz at 6 pF, settling in 227 to 315 ns
-       on the schematic.
+       0.057 to 0.063 and 77 to 140 MHz at 6 pF, settling in 225 to 279 ns
+       on the extracted core (CI run of commit 9858d45).
    * - R5
      - Short-channel transmission gates with 0.54 V on both sides were off
        at ss_cold, so the sensor alone needed 780 ns to settle.
