@@ -277,7 +277,8 @@ Crossings
 Each block's shortest bench was run once at the crossings of process, supply,
 temperature and passives that the specification's ranges allow (`make
 crossings`, configuration bench/crossings.toml, at commit 820159b on
-2026-12-22). The passives are typical except where named. Every row held.
+2026-12-22, and ota_dc again on the resized OTA at commit 59bcb0b). The
+passives are typical except where named. Every row held.
 
 .. list-table::
    :header-rows: 1
@@ -291,64 +292,64 @@ crossings`, configuration bench/crossings.toml, at commit 820159b on
      - Strict gap (ns)
      - Decision, 1 mV (ns)
    * - ss, 1.08 V, -20 C
-     - 66.4
-     - 0.348
+     - 65.4
+     - 0.344
      - 1.227
      - 0.192
      - 100.1
      - 7.74
      - 3.21
    * - sf, 1.08 V, -20 C
-     - 66.9
-     - 0.348
+     - 65.8
+     - 0.342
      - 1.231
      - 0.261
      - 101.1
      - 7.04
      - 2.41
    * - fs, 1.08 V, -20 C
-     - 66.7
-     - 0.348
+     - 65.7
+     - 0.342
      - 1.224
      - 0.215
      - 102.6
      - 6.93
      - 2.32
    * - ff, 1.08 V, 85 C
-     - 64.9
-     - 0.279
+     - 63.8
+     - 0.268
      - 1.155
      - 0.371
      - 92.0
      - 8.65
      - 1.70
    * - fs, 1.08 V, 85 C
-     - 64.4
-     - 0.280
+     - 63.3
+     - 0.269
      - 1.199
      - 0.299
      - 91.4
      - 9.19
      - 2.18
    * - sf, 1.08 V, 85 C
-     - 64.4
-     - 0.280
+     - 63.2
+     - 0.268
      - 1.216
      - 0.347
      - 90.0
      - 9.20
      - 2.28
    * - ss, 1.08 V, 85 C, res and cap bcs
-     - 63.9
-     - 0.282
+     - 62.8
+     - 0.270
      - 1.217
      - 0.271
      - 83.9
      - 10.26
      - 2.79
    * - ff, 1.32 V, -20 C, res and cap wcs
-     - 70.0
-     - 0.465
+     - 68.5
+     - 0.458
      - 1.326
      - 0.419
      - 104.0
