@@ -75,7 +75,7 @@ check:
 	cd tests && tclsh merge.test
 
 # whole circuit at the typical corner
-typ: netlist rtl
+typ: netlist rtl core extracted
 	signoff sim $(CONFIG) coarse_lock --corner tt
 	signoff sim $(CONFIG) power --corner tt
 
@@ -84,7 +84,7 @@ corners: netlist rtl core extracted
 	signoff run $(CONFIG) --only spec
 
 # design-review runs, recorded in doc/design_review.rst
-review: netlist rtl
+review: netlist rtl core extracted
 	signoff sim bench/review.toml fe_code_step --corner tt
 	signoff sim $(CONFIG) fe_signal --corner tt
 	signoff sim bench/review.toml fe_small_step --corner ff_cold

@@ -796,6 +796,40 @@ test cmfb-missing {a missing loop table fails} -body {
     with_output {cmfb_loop $folder [file join $folder cells.spice]}
 } -returnCodes error -match glob -result {*cm_int2_voltage.txt: no such table}
 
+# front-end settling helpers
+test phase-two-last {the last phase 2 runs from p2's rise to p2e's last top sample} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10 11}
+    set phase2 {0 0 1.2 1.2 1.2 0 0 0 1.2 1.2 1.2 0}
+    set early2 {0 0 1.2 1.2 0 0 0 0 1.2 1.2 0 0}
+    phase_two_end $times $phase2 $early2 11
+} -result {8 9}
+test phase-two-before {a limit before the last window gives the one before it} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10 11}
+    set phase2 {0 0 1.2 1.2 1.2 0 0 0 1.2 1.2 1.2 0}
+    set early2 {0 0 1.2 1.2 0 0 0 0 1.2 1.2 0 0}
+    phase_two_end $times $phase2 $early2 7.5
+} -result {2 3}
+test phase-two-open {a phase 2 whose early copy has not fallen fails} -body {
+    phase_two_end {0 1 2 3 4} {0 0 1.2 1.2 1.2} {0 1.2 1.2 0 0} 4.5
+} -returnCodes error -match glob -result {*has no end*}
+test fixtures-close {ties within 10 mV pass and print the worst} -body {
+    set folder [makeDirectory ties_close]
+    set channel [open [file join $folder ties.txt] w]
+    puts $channel " node held tied\n 0 0.60 0.603\n 1 0.45 0.449\n"
+    close $channel
+    fixtures $folder ties 0.01
+} -output "ties_worst_mv = 3.000\n"
+test fixtures-far {a tie 20 mV off fails, whichever row holds it} -body {
+    set folder [makeDirectory ties_far]
+    set channel [open [file join $folder ties.txt] w]
+    puts $channel " node held tied\n 0 0.60 0.601\n 1 0.45 0.47\n"
+    close $channel
+    fixtures $folder ties 0.01
+} -returnCodes error -match glob -output * -result {*20.0 mV from its transient value}
+test fixtures-missing {a missing table of ties fails} -body {
+    fixtures [makeDirectory ties_none] ties 0.01
+} -returnCodes error -match glob -result {*no such table}
+
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)
 cleanupTests
