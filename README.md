@@ -65,7 +65,8 @@ wire loads). The behavioural model is not built yet.
 | Unknown canceller outputs after reset | 0 | 0 | | | logic_reset |
 
 The front end's second harmonic meets its row on the schematic (-62.9 to
--71.4 dB) but not on the extracted core, whose even term is twice the
+-71.4 dB, `signoff sim signoff/readout.toml fe_signal --schematic` on the
+circuit of commit 4a57223) but not on the extracted core, whose even term is twice the
 schematic's for a cause not found yet. The drawn core meets its gain row at
 every corner, but ota_dc feeds it from the bias and vcm_ref cells, which are
 not drawn, so signoff does not count that row as extracted. A whole-circuit
