@@ -290,9 +290,28 @@ weighted common mode, and on the extracted core the true output common mode
 followed the signal by 5.7 mV per pF (fe_signal at tt), which cut the gain to
 0.471 V/pF and the second harmonic to -59.2 dB. vctl's spine now lies between
 the two outputs' spines (16.2 fF to each), and the output common mode moves by
-under 0.2 mV over +-1 pF. The second harmonic on the extracted core stays at
--58.9 dB at tt against -66.7 dB on the schematic. Its even term is 1.1 mV
-against 0.46 mV, and its cause is not found yet (signoff/pending).
+under 0.2 mV over +-1 pF. The second harmonic on the extracted core stayed at
+-58.9 dB at tt against -66.7 dB on the schematic, with an even term of 1.1 mV
+against 0.46 mV and a gain 2 % low (0.4825 V/pF against 0.4923 V/pF).
+
+Removing the extracted wiring capacitors of the core in groups located both
+losses in three capacitors alone, about 4.6 fF from each CDS switch's input
+side to its output (inn to outp, inp to outn). They are the drain-to-source
+coupling of the switches' own contact columns, and disappear when the
+switches are left out of the drawing. Once the switch opens, the OTA input is
+a node floating on C_CDS, so the output swing pushes a charge C_x dVout into
+it and the loop moves sum_p by dVout C_x/C_CDS (1.5e-3 of the output). The
+sensor's charge C_S (vcm_fe + dsum_p) then holds a product of the signal with
+itself. Without those three capacitors the extracted core gave -66.8 dB and
+0.4922 V/pF.
+
+Each CDS switch now shares its input contact with an off twin of the same
+size (gate on its own rail) whose drain goes to the other output. Each input
+then sees 5.2 and 5.1 fF to the two outputs, and the outputs move in
+opposite directions, so the charges cancel. On the new extraction fe_signal
+gives -66.6 dB at tt, -62.8 dB at ss_hot, -65.7 dB at ss_cold and -71.8 dB at
+ff_cold (`signoff sim signoff/readout.toml fe_signal --corner CORNER`), and
+fe_settle at ss_hot settles in 252.7 ns with 95.4 degrees.
 
 Integrator loops
 ----------------

@@ -49,7 +49,16 @@ half has its gate, source and drain tied to the tap bar above.
 
 The matched pairs M1C/M2C, M5/M6, M7/M8, M9/M10, MPFP/MPFN and MPXP/MPXN, the
 switch pairs and the MIM pairs are placed as mirror images about the channel,
-with equal track heights on both sides. A single device is split into two
+with equal track heights on both sides.
+
+Each CDS switch (MAZ1N, MAZ1P, MAZ2N, MAZ2P) shares its input contact with an
+off twin of the same size (MNZ1N, MNZ1P, MNZ2N, MNZ2P, gate on vssa or vdda)
+whose drain is the other output. The contact columns of a switch couple
+about 5 fF from its input to its output, and the twin gives the input the
+same coupling to the opposite output, so the output swing puts no net
+charge on the input while it floats in phase 2. The extraction gives inn
+5.17 fF to outn and 5.08 fF to outp, and inp 4.75 fF to outn and 4.70 fF to
+outp. A single device is split into two
 halves, one on each side. Outside the input pair, the outer contacts of a
 strip with an even finger count are sources.
 
@@ -102,7 +111,7 @@ DRC      no errors in the kit's KLayout deck (antenna and density rules
          not run)
 LVS      match, after parallel fingers are merged and the shorted input
          pair dummies are dropped
-PEX      2076 fF of wiring capacitance in total
+PEX      2084 fF of wiring capacitance in total
 Faults   the planted fault is caught by LVS
 =======  ==============================================================
 
@@ -110,28 +119,20 @@ The planted fault ``tests/faults/centroid_gate_row.patch`` puts the Via2 of
 the inn fingers on the inp gate row, and LVS finds on inp a gate that the
 schematic has on inn.
 
-The extracted cell was simulated in the ``ota_dc`` testbench by
-``signoff sim signoff/ota.toml ota_dc --corner CORNER -j 1``, with the bias
-and common-mode reference taken from their schematics. The deck on this
-revision loads the mismatch section of the MOS corner library, which signoff
-refuses for a row without samples (``asks for statistical models``), so the run used a copy of the deck that
-loads ``mos_tt`` instead and is otherwise unchanged. The gain row asks for at
-least 55 dB.
-
-=========  =========  =========
-Corner     Gain (dB)  Swing (V)
-=========  =========  =========
-tt         65.9       0.359
-ss_hot     62.8       0.265
-ss_cold    65.4       0.333
-ff_cold    68.5       0.441
-=========  =========  =========
+In ``signoff/ota.toml`` the gain row is simulated on the extracted cell
+alone (``bench/ota_core_dc.spice``), fed by an ideal 20 uA into its bias
+diode and an ideal vcm at half the supply, which are the values that the
+bias and vcm_ref cells deliver. The readout's own ``ota_dc`` runs the same
+steps (``bench/common/ota_steps.spice``) with those cells in place. The gain
+row asks for at least 55 dB. At ss_hot the cell alone gives 62.8 dB and
+0.271 V of swing (``signoff sim signoff/ota.toml ota_dc --corner ss_hot``);
+the other corners are in the README, from the CI run.
 
 Simulated netlist
 -----------------
 
-Magic extracts every drawn finger as a transistor of its own, 725 in all
-against the 42 of the schematic. The benches therefore simulate
+Magic extracts every drawn finger as a transistor of its own, 733 in all
+against the 50 of the schematic. The benches therefore simulate
 ``build/extracted/ota_merged.spice``, which ``make extracted`` writes from
 signoff's extraction (``build/extracted/ota.spice``) with
 ``layout/merge_fingers.tcl``. The targets ``test``, ``corners``, ``lvs`` and
@@ -143,9 +144,9 @@ merged with other dummies, and the four input pair dummies become one device.
 The ``extracted`` key of the ota cell names this file in ``signoff/ota.toml``
 and ``signoff/readout.toml``, and signoff accepts it only if it matches the
 schematic and holds at least half of Magic's wiring capacitance. The merged
-netlist holds all 2076 fF.
+netlist (51 devices) holds all 2084 fF.
 
-The table compares the netlists in ``signoff sim -j 1 signoff/ota.toml ota_dc
+The table compares the netlists, before the CDS switches' twins were added, in ``signoff sim -j 1 signoff/ota.toml ota_dc
 --corner tt`` (Magic's netlist with ``-D merged=``, the schematic with
 ``--schematic``) and in ``signoff sim -j 1 signoff/readout.toml fe_signal
 --corner tt`` (Magic's netlist named as the ota's ``extracted`` for that run).

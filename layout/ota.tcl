@@ -44,6 +44,10 @@ set devices {
     MAZ1P p outp  azb   inn   16    0.5 1
     MAZ2N n outn  az    inp   8     0.5 1
     MAZ2P p outn  azb   inp   16    0.5 1
+    MNZ1N n outn  vssa  inn   8     0.5 1
+    MNZ1P p outn  vdda  inn   16    0.5 1
+    MNZ2N n outp  vssa  inp   8     0.5 1
+    MNZ2P p outp  vdda  inp   16    0.5 1
 }
 
 # mim capacitors: name, top plate, bottom plate, w, l (um)
@@ -54,14 +58,15 @@ set mims {
     CSN stn  sbn  28 28
 }
 
-# rows from the bottom: a mirrored pair (left right), or one device split in halves
+# rows from the bottom: a mirrored pair (left right), or one device split in halves;
+# a+b puts switch a and its off twin b on one diffusion around their shared input
 set nrows {
     {MICG -} {MNCG MB2C} {MB2} {MB3} {MREF} {MTAIL}
     {M1 M2} {M1C M2C} {M9 M10} {M7 M8}
-    {MS6N MS2N} {MS4N MS0N} {MAZ2N MAZ1N}
+    {MS6N MS2N} {MS4N MS0N} {MAZ2N+MNZ2N MAZ1N+MNZ1N}
 }
 set prows {
-    {MAZ2P MAZ1P} {MS4P MS0P} {MS6P MS2P} {MS5P MS1P} {MS7P MS3P}
+    {MAZ2P+MNZ2P MAZ1P+MNZ1P} {MS4P MS0P} {MS6P MS2P} {MS5P MS1P} {MS7P MS3P}
     {M5 M6} {MPXP MPXN} {MPFP MPFN} {MPBC} {MPB} {MPCG MB1} {MB4 -}
 }
 set caprows {{CCN CCP} {CSN CSP}}
@@ -293,6 +298,21 @@ proc drawrows {rows y0} {
                 }
                 lappend row [list $side $type [llength $gates] [expr {double($w) / $ng}] $l $gates $contacts \
                     [list $d1 $s1 $d2] [list $g1 $g2] 1]
+            }
+            lappend pairs $row
+        } elseif {[string match *+* [lindex $entry 0]]} {
+            set row {}
+            foreach side {L R} pair $entry {
+                lassign [split $pair +] a b
+                lassign $dev($a) type da ga s w l ng
+                lassign $dev($b) type db gb
+                set gates [list $ga $gb]
+                set contacts [list $da $s $db]
+                if {$side eq "R"} {
+                    set gates [lreverse $gates]
+                    set contacts [lreverse $contacts]
+                }
+                lappend row [list $side $type 2 $w $l $gates $contacts $contacts [list $ga $gb] 0]
             }
             lappend pairs $row
         } else {

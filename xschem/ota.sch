@@ -804,3 +804,69 @@ C {lab_pin.sym} 1290 2840 0 0 {name=l175 sig_type=std_logic lab=azb}
 N 1370 2840 1470 2840 {lab=vdda}
 C {lab_pin.sym} 1470 2840 0 1 {name=l176 sig_type=std_logic lab=vdda}
 T {pmos half} 1540 2800 0 0 0.16 0.16 {}
+T {off twins of the cds switches: each input sees the same drain-source coupling
+to both outputs, so output swing puts no charge on the floating inputs} 0 2960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3060 0 0 {name=MNZ1N
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 20 3030 20 3000 {lab=outn}
+C {lab_pin.sym} 20 3000 0 1 {name=l177 sig_type=std_logic lab=outn}
+N 20 3090 20 3120 {lab=inn}
+C {lab_pin.sym} 20 3120 0 1 {name=l178 sig_type=std_logic lab=inn}
+N -20 3060 -60 3060 {lab=vssa}
+C {lab_pin.sym} -60 3060 0 0 {name=l179 sig_type=std_logic lab=vssa}
+N 20 3060 120 3060 {lab=vssa}
+C {lab_pin.sym} 120 3060 0 1 {name=l180 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 3060 0 0 {name=MNZ1P
+l=0.5u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 470 3030 470 3000 {lab=inn}
+C {lab_pin.sym} 470 3000 0 1 {name=l181 sig_type=std_logic lab=inn}
+N 470 3090 470 3120 {lab=outn}
+C {lab_pin.sym} 470 3120 0 1 {name=l182 sig_type=std_logic lab=outn}
+N 430 3060 390 3060 {lab=vdda}
+C {lab_pin.sym} 390 3060 0 0 {name=l183 sig_type=std_logic lab=vdda}
+N 470 3060 570 3060 {lab=vdda}
+C {lab_pin.sym} 570 3060 0 1 {name=l184 sig_type=std_logic lab=vdda}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3060 0 0 {name=MNZ2N
+l=0.5u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 920 3030 920 3000 {lab=outp}
+C {lab_pin.sym} 920 3000 0 1 {name=l185 sig_type=std_logic lab=outp}
+N 920 3090 920 3120 {lab=inp}
+C {lab_pin.sym} 920 3120 0 1 {name=l186 sig_type=std_logic lab=inp}
+N 880 3060 840 3060 {lab=vssa}
+C {lab_pin.sym} 840 3060 0 0 {name=l187 sig_type=std_logic lab=vssa}
+N 920 3060 1020 3060 {lab=vssa}
+C {lab_pin.sym} 1020 3060 0 1 {name=l188 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 3060 0 0 {name=MNZ2P
+l=0.5u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1370 3030 1370 3000 {lab=inp}
+C {lab_pin.sym} 1370 3000 0 1 {name=l189 sig_type=std_logic lab=inp}
+N 1370 3090 1370 3120 {lab=outp}
+C {lab_pin.sym} 1370 3120 0 1 {name=l190 sig_type=std_logic lab=outp}
+N 1330 3060 1290 3060 {lab=vdda}
+C {lab_pin.sym} 1290 3060 0 0 {name=l191 sig_type=std_logic lab=vdda}
+N 1370 3060 1470 3060 {lab=vdda}
+C {lab_pin.sym} 1470 3060 0 1 {name=l192 sig_type=std_logic lab=vdda}
