@@ -86,6 +86,10 @@ XMAZ1N outp az inn vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
 XMAZ1P outp azb inn vdda sg13_lv_pmos w=16u l=0.5u ng=1 m=1
 XMAZ2N outn az inp vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
 XMAZ2P outn azb inp vdda sg13_lv_pmos w=16u l=0.5u ng=1 m=1
+XMNZ1N outn vssa inn vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
+XMNZ1P outn vdda inn vdda sg13_lv_pmos w=16u l=0.5u ng=1 m=1
+XMNZ2N outp vssa inp vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
+XMNZ2P outp vdda inp vdda sg13_lv_pmos w=16u l=0.5u ng=1 m=1
 .ends ota_open
 
 * front end, opened at its OTA outputs
