@@ -60,7 +60,7 @@ rmim mim_scale 0 1meg
 * started here alone, because a .tran card as well would run it twice.
 .control
 set xtrtol=7
-tran 5n 70u 0 5n uic
+tran 5n 70u 0 20n uic
 write coarse_lock.raw
 .endc
 .end

@@ -181,20 +181,13 @@ C {lab_pin.sym} 180 930 0 0 {name=l117 lab=lf_n}
 C {lab_pin.sym} 140 900 0 0 {name=l118 lab=psb}
 C {lab_pin.sym} 180 870 0 0 {name=l119 lab=vcm}
 C {lab_pin.sym} 180 900 0 0 {name=l120 lab=vdda}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 600 0 0 {name=xnu VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} 740 580 0 0 {name=l121 lab=bitb}
-C {lab_pin.sym} 740 620 0 0 {name=l122 lab=pi}
-C {lab_pin.sym} 860 600 0 0 {name=l123 lab=to_vdd_n_b}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 800 750 0 0 {name=xnd VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} 740 730 0 0 {name=l124 lab=bit}
-C {lab_pin.sym} 740 770 0 0 {name=l125 lab=pi}
-C {lab_pin.sym} 860 750 0 0 {name=l126 lab=to_vss_n_b}
+T {the n side steers from the p side's gates, whose outputs are its own with bit and bitb swapped} 740 650 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1000 750 0 0 {name=xni VDD=vdda VSS=vssa prefix=sg13g2_}
-C {lab_pin.sym} 960 750 0 0 {name=l127 lab=to_vss_n_b}
+C {lab_pin.sym} 960 750 0 0 {name=l127 lab=to_vdd_p_b}
 C {lab_pin.sym} 1040 750 0 0 {name=l128 lab=to_vss_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=Mfun l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 630 0 0 {name=l129 lab=lf_n}
-C {lab_pin.sym} 1180 600 0 0 {name=l130 lab=to_vdd_n_b}
+C {lab_pin.sym} 1180 600 0 0 {name=l130 lab=to_vss_p_b}
 C {lab_pin.sym} 1220 570 0 0 {name=l131 lab=vdda}
 C {lab_pin.sym} 1220 600 0 0 {name=l132 lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 750 0 0 {name=Mfdn l=0.13e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

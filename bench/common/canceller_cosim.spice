@@ -1,4 +1,4 @@
-* canceller logic in d_cosim, with kit buffers on every output
+* canceller logic in d_cosim, with a kit inverter on every output
 
 * The deck must include the kit's sg13g2_stdcell.spice, and vlogic must be the
 * deck's vddd. $ROOT is replaced by the project's root before a run.
@@ -32,25 +32,27 @@ alogic [dclk drst_n dtest_mode dscan_en dscan_in dforce dbit]
 aout [dcoarse3 dcoarse2 dcoarse1 dcoarse0
 + dfine7 dfine6 dfine5 dfine4 dfine3 dfine2 dfine1 dfine0
 + dint_rst dcoarse_lock]
-+ [acoarse3 acoarse2 acoarse1 acoarse0
-+ afine7 afine6 afine5 afine4 afine3 afine2 afine1 afine0
-+ aint_rst acoarse_lock] bridge_out
-.model bridge_out dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2}
++ [ncoarse3 ncoarse2 ncoarse1 ncoarse0
++ nfine7 nfine6 nfine5 nfine4 nfine3 nfine2 nfine1 nfine0
++ nint_rst ncoarse_lock] bridge_out
+.model bridge_out dac_bridge out_low={vlogic} out_high=0 out_undef={vlogic/2}
 + t_rise=1e-9 t_fall=1e-9
 
-* output buffers
-xbc3 coarse3 acoarse3 vddd vssd sg13g2_buf_1
-xbc2 coarse2 acoarse2 vddd vssd sg13g2_buf_1
-xbc1 coarse1 acoarse1 vddd vssd sg13g2_buf_1
-xbc0 coarse0 acoarse0 vddd vssd sg13g2_buf_1
-xbf7 fine7 afine7 vddd vssd sg13g2_buf_1
-xbf6 fine6 afine6 vddd vssd sg13g2_buf_1
-xbf5 fine5 afine5 vddd vssd sg13g2_buf_1
-xbf4 fine4 afine4 vddd vssd sg13g2_buf_1
-xbf3 fine3 afine3 vddd vssd sg13g2_buf_1
-xbf2 fine2 afine2 vddd vssd sg13g2_buf_1
-xbf1 fine1 afine1 vddd vssd sg13g2_buf_1
-xbf0 fine0 afine0 vddd vssd sg13g2_buf_1
-xbint int_rst aint_rst vddd vssd sg13g2_buf_2
-xblock coarse_lock acoarse_lock vddd vssd sg13g2_buf_1
+* output inverters
+* The bridges drive the complement. Each inverter has the output stage of the
+* kit buffer it replaces, which saves the buffer's input stage.
+xbc3 coarse3 ncoarse3 vddd vssd sg13g2_inv_1
+xbc2 coarse2 ncoarse2 vddd vssd sg13g2_inv_1
+xbc1 coarse1 ncoarse1 vddd vssd sg13g2_inv_1
+xbc0 coarse0 ncoarse0 vddd vssd sg13g2_inv_1
+xbf7 fine7 nfine7 vddd vssd sg13g2_inv_1
+xbf6 fine6 nfine6 vddd vssd sg13g2_inv_1
+xbf5 fine5 nfine5 vddd vssd sg13g2_inv_1
+xbf4 fine4 nfine4 vddd vssd sg13g2_inv_1
+xbf3 fine3 nfine3 vddd vssd sg13g2_inv_1
+xbf2 fine2 nfine2 vddd vssd sg13g2_inv_1
+xbf1 fine1 nfine1 vddd vssd sg13g2_inv_1
+xbf0 fine0 nfine0 vddd vssd sg13g2_inv_1
+xbint int_rst nint_rst vddd vssd sg13g2_inv_2
+xblock coarse_lock ncoarse_lock vddd vssd sg13g2_inv_1
 .ends canceller_cosim
