@@ -303,3 +303,21 @@ left integrator 2 with 59.3 degrees in phase 2 at ff_cold (unity gain at
 0.3 pF MIM on each output of int_net2 moves the crossing to 42.7 MHz and gives
 63.9 degrees there (`signoff sim signoff/readout.toml int_loop --corner
 ff_cold`).
+
+Stops on the phase-1 edge
+-------------------------
+
+The stops with "timestep too small" on a rising edge of phase 1 (Whole-circuit
+convergence and measures) come from the simulator. A step across the edge,
+in which phase 1 rises and the comparator decides, converges but fails the
+truncation test. ngspice starts the retried, shorter step from the rejected
+solution, and the PSP model, an OSDI library, is evaluated there instead of
+at predicted voltages. The comparator's buffer and latch nodes and the
+integrators' steering gates then take Newton steps of kilovolts, PSP has no
+voltage limiting, its evaluation overflows, and the NaN it returns stays in
+the solution of every later retry. Coarser charge tolerances let the step
+grow across the edge and make the stop more likely. Wire loads on the
+comparator's nodes did not change it. The coarse-lock deck keeps chgtol
+1e-14, under which iterates outside the supplies are as rare as in the first
+cut, and the two transistor cuts withdrawn above are taken back with a 20 ns
+maximum step (Whole-circuit simulation time, Cause of the stops).
