@@ -36,10 +36,10 @@ Setting       Value  Reason
 ============  =====  ==============================================
 method        gear   convergence of the SG13G2 MOS at every corner
 reltol        1e-4   reltol 1e-3 stopped at ss_hot and ff_cold
-chgtol        1e-14  coarser values let runs stop (run R18)
+chgtol        1e-14  coarser values let runs stop (run R17)
 solver        KLU    matrix factorisation
 xtrtol        7      puts back the default trtol with XSPICE present
-maximum step  20 ns  settled part of each phase (run R19)
+maximum step  20 ns  settled part of each phase (run R18)
 ============  =====  ==============================================
 
 The default chgtol together with reltol 1e-4 sets a floor of 1e-18 C on the
@@ -203,20 +203,20 @@ model's evaluation (psp103.osdi), on terminal voltages of 1.8e83 V. The
 second wraps the model's evaluation and logs the largest terminal voltage
 of every Newton iteration.
 
-===========================  ==========  =====================  ==============
-Step                         Newton      Largest terminal       Result
-                             iterations  voltage
-===========================  ==========  =====================  ==============
-6.52703 to 6.52788 us        37          7.5 V at first, then   converged,
-(0.853 ns)                               within the supplies    rejected by
-                                                                the truncation
-                                                                test
-6.52703 to 6.52716 us        100         1.2 V, 1.2 V, 1.4 V,   NaN
-(0.138 ns)                               8.7 kV, 49 kV, 1.4 MV,
-                                         then NaN
-shorter steps down to        100 each    NaN                    NaN
+=====================  ==========  ========================  ==============
+Step                   Newton      Largest terminal voltage  Result
+                       iterations
+=====================  ==========  ========================  ==============
+6.52703 to 6.52788 us  37          7.5 V at first, then      converged,
+(0.853 ns)                         within the supplies       rejected by
+                                                             the truncation
+                                                             test
+6.52703 to 6.52716 us  100         1.2 V, 1.2 V, 1.4 V,      NaN
+(0.138 ns)                         8.7 kV, 49 kV, 1.4 MV,
+                                   then NaN
+shorter steps down to  100 each    NaN                       NaN
 6.25e-21 s
-===========================  ==========  =====================  ==============
+=====================  ==========  ========================  ==============
 
 Within the rejected 0.853 ns step, phase 1 rose to 1.09 V and the comparator
 decided (bit fell from 1.2 V to 0.07 V). ngspice starts the Newton
@@ -247,7 +247,7 @@ bench clock edge (phase 1 rises and the comparator is strobed), 513.4 ns
 (phase 1 falls) and 528.4 ns (phase 2 rises), on the nodes named above.
 
 The runs below are the timing runs of the present netlist (extracted OTA
-core, 12 us, tt), with differences taken against R17 as described under
+core, 12 us, tt), with differences taken against R16 as described under
 Timing runs.
 
 ====  ==========================  ======  ==========  ============  ========  ========  ========  ========  =======
@@ -256,18 +256,18 @@ Run   Deck                        CPU, s  Newton      Accepted,     Above     Ab
                                                       points                                      outputs,  updates,
                                                                                                   mV        mV
 ====  ==========================  ======  ==========  ============  ========  ========  ========  ========  =======
-R17   first cut                   189.0   52650       11601, 3761   3         0         --        --        --
-R18   chgtol 1e-13                137.2   37142       6747, 1678    138       11        0.023     0.080     0.022
-R19   R5, R6 and a 20 ns          164.8   50548       10317, 3782   2         0         0.023     0.046     0.011
+R16   first cut                   189.0   52650       11601, 3761   3         0         --        --        --
+R17   chgtol 1e-13                137.2   37142       6747, 1678    138       11        0.023     0.080     0.022
+R18   R5, R6 and a 20 ns          164.8   50548       10317, 3782   2         0         0.023     0.046     0.011
       maximum step
-R20   R19 with chgtol 3e-14       116.3   41522       7665, 2711    41        1         0.114     0.276     0.073
-R21   R19 with chgtol 5e-14       103.7   37674       6599, 2247    101       4         0.099     0.248     0.064
-R22   R19 with chgtol 1e-13 and   106.5   34153       5411, 1737    124       13        0.049     0.126     0.034
+R19   R18 with chgtol 3e-14       116.3   41522       7665, 2711    41        1         0.114     0.276     0.073
+R20   R18 with chgtol 5e-14       103.7   37674       6599, 2247    101       4         0.099     0.248     0.064
+R21   R18 with chgtol 1e-13 and   106.5   34153       5411, 1737    124       13        0.049     0.126     0.034
       wire loads in cmp
 ====  ==========================  ======  ==========  ============  ========  ========  ========  ========  =======
 
-The largest terminal voltages were 85 V in R17, 544 V in R18, 47 V in R19,
-104 V in R20, 176 V in R21 and 1.9 kV in R22. R22 adds 5 fF to the
+The largest terminal voltages were 85 V in R16, 544 V in R17, 47 V in R18,
+104 V in R19, 176 V in R20 and 1.9 kV in R21. R21 adds 5 fF to the
 comparator's buffer nodes (bp, bn, sp, sn) and 1 fF to the inner nodes of its
 latch. Wire loads of that size leave the regenerating nodes far below the
 gain they would need to stop a Newton step, and left the near misses as they
@@ -278,6 +278,6 @@ rejected solution and evaluates PSP there without limiting, so neither the
 design nor the deck can remove it. Its rate falls with the step taken across
 the phase-1 edge, and only chgtol 1e-14 keeps the near misses at the first
 cut's level. The deck therefore keeps chgtol 1e-14 and takes the two device
-cuts and the 20 ns maximum step, which left the near misses unchanged (R19).
+cuts and the 20 ns maximum step, which left the near misses unchanged (R18).
 The stop at ff_cold of the second attempt, with chgtol 1e-14, shows that the
 rate is low but not zero.
