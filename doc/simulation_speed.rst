@@ -281,3 +281,40 @@ cut's level. The deck therefore keeps chgtol 1e-14 and takes the two device
 cuts and the 20 ns maximum step, which left the near misses unchanged (R18).
 The stop at ff_cold of the second attempt, with chgtol 1e-14, shows that the
 rate is low but not zero.
+
+Full runs of the third attempt
+------------------------------
+
+The full coarse_lock bench of commit 272c6e4 (chgtol 1e-14, R5, R6 and a
+20 ns maximum step) ran through ``signoff sim signoff/readout.toml
+coarse_lock --corner CORNER --out build/signoff/cl_CORNER``, two corners at
+once on the shared machine. The first cut's deck on the present netlist took
+907.6 s at tt (306771 Newton iterations, 67588 accepted and 21853 rejected
+time points, code 5 in 64 cycles).
+
+========  =================  ======  ==========  ============  ===========
+Corner    Result             CPU, s  Newton      Accepted,     CPU a cycle
+                                     iterations  rejected
+                                                 points
+========  =================  ======  ==========  ============  ===========
+tt        code 5, 64 cycles  797.4   292565      59759, 21887  11.4 s
+ss_hot    code 5, 64 cycles  764.8   276417      56534, 20838  10.9 s
+ss_cold   code 5, 64 cycles  714.3   292559      59087, 22212  10.2 s
+ff_cold   code 7, 64 cycles  762.4   313164      63350, 24390  10.9 s
+========  =================  ======  ==========  ============  ===========
+
+Every corner gives the code and the cycle count of the first cut. At tt all
+bit decisions up to cycle 66 agree with the first cut's run, and they
+differ from cycle 67 on, after the code is taken. Over those cycles the
+integrator updates differ by at most 0.092 mV, leaving out the cycles that
+start or end in reset. The front-end samples differ by at most 0.12 mV
+except at the first cycle of a search window (0.85 mV at cycle 20, 0.15 mV
+at cycle 52), where the sampling edge is the one on which the coarse code
+changes.
+
+The budget of 8 s a cycle at tt is not met, with 11.4 s the best figure
+that keeps the first cut's rate of stops. The remaining cost is the Newton
+iterations of the five bursts at every clock edge. Only a coarser charge
+tolerance shortens those bursts, and it lets runs stop on the phase-1 edge
+until ngspice restarts a rejected step from a predicted solution for OSDI
+models, or the PSP model limits its voltages.
