@@ -240,7 +240,7 @@ cut only after phase 1 and the comparator have moved.
 Near misses
 -----------
 
-Every stop is preceded by Newton iterations far outside the supplies, so
+Because the stop grows out of Newton iterations far outside the supplies,
 timing runs count, from 1 us to the end, the iterations whose largest PSP
 terminal voltage exceeds 10 V and 100 V. They sit 27.3 ns after the rising
 bench clock edge (phase 1 rises and the comparator is strobed), 513.4 ns
@@ -269,9 +269,9 @@ R21   R18 with chgtol 1e-13 and   106.5   34153       5411, 1737    124       13
 The largest terminal voltages were 85 V in R16, 544 V in R17, 47 V in R18,
 104 V in R19, 176 V in R20 and 1.9 kV in R21. R21 adds 5 fF to the
 comparator's buffer nodes (bp, bn, sp, sn) and 1 fF to the inner nodes of its
-latch. Wire loads of that size leave the regenerating nodes far below the
-gain they would need to stop a Newton step, and left the near misses as they
-were.
+latch. A regenerating node would need tens of femtofarads before its
+capacitance outweighs the transconductance of its gates over a step of
+0.1 ns, and wire loads of this size left the near misses as they were.
 
 The cause lies in the simulator, which restarts a rejected step from the
 rejected solution and evaluates PSP there without limiting, so neither the
