@@ -30,7 +30,7 @@ xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 int_rst bit readout
 cbit bit 0 5f
 
-.option method=gear reltol=1e-3 klu acct
+.option method=gear reltol=1e-4 klu acct
 .tran 5n 10u 0 5n uic
 * four whole cycles after the references and common-mode loops have settled
 .meas tran supply_current avg i(vdda) from=6u to=10u
