@@ -320,4 +320,6 @@ grow across the edge and make the stop more likely. Wire loads on the
 comparator's nodes did not change it. The coarse-lock deck keeps chgtol
 1e-14, under which iterates outside the supplies are as rare as in the first
 cut, and the two transistor cuts withdrawn above are taken back with a 20 ns
-maximum step (Whole-circuit simulation time, Cause of the stops).
+maximum step (Whole-circuit simulation time, Cause of the stops). The power
+bench, which met the same stop once the gates were shared, now uses reltol
+1e-4 like the other whole-circuit benches.

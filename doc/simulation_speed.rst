@@ -318,3 +318,18 @@ iterations of the five bursts at every clock edge. Only a coarser charge
 tolerance shortens those bursts, and it lets runs stop on the phase-1 edge
 until ngspice restarts a rejected step from a predicted solution for OSDI
 models, or the PSP model limits its voltages.
+
+The shared steering gates also moved the power bench, which then ran with
+reltol 1e-3, onto the same stop at 6.527 us at tt ("timestep too small",
+step 6.25e-21 s). With reltol 1e-4, the setting of the other whole-circuit
+benches, it runs through at every corner.
+
+========  ===========  ======
+Corner    Analog       CPU, s
+          power, mW
+========  ===========  ======
+tt        0.801        105.1
+ss_hot    0.671        101.2
+ss_cold   0.621        112.5
+ff_cold   0.962        117.2
+========  ===========  ======
