@@ -1,6 +1,9 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
+# bash's time counts the CPU of every simulation that a sign-off run waits for
+SHELL := /bin/bash
+
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
@@ -113,8 +116,8 @@ plots:
 test: netlist rtl logic check core extracted
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
-	signoff run $(OTA_CONFIG)
+	TIMEFORMAT='cpu of signoff run $(CONFIG): %U s user, %S s system, %R s wall'; time signoff run $(CONFIG)
+	TIMEFORMAT='cpu of signoff run $(OTA_CONFIG): %U s user, %S s system, %R s wall'; time signoff run $(OTA_CONFIG)
 
 clean:
 	rm -rf build
