@@ -2,13 +2,15 @@ Whole-circuit simulation time
 =============================
 
 The whole-circuit benches run the readout at transistor level with the
-canceller in d_cosim. The coarse_lock deck holds 594 MOS devices (526 in the
-readout and 68 in the kit cells of the bench and of the canceller's outputs),
-and almost all of its CPU time is spent evaluating them at every Newton
+canceller in d_cosim. The coarse_lock deck of the first cut held 594 MOS
+devices (526 in the readout and 68 in the kit cells of the bench and of the
+canceller's outputs), and the two cuts taken below remove 44 of them.
+Almost all of the CPU time is spent evaluating these devices at every Newton
 iteration. The cost of a clock cycle is therefore set by the number of time
 points, by the Newton iterations that each of them takes and by the device
-count. The budget is 8 s of one core a cycle at tt, and the deck takes
-12.9 s.
+count. The budget is 8 s of one core a cycle at tt. The first cut's deck
+took 12.9 s, and the present one takes 11.4 s (Full runs of the third
+attempt).
 
 Time points
 -----------
