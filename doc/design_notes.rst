@@ -309,9 +309,9 @@ Each CDS switch now shares its input contact with an off twin of the same
 size (gate on its own rail) whose drain goes to the other output. Each input
 then sees 5.2 and 5.1 fF to the two outputs, and the outputs move in
 opposite directions, so the charges cancel. On the new extraction fe_signal
-gives -66.6 dB at tt, -62.8 dB at ss_hot, -65.7 dB at ss_cold and -71.8 dB at
-ff_cold (`signoff sim signoff/readout.toml fe_signal --corner CORNER`), and
-fe_settle at ss_hot settles in 252.7 ns with 95.4 degrees.
+gives -66.5 dB at tt, -62.8 dB at ss_hot, -65.5 dB at ss_cold and -73.0 dB at
+ff_cold, and fe_settle still settles within 229.7 to 287.8 ns (the CI run of
+commit 7ab24f7).
 
 Integrator loops
 ----------------

@@ -101,9 +101,10 @@ Second review
      - Feedback on the sensor side alone (S1 to S4 below): C_F on sum_p,
        a load capacitor on outn, sum_n held on its own 10 pF.
      - fe_signal at every corner (own rows fe_second_harmonic and
-       fe_output_cm_even): -66.6 dB and an even common-mode shift of
-       0.06 mV at tt on the extracted core, once each CDS switch has its
-       off twin (design notes, Drawn OTA core).
+       fe_output_cm_even): -62.8 to -73.0 dB and an even common-mode
+       shift of 0.054 to 0.082 mV on the extracted core, once each CDS
+       switch has its off twin (design notes, Drawn OTA core; the CI run
+       of commit 7ab24f7).
    * - C2
      - With 20 kohm of source resistance, the sensor's signal charge moved
        vcm_fe by about +-9 mV at 1 kHz, and VCM multiplies C_S, which gave

@@ -31,51 +31,51 @@ canceller logic finds both codes from the bitstream and freezes them.
 ## Results
 
 Every figure below was read from the whole `signoff run` that `.ci/run` made on
-a clean clone of commit 9858d45 (SIGNOFF OPEN on both configurations). The
-front-end OTA is drawn (layout/ota.tcl), and every bench that holds an OTA
-simulates its extraction, with Magic's parallel fingers merged by
-layout/merge_fingers.tcl. Rows marked "extracted" come from that netlist, the
-others from the schematics (xschem netlists with junction areas and estimated
-wire loads). The behavioural model is not built yet.
+a clean clone of commit 7ab24f7 (SIGNOFF OPEN on signoff/readout.toml, SIGNOFF
+PASS on signoff/ota.toml). The front-end OTA is drawn (layout/ota.tcl), and
+every bench that holds an OTA simulates its extraction, with Magic's parallel
+fingers merged by layout/merge_fingers.tcl. Rows marked "extracted" come from
+that netlist, the others from the schematics (xschem netlists with junction
+areas and estimated wire loads). The behavioural model is not built yet.
 
 | Row | Limit | Result | Corners | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- |
 | Test-mode coarse lock at 3.0 pF, cycles | at most 80 | 64 | all four | extracted OTA | coarse_lock |
 | Test-mode coarse lock, code error | at most 1 | 0 at tt (code 5), 1 elsewhere (5 for 4 at ss_hot and ss_cold, 7 for 6 at ff_cold) | all four | extracted OTA | coarse_lock |
-| Front-end settling to 0.1 % of a 0.3 V step, 6 pF | 350 ns | 225 to 279 ns (steps of 0.298 to 0.300 V) | all four | extracted OTA | fe_settle |
-| Front-end loop phase margin, 6 pF and 1.5 pF | 60 degrees | 95.7 to 96.4 degrees | all four | extracted OTA | fe_settle |
-| OTA DC gain, 30 mismatch samples | 55 dB | 62.5 to 63.1 dB | ss_hot | schematic (samples) | ota_dc |
-| OTA swing with the gain held, 30 samples | 0.25 V | 0.267 to 0.273 V | ss_hot | schematic (samples) | ota_dc |
-| OTA DC gain of the drawn core (signoff/ota.toml) | 55 dB | 62.8 to 68.5 dB, open (see below) | all four | extracted OTA | ota_dc |
+| Front-end settling to 0.1 % of a 0.3 V step, 6 pF | 350 ns | 229.7 to 287.8 ns (steps of 0.2987 to 0.2997 V) | all four | extracted OTA | fe_settle |
+| Front-end loop phase margin, 6 pF and 1.5 pF | 60 degrees | 94.6 to 95.4 degrees | all four | extracted OTA | fe_settle |
+| OTA DC gain, 30 mismatch samples | 55 dB | 62.46 to 63.02 dB | ss_hot | schematic (samples) | ota_dc |
+| OTA swing with the gain held, 30 samples | 0.25 V | 0.268 to 0.273 V | ss_hot | schematic (samples) | ota_dc |
+| OTA DC gain of the drawn core alone (signoff/ota.toml) | 55 dB | 62.8 to 68.6 dB | all four | extracted OTA | ota_dc |
 | Fine DAC smallest step (monotonic) | above 0 mV | 1.21 to 1.44 mV | all four | schematic | fine_dac |
 | Fine DAC buffer loop phase margin | 60 degrees | 94.3 to 111.0 degrees | all four | schematic | dac_buf_loop |
-| Integrator loop phase margin | 60 degrees | 64.5 to 75.3 degrees | all four | extracted OTA | int_loop |
-| Common-mode loop phase margin | 60 degrees | 69.5 to 76.5 degrees | all four | schematic copy of the OTA | cmfb_loop |
-| Start-up of OTAs, references, bias and clock | 20 us | 3.6 to 4.6 us | all four | extracted OTA | startup |
+| Integrator loop phase margin | 60 degrees | 64.8 to 75.5 degrees | all four | extracted OTA | int_loop |
+| Common-mode loop phase margin | 60 degrees | 69.4 to 76.1 degrees | all four | schematic copy of the OTA | cmfb_loop |
+| Start-up of OTAs, references, bias and clock | 20 us | 3.56 to 4.57 us | all four | extracted OTA | startup |
 | Analog power | 1.0 mW | 0.801 mW | tt | extracted OTA | power |
 | Clock non-overlap gap, 10 % thresholds (own row) | 5 ns | 5.19 to 10.05 ns | all four | schematic | clkgen_gap |
 | Sense switch on-resistance (own row) | 1 kohm | 837 ohm | ss_cold | schematic | switch_ron |
 | Comparator decision, 1 mV (own row) | 20 ns | 1.0 to 3.4 ns | all four | schematic | cmp_decision |
-| vcm_fe movement for +-1 pF (own row) | 2 mV | 1.42 to 1.45 mV | all four | extracted OTA | fe_signal |
-| Front-end second harmonic for +-1 pF (own row) | -60 dB | -57.9 to -59.3 dB, unmet | all four | extracted OTA | fe_signal |
+| vcm_fe movement for +-1 pF (own row) | 2 mV | 1.43 to 1.47 mV | all four | extracted OTA | fe_signal |
+| Front-end second harmonic for +-1 pF (own row) | -60 dB | -62.8 to -73.0 dB | all four | extracted OTA | fe_signal |
 | Output common mode 350 ns into phase 2 (own row) | 0.15 mV | 0.009 to 0.060 mV | all four | extracted OTA | fe_settle |
-| Even shift of the output common mode (own row) | 0.5 mV | 0.050 to 0.081 mV | all four | extracted OTA | fe_signal |
-| Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.05 to 0.25 mV | all four | schematic | vctrl_kick |
+| Even shift of the output common mode (own row) | 0.5 mV | 0.054 to 0.082 mV | all four | extracted OTA | fe_signal |
+| Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.05 to 0.20 mV | all four | schematic | vctrl_kick |
 | Canceller testbench failures | 0 | 0 | | | logic_bench |
 | Unknown canceller outputs after reset | 0 | 0 | | | logic_reset |
 
-The front end's second harmonic meets its row on the schematic (-62.9 to
--71.4 dB, `signoff sim signoff/readout.toml fe_signal --schematic` on the
-circuit of commit 4a57223) but not on the extracted core, whose even term is twice the
-schematic's for a cause not found yet. The drawn core meets its gain row at
-every corner, but ota_dc feeds it from the bias and vcm_ref cells, which are
-not drawn, so signoff does not count that row as extracted. A whole-circuit
-cycle costs 11.9 to 13.5 s of one core (coarse_lock's cpu_s over its 70 us),
-against a budget of 8 s, and `.ci/run` took 21 min 44 s of wall time on eight
-cores and 162 core-minutes of user CPU for both sign-off runs, builds and
-tests. The residual DC, in-band noise, SNDR and model-agreement rows wait for
-the behavioural model, and the canceller's flow script is not written.
-signoff/pending lists each of these with its reason.
+Every transistor row is met at every corner. A whole-circuit cycle costs 10.3
+to 11.4 s of one core (coarse_lock's cpu_s over its 70 us: 745, 720, 756 and
+795 s at tt, ss_hot, ss_cold and ff_cold), against a budget of 8 s. A coarser
+charge tolerance would meet it, but lets runs stop on the phase-1 edge for a
+cause in the simulator (doc/simulation_speed.rst), so this row stays on
+signoff/pending. One `signoff run signoff/readout.toml` took 8872 s of user
+CPU (148 core-minutes) and 19 min 17 s of wall time on eight cores, and the
+whole `.ci/run` took 8956 s of user CPU and 19 min 51 s, as printed by
+`make test` and by bash's time around `.ci/run`. The residual DC, in-band
+noise, SNDR and model-agreement rows wait for the behavioural model, and the
+canceller's flow script is not written. signoff/pending lists each of these
+with its reason.
 
 The drawn core (96.5 um x 289 um) is shown below and described in
 doc/layout.rst.
@@ -85,11 +85,10 @@ doc/layout.rst.
 ![Coarse search at tt](doc/coarse_lock_tt.png)
 
 The plot shows the test-mode coarse search of the whole circuit at tt with
-3.0 pF (bench coarse_lock, `make plots` from the sign-off run of commit
-95c431f, the first cut's front end; gnuplot was not on the machine of this
-commit's run, so the plot was not drawn again). The code starts at 8,
+3.0 pF (bench coarse_lock of the CI run of commit 7ab24f7, drawn by `make
+plots LOCK_RUN=...` from that run's folder). The code starts at 8,
 keeps or drops each bit in 16-cycle windows whose first cycle resets both
-integrators, and ends on the ideal code while the fine DAC holds code 213.
+integrators, and ends on the ideal code 5.
 
 ## Sign-off
 
@@ -117,7 +116,8 @@ and `make pex` (the core's checks alone), `make mc` (mismatch runs of the fine
 DAC and the comparator), `make crossings` (each block's shortest bench at the
 crossings of the corners) and `make review` (the design review's runs). The
 last three run outside CI, and their results are recorded in
-doc/design_review.rst.
+doc/design_review.rst. `make plots` draws the coarse-lock figure below from a
+sign-off run's folder and needs gnuplot (Debian's gnuplot-nox).
 
 ## Ports
 
