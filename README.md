@@ -72,7 +72,11 @@ cause in the simulator (doc/simulation_speed.rst), so this row stays on
 signoff/pending. One `signoff run signoff/readout.toml` took 8872 s of user
 CPU (148 core-minutes) and 19 min 17 s of wall time on eight cores, and the
 whole `.ci/run` took 8956 s of user CPU and 19 min 51 s, as printed by
-`make test` and by bash's time around `.ci/run`. The residual DC, in-band
+`make test` and by bash's time around `.ci/run`. The CI run of commit dd3d654
+(the same circuits and benches) took 9092 s (152 core-minutes) for the
+sign-off run and 20 min 11 s for `.ci/run`, so one sign-off run sits at its
+budget of 150 core-minutes and goes over it when the machine is loaded; this
+is on signoff/pending with the cycle cost. The residual DC, in-band
 noise, SNDR and model-agreement rows wait for the behavioural model, and the
 canceller's flow script is not written. signoff/pending lists each of these
 with its reason.
