@@ -54,6 +54,48 @@ proc phase_two_end {times phase2 early2 before} {
     return [list $start $end]
 }
 
+# An operating point held by 1 GH ties, one row a node (kind 1 an OTA output,
+# 2 a floating node, 3 an untied node). A tie is a short at dc, so a tied node's
+# voltage proves nothing and its current is judged: at an output through the
+# open-loop output resistance in scale (ohm), at a floating node as the drift
+# over one 0.5 us phase on the capacitance in scale (F). Untied nodes are
+# compared with the transient.
+proc ties {folder name} {
+    set table [measure::table [file join $folder ${name}.txt]]
+    set worst [dict create 1 0.0 2 0.0 3 0.0]
+    set row 0
+    foreach held [measure::column $table held] operating [measure::column $table operating] \
+            current [measure::column $table current] kind [measure::column $table kind] \
+            scale [measure::column $table scale] {
+        incr row
+        switch -- [expr {int($kind)}] {
+            1 {
+                if {$scale <= 0} { error "$name: output row $row has no output resistance" }
+                set error [expr {abs($current) * $scale}]
+            }
+            2 {
+                if {$scale <= 0} { error "$name: floating row $row has no capacitance" }
+                set error [expr {abs($current) * 0.5e-6 / $scale}]
+            }
+            3 {
+                set error [expr {abs($operating - $held)}]
+            }
+            default { error "$name: row $row is of no known kind ($kind)" }
+        }
+        dict set worst [expr {int($kind)}] [expr {max([dict get $worst [expr {int($kind)}]], $error)}]
+    }
+    puts [format "${name}_output_mv = %.4f" [expr {[dict get $worst 1] * 1e3}]]
+    puts [format "${name}_drift_mv = %.4f" [expr {[dict get $worst 2] * 1e3}]]
+    puts [format "${name}_untied_mv = %.4f" [expr {[dict get $worst 3] * 1e3}]]
+    foreach kind {1 2 3} limit {0.01 0.001 0.01} what {
+        "an output tie's current gives" "a floating node's tie current drifts it by" "an untied node moves by"
+    } {
+        if {[dict get $worst $kind] > $limit} {
+            error "$name: $what [format %.3f [expr {[dict get $worst $kind] * 1e3}]] mV"
+        }
+    }
+}
+
 # each fixture's operating-point value against its transient value
 proc fixtures {folder name limit} {
     set table [measure::table [file join $folder ${name}.txt]]
