@@ -19,6 +19,10 @@ xl6 p2b vssa cap_cmim w=25.8u l=25.8u
 xl7 p2e vssa cap_cmim w=25.8u l=25.8u
 xl8 p2eb vssa cap_cmim w=25.8u l=25.8u
 
+* the clock starts low, so the operating point is phase 2; without these
+* levels gmin and source stepping fail on the twelve-stage delay chains
+.nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0 v(p2e)={vdd} v(p2eb)=0
+
 .control
 set wr_singlescale
 set wr_vecnames

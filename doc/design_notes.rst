@@ -342,3 +342,19 @@ cut, and the two transistor cuts withdrawn above are taken back with a 20 ns
 maximum step (Whole-circuit simulation time, Cause of the stops). The power
 bench, which met the same stop once the gates were shared, now uses reltol
 1e-4 like the other whole-circuit benches.
+
+Operating points of ota_dc and clkgen_gap
+-----------------------------------------
+
+Both benches judge a settled transient, but their operating points failed gmin
+and source stepping at every corner and were reached only by ngspice's
+transient fallback. In ota_dc both phases started low, so every switch around
+the OTA was open and its inputs and CMFB plates hung on rshunt alone, with
+the outputs free to sit at a rail. Phase 1 now starts high, with the OTA in
+unity-gain feedback through its CDS switches, and the phases keep the same
+edges from the first cycle on. In clkgen_gap the twelve-stage delay chains
+defeated gmin stepping, so the eight phases get nodesets at their phase-2
+levels, which the low clock at time zero selects. Both points now converge by
+dynamic gmin stepping, with the same figures as before (`signoff sim
+signoff/readout.toml ota_dc --corner ss_hot --samples 0`, 62.80 dB and
+0.271 V; clkgen_gap at ss_cold and ff_cold, 7.661 ns and 5.194 ns).

@@ -1,6 +1,8 @@
-* non-overlapping phases, phase 1 also autozeroes
-vp1 p1s 0 pulse(0 {vdd} 5n 2n 2n 488n 1u)
-vp1b p1bs 0 pulse({vdd} 0 5n 2n 2n 488n 1u)
+* non-overlapping phases, phase 1 also autozeroes. Phase 1 is on from time
+* zero, so the operating point has the ota in unity-gain feedback and
+* converges without the transient fallback.
+vp1 p1s 0 pulse({vdd} 0 495n 2n 2n 508n 1u)
+vp1b p1bs 0 pulse(0 {vdd} 495n 2n 2n 508n 1u)
 vp2 p2s 0 pulse(0 {vdd} 505n 2n 2n 488n 1u)
 vp2b p2bs 0 pulse({vdd} 0 505n 2n 2n 488n 1u)
 rp1 p1s p1 100
