@@ -31,7 +31,7 @@ OTA_CONFIG := signoff/ota.toml
 
 core: build/layout/ota.gds
 
-build/layout/ota.gds: layout/ota.tcl
+build/layout/ota.gds: layout/ota.tcl layout/centroid.tcl
 	@mkdir -p build/layout
 	rm -f build/layout/*.mag build/layout/ota.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ota.tcl > magic.log 2>&1
@@ -76,6 +76,7 @@ build/tb/canceller_tb.vvp: rtl/canceller.sv tb/canceller_tb.sv
 check:
 	cd tests && tclsh measure.test
 	cd tests && tclsh merge.test
+	cd tests && tclsh layout.test
 
 # whole circuit at the typical corner
 typ: netlist rtl core extracted

@@ -228,17 +228,8 @@ proc strip {side type nf wf l xinner yc gates contacts cnets gnets dummies {dry 
     return [list $top $bottom $bw]
 }
 
-# finger pattern of the input pair on one side: A BB AA ... with a dummy at each end
-proc centroid_pattern {a b n} {
-    set gates [list $a]
-    set next $b
-    for {set i 1} {$i < $n} {incr i} {
-        lappend gates $next $next
-        set next [expr {$next eq $a ? $b : $a}]
-    }
-    lappend gates $next
-    return $gates
-}
+# finger order of the input pair's common-centroid row
+source [file join [file dirname [info script]] centroid.tcl]
 
 # fingers of a strip, split into pieces no longer than maxlength
 proc pieces {ng l} {
@@ -279,23 +270,9 @@ proc drawrows {rows y0} {
         if {$entry eq $centroid} {
             lassign $dev([lindex $entry 0]) type d1 g1 s1 w l ng
             lassign $dev([lindex $entry 1]) type d2 g2 s2 w l ng
-            set nl [expr {($ng + 1) / 2}]
             set row {}
-            foreach side {L R} n [list $nl [expr {$ng - $nl}]] {
-                set gates [centroid_pattern $g1 $g2 $n]
-                set contacts {}
-                for {set k 0} {$k <= [llength $gates]} {incr k} {
-                    if {$k % 2} {
-                        lappend contacts $s1
-                    } else {
-                        set f [expr {$k == 0 ? 0 : $k - 1}]
-                        lappend contacts [expr {[lindex $gates $f] eq $g1 ? $d1 : $d2}]
-                    }
-                }
-                if {$side eq "R"} {
-                    set gates [lreverse $gates]
-                    set contacts [lreverse $contacts]
-                }
+            foreach fingers [centroid_sides $d1 $g1 $d2 $g2 $s1 $ng] {
+                lassign $fingers side gates contacts
                 lappend row [list $side $type [llength $gates] [expr {double($w) / $ng}] $l $gates $contacts \
                     [list $d1 $s1 $d2] [list $g1 $g2] 1]
             }
