@@ -3,37 +3,18 @@ cmfb_loop: common-mode loop gain of every OTA in place, front end in phase 2, in
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include common/codes.spice
+.include common/environment.spice
+.include common/lock_codes.spice
 .include ../spice/fine_dac.spice
 .param vddd=1.2
 
-* lock codes of a 3.0 pF sensor, as in fe_signal
-.param mim = {cap_carea/1.5e-15}
-.param node = 3.55
-.param coarse = {floor((0.5*node - 0.55*mim)/(0.2*mim))}
-.param xfine = {1 - (0.5*node - 0.2*coarse*mim)/mim}
-.param fine = {max(0, min(255, floor((xfine - 0.15)/0.3*256 + 0.5)))}
-
-* supplies ramp from zero in the transient; the operating points take their dc
-* values, and the clock's dc value picks the phase (high is phase 1)
-vdda vdda 0 dc {vdd} pwl(0 0 0.5u {vdd})
-vddd vddd 0 dc {vddd} pwl(0 0 0.5u {vddd})
-iref vdda ibias 10u
-vclk clk_in 0 dc 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
-xclkbuf clk clk_in vddd 0 sg13g2_buf_4
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 clkgen
-xbias ibias iref_fe iref_int1 iref_int2 iref_buf vdda 0 bias
-xvcm vdda 0 vcm_fe vcm_mod vcm_ref
-
-xcodes coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vddd 0
-+ code_source coarse={coarse} fine={fine} vlogic={vddd}
-xfine fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vctrl iref_buf vdda 0 fine_dac
+xsupplies vdda vddd clk ibias bench_supplies
+xsurround clk ibias vctrl vcm_fe vcm_mod iref_fe iref_int1 iref_int2
++ coarse3 coarse2 coarse1 coarse0 p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vddd
++ fe_surroundings coarse={coarse} fine={fine}
+xsensor sense sensor cs=3p
 vrst rst_in 0 0
 xbrst int_rst rst_in vddd 0 sg13g2_buf_1
-
-* 3.0 pF sensor through its 2 kohm lead, 0.5 pF of pad
-csensor plate 0 3p
-rlead plate sense 2k
-cpad sense 0 0.5p
 
 * the ota cell with its output devices' drains (drivep, driven) apart from
 * everything else on its outputs, since its CMFB capacitors sense the output
@@ -116,10 +97,14 @@ iinj2p 0 o2p dc 0 ac 0
 iinj2n 0 o2n dc 0 ac 0
 xcmp o2p o2n p1 bit bitb vdda 0 cmp
 
-* dc fixtures: 1 GH carries under 10 fA through the transient and opens above
-* 1 kHz, while at dc it ties each floating, high-gain or latched node to the
+* dc ties: 1 GH carries under 10 fA through the transient and opens above
+* 1 kHz, while at dc it holds each floating, high-gain or latched node at the
 * value that the settled transient left on it; without the two on the clock
-* generator's cross-coupled gates the operating point fails at ss_cold
+* generator's cross-coupled gates the operating point fails at ss_cold. The
+* integrator OTAs' pbias is held too: their CMFB capacitors leave it some 40 uV
+* off its dc value in the transient, and vctl, held at its transient value,
+* makes up for that offset, so a pbias at its dc value pushes 20 nA out of
+* each output.
 l1 out_p f1 1e9
 l2 out_n f2 1e9
 l3 xota.vctl f3 1e9
@@ -141,8 +126,10 @@ l18 bit f18 1e9
 l19 bitb f19 1e9
 l20 xcmp.outp f20 1e9
 l21 xcmp.outn f21 1e9
-l22 xclk.a1_0 f22 1e9
-l23 xclk.a2_0 f23 1e9
+l22 xsurround.xclk.a1_0 f22 1e9
+l23 xsurround.xclk.a2_0 f23 1e9
+l24 xota1.pbias f24 1e9
+l25 xota2.pbias f25 1e9
 vf1 f1 0 0
 vf2 f2 0 0
 vf3 f3 0 0
@@ -166,27 +153,34 @@ vf20 f20 0 0
 vf21 f21 0 0
 vf22 f22 0 0
 vf23 f23 0 0
+vf24 f24 0 0
+vf25 f25 0 0
 
 .option method=gear reltol=1e-4 acct
-.tran 0.2n 6.6u 0 0.5n uic
+.tran 1n 6.6u 0 2n uic
 .control
 set wr_singlescale
 set wr_vecnames
+set numdgt = 12
 set ties = ( out_p out_n xota.vctl ota_inp ota_inn sum_p sum_n o1p o1n xota1.vctl a1p a1n
-+ o2p o2n xota2.vctl a2p a2n bit bitb xcmp.outp xcmp.outn xclk.a1_0 xclk.a2_0 )
-save v(vddd) v(out_p) v(out_n) v(xota.vctl) v(ota_inp) v(ota_inn) v(sum_p) v(sum_n)
-+ v(o1p) v(o1n) v(xota1.vctl) v(a1p) v(a1n) v(o2p) v(o2n) v(xota2.vctl) v(a2p) v(a2n)
-+ v(bit) v(bitb) v(xcmp.outp) v(xcmp.outn) v(xclk.a1_0) v(xclk.a2_0)
++ o2p o2n xota2.vctl a2p a2n bit bitb xcmp.outp xcmp.outn xsurround.xclk.a1_0 xsurround.xclk.a2_0
++ xota1.pbias xota2.pbias )
+set untied = ( vcm_fe vcm_mod vctrl xota.fp xota.fn xota.tail xota.pbias xota1.fp xota1.fn
++ xota1.tail xota2.fp xota2.fn xota2.tail )
+save v(vddd)
+foreach node $ties $untied
+  save v($node)
+end
 
-* late in phase 1 and late in the phase 2 after it: the fixtures' values
+* late in phase 1 and late in the phase 2 after it: the values to hold
 stop when time > 5.95u
 run
-set held_plot = $curplot
+set work = $curplot
 let last = length(v(vddd)) - 1
 let logic = v(vddd)[last]
-let held1 = vector(23)
+let held1 = vector(38)
 let index = 0
-foreach node $ties
+foreach node $ties $untied
   let held1[index] = v($node)[last]
   let index = index + 1
 end
@@ -194,39 +188,90 @@ delete all
 stop when time > 6.45u
 resume
 let last = length(v(vddd)) - 1
-let held2 = vector(23)
+let held2 = vector(38)
 let index = 0
-foreach node $ties
+foreach node $ties $untied
   let held2[index] = v($node)[last]
   let index = index + 1
 end
 delete all
 resume
 
+* lower bounds of the floating nodes' capacitance (F), at 0.9 of the nominal
+* MIM: 0.5 pF for vctl (its two 14 um CMFB capacitors), 1 pF for the
+* front-end OTA inputs (CDS capacitor in series with the summing node), 2.5 pF
+* for sum_p (C_F and the pad), 8 pF for sum_n (CM0 and CM1), 1.5 pF and
+* 0.8 pF for the inputs of integrators 1 and 2 (their C_I)
+compose capacitance values 0 0 0.5p 1p 1p 2.5p 8p 0 0 0.5p 1.5p 1.5p 0 0 0.5p 0.8p 0.8p 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+
 * both injection sources of a pair in phase, so only the common mode is driven
 
 * integrator 1 in phase 1, where C_S joins C_C
-alter @vclk[dc] = $&logic
+alter @v.xsupplies.vclk[dc] = logic
+let held = held1
+* kind of each row: 1 driven, 2 floating, 3 untied
+compose kind values 1 1 2 1 1 1 1 1 1 2 2 2 1 1 2 2 2 1 1 1 1 1 1 1 1
++ 3 3 3 3 3 3 3 3 3 3 3 3 3
+
+* tie currents, and the resistance of every tie of kind 1 from an operating
+* point with its source alone moved by 10 mV. Tie values go to alter as
+* vectors, because $& prints six digits and a 70 dB output would move by
+* millivolts.
 let index = 0
 foreach node $ties
-  let tie = held1[index]
+  let tie = held[index]
   let index = index + 1
   set source = "$&index"
-  alter @vf{$source}[dc] = $&tie
+  alter @vf{$source}[dc] = tie
 end
 op
-let tied = vector(23)
+set op_plot = $curplot
+let operating = vector(38)
+let current = 0*vector(38)
 let index = 0
 foreach node $ties
-  let tied[index] = v($node)
+  let operating[index] = v($node)
+  let index = index + 1
+  set source = "$&index"
+  let current[index - 1] = i(l{$source})
+end
+foreach node $untied
+  let operating[index] = v($node)
   let index = index + 1
 end
-set op_plot = $curplot
+setplot $work
+let operating = {$op_plot}.operating
+let current = {$op_plot}.current
+let scale = capacitance
+let index = 0
+foreach node $ties
+  let index = index + 1
+  if kind[index - 1] eq 1
+    set source = "$&index"
+    let tie = held[index - 1] + 10m
+    alter @vf{$source}[dc] = tie
+    op
+    let moved = i(l{$source})
+    set moved_plot = $curplot
+    setplot $work
+    let scale[index - 1] = -10m/({$moved_plot}.moved - current[index - 1])
+    destroy $moved_plot
+    let tie = held[index - 1]
+    alter @vf{$source}[dc] = tie
+  end
+end
 setplot new
-let held = {$held_plot}.held1
-let tied = {$op_plot}.tied
-wrdata ties_phase1.txt held tied
+let node = vector(38)
+setscale node
+let held = {$work}.held
+let operating = {$work}.operating
+let current = {$work}.current
+let kind = {$work}.kind
+let scale = {$work}.scale
+wrdata ties_phase1.txt held operating current kind scale
 setplot $op_plot
+
 alter @vinj1p[acmag] = 0.5
 alter @vinj1n[acmag] = 0.5
 ac dec 20 1k 1g
@@ -256,28 +301,68 @@ alter @iinj1p[acmag] = 0
 alter @iinj1n[acmag] = 0
 
 * front end and integrator 2 in phase 2, on C_C alone
-alter @vclk[dc] = 0
-setplot $held_plot
+alter @v.xsupplies.vclk[dc] = 0
+setplot $work
+let held = held2
+compose kind values 1 1 2 2 2 2 2 1 1 2 2 2 1 1 2 2 2 1 1 1 1 1 1 1 1
++ 3 3 3 3 3 3 3 3 3 3 3 3 3
+
+* tie currents, and the resistance of every tie of kind 1 from an operating
+* point with its source alone moved by 10 mV
 let index = 0
 foreach node $ties
-  let tie = held2[index]
+  let tie = held[index]
   let index = index + 1
   set source = "$&index"
-  alter @vf{$source}[dc] = $&tie
+  alter @vf{$source}[dc] = tie
 end
 op
-let tied = vector(23)
+set op_plot = $curplot
+let operating = vector(38)
+let current = 0*vector(38)
 let index = 0
 foreach node $ties
-  let tied[index] = v($node)
+  let operating[index] = v($node)
+  let index = index + 1
+  set source = "$&index"
+  let current[index - 1] = i(l{$source})
+end
+foreach node $untied
+  let operating[index] = v($node)
   let index = index + 1
 end
-set op_plot = $curplot
+setplot $work
+let operating = {$op_plot}.operating
+let current = {$op_plot}.current
+let scale = capacitance
+let index = 0
+foreach node $ties
+  let index = index + 1
+  if kind[index - 1] eq 1
+    set source = "$&index"
+    let tie = held[index - 1] + 10m
+    alter @vf{$source}[dc] = tie
+    op
+    let moved = i(l{$source})
+    set moved_plot = $curplot
+    setplot $work
+    let scale[index - 1] = -10m/({$moved_plot}.moved - current[index - 1])
+    destroy $moved_plot
+    let tie = held[index - 1]
+    alter @vf{$source}[dc] = tie
+  end
+end
 setplot new
-let held = {$held_plot}.held2
-let tied = {$op_plot}.tied
-wrdata ties_phase2.txt held tied
+let node = vector(38)
+setscale node
+let held = {$work}.held
+let operating = {$work}.operating
+let current = {$work}.current
+let kind = {$work}.kind
+let scale = {$work}.scale
+wrdata ties_phase2.txt held operating current kind scale
 setplot $op_plot
+
 alter @vinj0p[acmag] = 0.5
 alter @vinj0n[acmag] = 0.5
 ac dec 20 1k 1g

@@ -3,38 +3,25 @@ fe_settle: front-end settling after a 0.3 V step, and its phase-2 loop gain at 6
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include common/codes.spice
+.include common/environment.spice
 .include ../spice/fine_dac.spice
-.param vddd=1.2 sensor=6
+.param vddd=1.2 sensor_pf=6
 
 * codes for 0.36 pC into C_F (0.3 V differential at 2.4 pF), fine code near the
 * top of its range; the pad and the sense node's own 50 fF are counted
 .param mim = {cap_carea/1.5e-15}
-.param node = {sensor + 0.55}
 .param charge = {0.36*mim/vdd}
-.param coarse = {min(15, floor((0.5*node - charge - 0.55*mim)/(0.2*mim)))}
-.param xfine = {1 - (0.5*node - charge - 0.2*coarse*mim)/mim}
-.param fine = {max(0, min(255, floor((xfine - 0.15)/0.3*256 + 0.5)))}
+.func coarse_of(cs) {min(15, floor((0.5*(cs + 0.55) - charge - 0.55*mim)/(0.2*mim)))}
+.func xfine_of(cs) {1 - (0.5*(cs + 0.55) - charge - 0.2*coarse_of(cs)*mim)/mim}
+.func fine_of(cs) {max(0, min(255, floor((xfine_of(cs) - 0.15)/0.3*256 + 0.5)))}
+.param coarse = {coarse_of(sensor_pf)}
+.param fine = {fine_of(sensor_pf)}
 
-* supplies ramp from zero in the transient, so it needs no operating point;
-* the loop gain's operating point takes their dc values
-vdda vdda 0 dc {vdd} pwl(0 0 0.5u {vdd})
-vddd vddd 0 dc {vddd} pwl(0 0 0.5u {vddd})
-iref vdda ibias 10u
-vclk clk_in 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
-xclkbuf clk clk_in vddd 0 sg13g2_buf_4
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 clkgen
-xbias ibias iref_fe iref_int1 iref_int2 iref_buf vdda 0 bias
-xvcm vdda 0 vcm_fe vcm_mod vcm_ref
-
-* codes through logic buffers
-xcodes coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vddd 0
-+ code_source coarse={coarse} fine={fine} vlogic={vddd}
-xfine fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vctrl iref_buf vdda 0 fine_dac
-
-* sensor through its 2 kohm lead, 0.5 pF of pad
-csensor plate 0 {sensor*1p}
-rlead plate sense 2k
-cpad sense 0 0.5p
+xsupplies vdda vddd clk ibias bench_supplies
+xsurround clk ibias vctrl vcm_fe vcm_mod iref_fe iref_int1 iref_int2
++ coarse3 coarse2 coarse1 coarse0 p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vddd
++ fe_surroundings coarse={coarse} fine={fine}
+xsensor sense sensor cs={sensor_pf*1p}
 
 * front end, opened at the OTA outputs for double injection
 xnet sense sum_p sum_n ota_inp ota_inn out_p out_n vctrl vcm_fe p1 p1b p1e p1eb p2 p2b vdda 0 cv_net
@@ -50,9 +37,9 @@ iinj_n 0 out_n dc 0 ac 0
 xint1 out_p out_n a1p a1n o1p o1n 0 vdda vdda vcm_mod p2 p2b p2e p2eb p1 p1b vdda 0 int_net
 xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
 
-* dc fixtures for the phase-2 loop gain: 1 GH carries under 10 fA through the
-* transient and opens the loop above 1 kHz, while at dc it ties each floating or
-* high-gain node to the value that the settled transient left on it
+* dc ties for the phase-2 loop gain: 1 GH carries under 10 fA through the
+* transient and opens the loop above 1 kHz, while at dc it holds each floating
+* or high-gain node at the value that the settled transient left on it
 l1 out_p f1 1e9
 l2 out_n f2 1e9
 l3 xota.vctl f3 1e9
@@ -86,79 +73,58 @@ vf12 f12 0 0
 .nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0 v(p2e)={vdd} v(p2eb)=0 v(clk)=0
 .tran 0.2n 8.6u 0 0.5n uic
 .csparam first_fine = {fine}
+.csparam small_coarse = {coarse_of(1.5)}
+.csparam small_fine = {fine_of(1.5)}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out_p) v(out_n) v(p2) v(p2e) v(p1e) v(vcm_fe) v(vddd) v(xota.vctl) v(ota_inp) v(ota_inn)
-+ v(sum_p) v(sum_n) v(o1p) v(o1n) v(xota1.vctl) v(a1p) v(a1n)
+set numdgt = 12
+set ties = ( out_p out_n xota.vctl ota_inp ota_inn sum_p sum_n o1p o1n xota1.vctl a1p a1n )
+set untied = ( vcm_fe vcm_mod vctrl xota.fp xota.fn xota.tail xota.pbias xota1.fp xota1.fn
++ xota1.tail xota1.pbias )
+save v(p2) v(p2e) v(p1e) v(vddd)
+foreach node $ties $untied
+  save v($node)
+end
 
 * five cycles on the estimated codes, then the fine code is moved by the step's
 * own error: a static offset of a few millivolts (the output common mode between
 * phases, the charge left on sum_n) varies with the corner
 stop when time > 5.7u
 run
+set work = $curplot
 let vd = v(out_p) - v(out_n)
 meas tran start_last when v(p1e)=0.6 fall=last
 meas tran end_last when v(p2e)=0.6 fall=last
 meas tran step_first find vd at=end_last-2n
 meas tran zero_first find vd at=start_last
-let fine_lsb = v(vddd)[length(v(vddd))-1]*0.3/256*2/2.4
+let logic = v(vddd)[length(v(vddd))-1]
+let fine_lsb = logic*0.3/256*2/2.4
 let code = first_fine + floor((0.3 - step_first + zero_first)/fine_lsb + 0.5)
 let code = code*(code gt 0)
 let code = code - (code - 255)*(code gt 255)
 echo "fine_corrected = $&code"
-let logic = v(vddd)[length(v(vddd))-1]
 let rest = code
-let bit = floor(rest/128)
-let rest = rest - 128*bit
-let level = bit*logic
-alter @v.xcodes.vf7[dc] = $&level
-let bit = floor(rest/64)
-let rest = rest - 64*bit
-let level = bit*logic
-alter @v.xcodes.vf6[dc] = $&level
-let bit = floor(rest/32)
-let rest = rest - 32*bit
-let level = bit*logic
-alter @v.xcodes.vf5[dc] = $&level
-let bit = floor(rest/16)
-let rest = rest - 16*bit
-let level = bit*logic
-alter @v.xcodes.vf4[dc] = $&level
-let bit = floor(rest/8)
-let rest = rest - 8*bit
-let level = bit*logic
-alter @v.xcodes.vf3[dc] = $&level
-let bit = floor(rest/4)
-let rest = rest - 4*bit
-let level = bit*logic
-alter @v.xcodes.vf2[dc] = $&level
-let bit = floor(rest/2)
-let rest = rest - 2*bit
-let level = bit*logic
-alter @v.xcodes.vf1[dc] = $&level
-let level = rest*logic
-alter @v.xcodes.vf0[dc] = $&level
+let weight = 128
+foreach bit 7 6 5 4 3 2 1 0
+  let high = rest ge weight
+  let rest = rest - weight*high
+  let weight = weight/2
+  let level = logic*high
+  alter @v.xsurround.xcodes.vf{$bit}[dc] = level
+end
 delete all
 stop when time > 8.45u
 resume
 
-* late in the last phase 2: the fixtures' values
+* late in the last phase 2: the values to hold
 let last = length(v(p2)) - 1
-let held = vector(12)
-set held_plot = $curplot
-let held[0] = v(out_p)[last]
-let held[1] = v(out_n)[last]
-let held[2] = v(xota.vctl)[last]
-let held[3] = v(ota_inp)[last]
-let held[4] = v(ota_inn)[last]
-let held[5] = v(sum_p)[last]
-let held[6] = v(sum_n)[last]
-let held[7] = v(o1p)[last]
-let held[8] = v(o1n)[last]
-let held[9] = v(xota1.vctl)[last]
-let held[10] = v(a1p)[last]
-let held[11] = v(a1n)[last]
+let held = vector(23)
+let index = 0
+foreach node $ties $untied
+  let held[index] = v($node)[last]
+  let index = index + 1
+end
 delete all
 resume
 let vd = v(out_p) - v(out_n)
@@ -168,49 +134,74 @@ let early2 = v(p2e)
 let early1 = v(p1e)
 wrdata fe_step.txt vd cm phase2 early2 early1
 
+* lower bounds of the floating nodes' capacitance (F), at 0.9 of the nominal
+* MIM: 0.5 pF for vctl (its two 14 um CMFB capacitors), 1 pF for the OTA
+* inputs (CDS capacitor in series with the summing node), 2.5 pF for sum_p
+* (C_F and the pad), 8 pF for sum_n (CM0 and CM1)
+compose capacitance values 0 0 0.5p 1p 1p 2.5p 8p 0 0 0.5p 0 0 0 0 0 0 0 0 0 0 0 0 0
+
 * loop gain at 6 pF
-let tie = held[0]
-alter @vf1[dc] = $&tie
-let tie = held[1]
-alter @vf2[dc] = $&tie
-let tie = held[2]
-alter @vf3[dc] = $&tie
-let tie = held[3]
-alter @vf4[dc] = $&tie
-let tie = held[4]
-alter @vf5[dc] = $&tie
-let tie = held[5]
-alter @vf6[dc] = $&tie
-let tie = held[6]
-alter @vf7[dc] = $&tie
-let tie = held[7]
-alter @vf8[dc] = $&tie
-let tie = held[8]
-alter @vf9[dc] = $&tie
-let tie = held[9]
-alter @vf10[dc] = $&tie
-let tie = held[10]
-alter @vf11[dc] = $&tie
-let tie = held[11]
-alter @vf12[dc] = $&tie
+* kind of each row: 1 driven, 2 floating, 3 untied
+compose kind values 1 1 2 2 2 2 2 1 1 2 1 1 3 3 3 3 3 3 3 3 3 3 3
+
+* tie currents, and the resistance of every tie of kind 1 from an operating
+* point with its source alone moved by 10 mV. Tie values go to alter as
+* vectors, because $& prints six digits and a 70 dB output would move by
+* millivolts.
+let index = 0
+foreach node $ties
+  let tie = held[index]
+  let index = index + 1
+  set source = "$&index"
+  alter @vf{$source}[dc] = tie
+end
 op
-let tied = vector(12)
-let tied[0] = v(out_p)
-let tied[1] = v(out_n)
-let tied[2] = v(xota.vctl)
-let tied[3] = v(ota_inp)
-let tied[4] = v(ota_inn)
-let tied[5] = v(sum_p)
-let tied[6] = v(sum_n)
-let tied[7] = v(o1p)
-let tied[8] = v(o1n)
-let tied[9] = v(xota1.vctl)
-let tied[10] = v(a1p)
-let tied[11] = v(a1n)
-let held = {$held_plot}.held
-let node = vector(12)
+set op_plot = $curplot
+let operating = vector(23)
+let current = 0*vector(23)
+let index = 0
+foreach node $ties
+  let operating[index] = v($node)
+  let index = index + 1
+  set source = "$&index"
+  let current[index - 1] = i(l{$source})
+end
+foreach node $untied
+  let operating[index] = v($node)
+  let index = index + 1
+end
+setplot $work
+let operating = {$op_plot}.operating
+let current = {$op_plot}.current
+let scale = capacitance
+let index = 0
+foreach node $ties
+  let index = index + 1
+  if kind[index - 1] eq 1
+    set source = "$&index"
+    let tie = held[index - 1] + 10m
+    alter @vf{$source}[dc] = tie
+    op
+    let moved = i(l{$source})
+    set moved_plot = $curplot
+    setplot $work
+    let scale[index - 1] = -10m/({$moved_plot}.moved - current[index - 1])
+    destroy $moved_plot
+    let tie = held[index - 1]
+    alter @vf{$source}[dc] = tie
+  end
+end
+setplot new
+let node = vector(23)
 setscale node
-wrdata ties_6pf.txt held tied
+let held = {$work}.held
+let operating = {$work}.operating
+let current = {$work}.current
+let kind = {$work}.kind
+let scale = {$work}.scale
+wrdata ties_6pf.txt held operating current kind scale
+setplot $op_plot
+
 alter @vinj_p[acmag] = 0.5
 alter @vinj_n[acmag] = 0.5
 alter @vinj_n[acphase] = 180
@@ -242,71 +233,103 @@ alter @iinj_p[acmag] = 0
 alter @iinj_n[acmag] = 0
 
 * loop gain at 1.5 pF, where the feedback factor is highest: a settled
-* transient on its own codes, then the same fixtures
-alterparam sensor = 1.5
-reset
-delete all
+* transient on its own codes, then the same ties. The circuit is altered in
+* place rather than reset, so that the analysis time in the log covers both runs.
+setplot $work
+alter @c.xsensor.csensor[capacitance] = 1.5p
+let rest = small_fine
+let weight = 128
+foreach bit 7 6 5 4 3 2 1 0
+  let high = rest ge weight
+  let rest = rest - weight*high
+  let weight = weight/2
+  let level = logic*high
+  alter @v.xsurround.xcodes.vf{$bit}[dc] = level
+end
+let rest = small_coarse
+let weight = 8
+foreach bit 3 2 1 0
+  let high = rest ge weight
+  let rest = rest - weight*high
+  let weight = weight/2
+  let level = logic*high
+  alter @v.xsurround.xcodes.vc{$bit}[dc] = level
+end
+save v(p2)
+foreach node $ties $untied
+  save v($node)
+end
 stop when time > 5.45u
-tran 0.2n 5.6u 0 0.5n uic
+tran 1n 5.6u 0 5n uic
+set work = $curplot
 let last = length(v(p2)) - 1
-let held = vector(12)
-set held_plot = $curplot
-let held[0] = v(out_p)[last]
-let held[1] = v(out_n)[last]
-let held[2] = v(xota.vctl)[last]
-let held[3] = v(ota_inp)[last]
-let held[4] = v(ota_inn)[last]
-let held[5] = v(sum_p)[last]
-let held[6] = v(sum_n)[last]
-let held[7] = v(o1p)[last]
-let held[8] = v(o1n)[last]
-let held[9] = v(xota1.vctl)[last]
-let held[10] = v(a1p)[last]
-let held[11] = v(a1n)[last]
+let held = vector(23)
+let index = 0
+foreach node $ties $untied
+  let held[index] = v($node)[last]
+  let index = index + 1
+end
 delete all
 resume
-let tie = held[0]
-alter @vf1[dc] = $&tie
-let tie = held[1]
-alter @vf2[dc] = $&tie
-let tie = held[2]
-alter @vf3[dc] = $&tie
-let tie = held[3]
-alter @vf4[dc] = $&tie
-let tie = held[4]
-alter @vf5[dc] = $&tie
-let tie = held[5]
-alter @vf6[dc] = $&tie
-let tie = held[6]
-alter @vf7[dc] = $&tie
-let tie = held[7]
-alter @vf8[dc] = $&tie
-let tie = held[8]
-alter @vf9[dc] = $&tie
-let tie = held[9]
-alter @vf10[dc] = $&tie
-let tie = held[10]
-alter @vf11[dc] = $&tie
-let tie = held[11]
-alter @vf12[dc] = $&tie
+compose capacitance values 0 0 0.5p 1p 1p 2.5p 8p 0 0 0.5p 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose kind values 1 1 2 2 2 2 2 1 1 2 1 1 3 3 3 3 3 3 3 3 3 3 3
+
+* tie currents, and the resistance of every tie of kind 1 from an operating
+* point with its source alone moved by 10 mV
+let index = 0
+foreach node $ties
+  let tie = held[index]
+  let index = index + 1
+  set source = "$&index"
+  alter @vf{$source}[dc] = tie
+end
 op
-let tied = vector(12)
-let tied[0] = v(out_p)
-let tied[1] = v(out_n)
-let tied[2] = v(xota.vctl)
-let tied[3] = v(ota_inp)
-let tied[4] = v(ota_inn)
-let tied[5] = v(sum_p)
-let tied[6] = v(sum_n)
-let tied[7] = v(o1p)
-let tied[8] = v(o1n)
-let tied[9] = v(xota1.vctl)
-let tied[10] = v(a1p)
-let tied[11] = v(a1n)
-let held = {$held_plot}.held
-let node = vector(12)
+set op_plot = $curplot
+let operating = vector(23)
+let current = 0*vector(23)
+let index = 0
+foreach node $ties
+  let operating[index] = v($node)
+  let index = index + 1
+  set source = "$&index"
+  let current[index - 1] = i(l{$source})
+end
+foreach node $untied
+  let operating[index] = v($node)
+  let index = index + 1
+end
+setplot $work
+let operating = {$op_plot}.operating
+let current = {$op_plot}.current
+let scale = capacitance
+let index = 0
+foreach node $ties
+  let index = index + 1
+  if kind[index - 1] eq 1
+    set source = "$&index"
+    let tie = held[index - 1] + 10m
+    alter @vf{$source}[dc] = tie
+    op
+    let moved = i(l{$source})
+    set moved_plot = $curplot
+    setplot $work
+    let scale[index - 1] = -10m/({$moved_plot}.moved - current[index - 1])
+    destroy $moved_plot
+    let tie = held[index - 1]
+    alter @vf{$source}[dc] = tie
+  end
+end
+setplot new
+let node = vector(23)
 setscale node
-wrdata ties_1p5pf.txt held tied
+let held = {$work}.held
+let operating = {$work}.operating
+let current = {$work}.current
+let kind = {$work}.kind
+let scale = {$work}.scale
+wrdata ties_1p5pf.txt held operating current kind scale
+setplot $op_plot
+
 alter @vinj_p[acmag] = 0.5
 alter @vinj_n[acmag] = 0.5
 alter @vinj_n[acphase] = 180
@@ -334,6 +357,6 @@ let is_im = imag(is)
 let if_re = real(if)
 let if_im = imag(if)
 wrdata loop1p5_current.txt is_re is_im if_re if_im
-
+rusage all
 .endc
 .end

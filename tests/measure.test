@@ -721,9 +721,22 @@ proc loop_case {folder name second} {
     write_columns [file join $folder ${name}_voltage.txt] {frequency vo_re vo_im vf_re vf_im va_re va_im} $voltage
     write_columns [file join $folder ${name}_current.txt] {frequency is_re is_im if_re if_im} $current
 }
-proc ties_case {folder name {offset 0.002}} {
-    write_columns [file join $folder ${name}.txt] {held held tied} \
-        [list {0.6 0.45} {0.6 0.45} [list [expr {0.6 + $offset}] 0.449]]
+# an operating point's ties: an output 1 mV off through 1 Mohm, a floating node
+# drifting 0.05 mV on 1 pF, an untied node 2 mV from its transient value
+set good_ties {{0.6 0.6 1e-9 1 1e6} {0.45 0.45 -1e-10 2 1e-12} {0.45 0.452 0 3 0}}
+proc ties_case {folder name {rows {}}} {
+    if {$rows eq {}} {
+        set rows $::good_ties
+    }
+    set columns [lrepeat 6 {}]
+    set index 0
+    foreach row $rows {
+        foreach column {0 1 2 3 4 5} value [list $index {*}$row] {
+            lset columns $column [linsert [lindex $columns $column] end $value]
+        }
+        incr index
+    }
+    write_columns [file join $folder ${name}.txt] {node held operating current kind scale} $columns
 }
 proc margin_of {second} {
     set low 1e5
@@ -761,15 +774,15 @@ test int-worst-first {the same with the integrators swapped} -body {
     set output [with_output {int_loop $folder}]
     expr {[printed $output pm_deg] == [printed $output pm_int1_deg] && [printed $output pm_deg] < 60}
 } -result 1
-test int-fixture {a fixture 20 mV off its transient value fails} -body {
+test int-tie {an output tie whose current gives 20 mV fails} -body {
     set folder [makeDirectory int_c]
     loop_case $folder int1 30e6
     loop_case $folder int2 30e6
     ties_case $folder ties_phase1
-    ties_case $folder ties_phase2 0.02
+    ties_case $folder ties_phase2 {{0.6 0.6 2e-8 1 1e6} {0.45 0.45 -1e-10 2 1e-12} {0.45 0.452 0 3 0}}
     kick_log $folder
     with_output {int_loop $folder}
-} -returnCodes error -match glob -result {*from its transient value}
+} -returnCodes error -match glob -result {*ties_phase2: an output tie's current gives 20.000 mV}
 test cmfb-worst {the common-mode loop with the lowest margin sets pm_deg, wherever it stands} -body {
     set results {}
     foreach order {{1e6 30e6 30e6} {30e6 1e6 30e6} {30e6 30e6 1e6}} {
@@ -812,22 +825,77 @@ test phase-two-before {a limit before the last window gives the one before it} -
 test phase-two-open {a phase 2 whose early copy has not fallen fails} -body {
     phase_two_end {0 1 2 3 4} {0 0 1.2 1.2 1.2} {0 1.2 1.2 0 0} 4.5
 } -returnCodes error -match glob -result {*has no end*}
-test fixtures-close {ties within 10 mV pass and print the worst} -body {
-    set folder [makeDirectory ties_close]
-    set channel [open [file join $folder ties.txt] w]
-    puts $channel " node held tied\n 0 0.60 0.603\n 1 0.45 0.449\n"
-    close $channel
-    fixtures $folder ties 0.01
-} -output "ties_worst_mv = 3.000\n"
-test fixtures-far {a tie 20 mV off fails, whichever row holds it} -body {
-    set folder [makeDirectory ties_far]
-    set channel [open [file join $folder ties.txt] w]
-    puts $channel " node held tied\n 0 0.60 0.601\n 1 0.45 0.47\n"
-    close $channel
-    fixtures $folder ties 0.01
-} -returnCodes error -match glob -output * -result {*20.0 mV from its transient value}
-test fixtures-missing {a missing table of ties fails} -body {
-    fixtures [makeDirectory ties_none] ties 0.01
+# ties judged by their currents
+test ties-good {ties within their limits pass and print each kind's worst} -body {
+    set folder [makeDirectory ties_good]
+    ties_case $folder ties
+    ties $folder ties
+} -output "ties_output_mv = 1.0000\nties_drift_mv = 0.0500\nties_untied_mv = 2.0000\n"
+test ties-output {an output tie whose current gives 50 mV fails} -body {
+    set folder [makeDirectory ties_output]
+    ties_case $folder ties [linsert $good_ties 1 {0.6 0.6 -5e-8 1 1e6}]
+    ties $folder ties
+} -returnCodes error -match glob -output * -result {*an output tie's current gives 50.000 mV}
+test ties-drift {a floating node drifting 5 mV a phase fails} -body {
+    set folder [makeDirectory ties_drift]
+    ties_case $folder ties [linsert $good_ties end {0.3 0.3 1e-8 2 1e-12}]
+    ties $folder ties
+} -returnCodes error -match glob -output * -result {*drifts it by 5.000 mV}
+test ties-untied {an untied node 20 mV from the transient fails} -body {
+    set folder [makeDirectory ties_untied]
+    ties_case $folder ties [linsert $good_ties 0 {0.5 0.52 0 3 0}]
+    ties $folder ties
+} -returnCodes error -match glob -output * -result {*an untied node moves by 20.000 mV}
+test ties-worst {the worst row of a kind is found in either order} -body {
+    set outputs {}
+    foreach order {{3e-9 7e-9} {7e-9 3e-9}} {
+        set folder [makeDirectory ties_order_[llength $outputs]]
+        set rows $good_ties
+        foreach current $order {
+            lappend rows [list 0.6 0.6 $current 1 1e6]
+        }
+        ties_case $folder ties $rows
+        lappend outputs [printed [with_output {ties $folder ties}] ties_output_mv]
+    }
+    set outputs
+} -result {7.0000 7.0000}
+test ties-column {a table without the scale column fails} -body {
+    set folder [makeDirectory ties_column]
+    write_columns [file join $folder ties.txt] {node held operating current kind} {{0 1} {0.6 0.45} {0.6 0.45} {1e-9 1e-10} {1 2}}
+    ties $folder ties
+} -returnCodes error -match glob -result {*no vector scale*}
+test ties-garbled {a garbled current fails} -body {
+    set folder [makeDirectory ties_garbled]
+    ties_case $folder ties [lreplace $good_ties 0 0 {0.6 0.6 1e-9x 1 1e6}]
+    ties $folder ties
+} -returnCodes error -match glob -result {*is not a number}
+test ties-kind {a row of no known kind fails} -body {
+    set folder [makeDirectory ties_kind]
+    ties_case $folder ties [linsert $good_ties end {0.6 0.6 0 4 1e6}]
+    ties $folder ties
+} -returnCodes error -match glob -result {*no known kind*}
+test ties-fraction {a kind between two kinds fails} -body {
+    set folder [makeDirectory ties_fraction]
+    ties_case $folder ties [linsert $good_ties end {0.6 0.6 0 1.5 1e6}]
+    ties $folder ties
+} -returnCodes error -match glob -result {*no known kind*}
+test ties-resistance {an output row without its resistance fails} -body {
+    set folder [makeDirectory ties_resistance]
+    ties_case $folder ties [linsert $good_ties end {0.6 0.6 1e-9 1 0}]
+    ties $folder ties
+} -returnCodes error -match glob -result {*has no output resistance}
+test ties-capacitance {a floating row without its capacitance fails} -body {
+    set folder [makeDirectory ties_capacitance]
+    ties_case $folder ties [linsert $good_ties end {0.6 0.6 1e-12 2 0}]
+    ties $folder ties
+} -returnCodes error -match glob -result {*has no capacitance}
+test ties-absent-kind {a table without a floating row fails} -body {
+    set folder [makeDirectory ties_no_floating]
+    ties_case $folder ties [lreplace $good_ties 1 1]
+    ties $folder ties
+} -returnCodes error -match glob -output * -result {*no row of kind 2}
+test ties-missing {a missing table of ties fails} -body {
+    ties [makeDirectory ties_none] ties
 } -returnCodes error -match glob -result {*no such table}
 
 set failed $tcltest::numTests(Failed)

@@ -54,21 +54,25 @@ proc phase_two_end {times phase2 early2 before} {
     return [list $start $end]
 }
 
-# An operating point held by 1 GH ties, one row a node (kind 1 an OTA output,
-# 2 a floating node, 3 an untied node). A tie is a short at dc, so a tied node's
-# voltage proves nothing and its current is judged: at an output through the
-# open-loop output resistance in scale (ohm), at a floating node as the drift
-# over one 0.5 us phase on the capacitance in scale (F). Untied nodes are
-# compared with the transient.
+# An operating point held by 1 GH ties, one row a node (kind 1 an OTA output
+# or another driven node, 2 a floating node, 3 an untied node). A tie is a
+# short at dc, so a tied node's voltage proves nothing and its current is
+# judged: at a driven node through its own resistance in scale (ohm), at a
+# floating node as the drift over one 0.5 us phase on the capacitance in scale
+# (F). Untied nodes are compared with the transient. Every kind must have a row.
 proc ties {folder name} {
     set table [measure::table [file join $folder ${name}.txt]]
-    set worst [dict create 1 0.0 2 0.0 3 0.0]
+    set worst [dict create 1 {} 2 {} 3 {}]
     set row 0
     foreach held [measure::column $table held] operating [measure::column $table operating] \
             current [measure::column $table current] kind [measure::column $table kind] \
             scale [measure::column $table scale] {
         incr row
-        switch -- [expr {int($kind)}] {
+        if {$kind != round($kind) || $kind < 1 || $kind > 3} {
+            error "$name: row $row is of no known kind ($kind)"
+        }
+        set kind [expr {int($kind)}]
+        switch -- $kind {
             1 {
                 if {$scale <= 0} { error "$name: output row $row has no output resistance" }
                 set error [expr {abs($current) * $scale}]
@@ -80,32 +84,22 @@ proc ties {folder name} {
             3 {
                 set error [expr {abs($operating - $held)}]
             }
-            default { error "$name: row $row is of no known kind ($kind)" }
         }
-        dict set worst [expr {int($kind)}] [expr {max([dict get $worst [expr {int($kind)}]], $error)}]
+        dict lappend worst $kind $error
     }
-    puts [format "${name}_output_mv = %.4f" [expr {[dict get $worst 1] * 1e3}]]
-    puts [format "${name}_drift_mv = %.4f" [expr {[dict get $worst 2] * 1e3}]]
-    puts [format "${name}_untied_mv = %.4f" [expr {[dict get $worst 3] * 1e3}]]
+    foreach kind {1 2 3} figure {output drift untied} {
+        if {[dict get $worst $kind] eq {}} {
+            error "$name: no row of kind $kind"
+        }
+        dict set worst $kind [tcl::mathfunc::max {*}[dict get $worst $kind]]
+        puts [format "${name}_${figure}_mv = %.4f" [expr {[dict get $worst $kind] * 1e3}]]
+    }
     foreach kind {1 2 3} limit {0.01 0.001 0.01} what {
         "an output tie's current gives" "a floating node's tie current drifts it by" "an untied node moves by"
     } {
         if {[dict get $worst $kind] > $limit} {
             error "$name: $what [format %.3f [expr {[dict get $worst $kind] * 1e3}]] mV"
         }
-    }
-}
-
-# each fixture's operating-point value against its transient value
-proc fixtures {folder name limit} {
-    set table [measure::table [file join $folder ${name}.txt]]
-    set worst 0
-    foreach held [measure::column $table held] tied [measure::column $table tied] {
-        set worst [expr {max($worst, abs($tied - $held))}]
-    }
-    puts [format "${name}_worst_mv = %.3f" [expr {$worst * 1e3}]]
-    if {$worst > $limit} {
-        error "a fixture sits [format %.1f [expr {$worst * 1e3}]] mV from its transient value"
     }
 }
 
@@ -139,17 +133,18 @@ proc fe_settle {folder} {
         error "the output still drifts [format %.3f [expr {$drift * 1e3}]] mV a cycle"
     }
 
-    fixtures $folder ties_6pf 0.01
+    ties $folder ties_6pf
     lassign [loop_figures $folder loop6] crossing margin beta gbw
     puts [format "pm_6pf_deg = %.2f" $margin]
     puts [format "ugf_mhz = %.3f" [expr {$crossing / 1e6}]]
     puts [format "beta = %.4f" $beta]
     puts [format "gbw_mhz = %.2f" [expr {$gbw / 1e6}]]
-    fixtures $folder ties_1p5pf 0.01
+    ties $folder ties_1p5pf
     lassign [loop_figures $folder loop1p5] crossing margin_small beta_small
     puts [format "pm_1p5pf_deg = %.2f" $margin_small]
     puts [format "beta_1p5pf = %.4f" $beta_small]
     puts [format "pm_deg = %.2f" [expr {min($margin, $margin_small)}]]
+    cpu_time $folder
 }
 
 # response to a small charge late in a settled phase 2: its peak and its value
@@ -549,7 +544,7 @@ proc vctrl_kick {folder} {
 proc int_loop {folder} {
     set margins {}
     foreach name {int1 int2} phase {phase1 phase2} {
-        fixtures $folder ties_$phase 0.01
+        ties $folder ties_$phase
         lassign [loop_figures $folder $name] crossing margin beta
         puts [format "pm_${name}_deg = %.2f" $margin]
         puts [format "ugf_${name}_mhz = %.3f" [expr {$crossing / 1e6}]]
@@ -599,8 +594,8 @@ proc split_matches {deck cells} {
 # common-mode loops: integrator 1 in phase 1, the front end and integrator 2 in phase 2
 proc cmfb_loop {folder {cell build/xschem/ota.spice}} {
     split_matches [file join $folder run.sp] $cell
-    fixtures $folder ties_phase1 0.01
-    fixtures $folder ties_phase2 0.01
+    ties $folder ties_phase1
+    ties $folder ties_phase2
     set margins {}
     foreach name {fe int1 int2} {
         lassign [loop_figures $folder cm_$name] crossing margin
