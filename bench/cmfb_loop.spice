@@ -157,7 +157,7 @@ vf24 f24 0 0
 vf25 f25 0 0
 
 .option method=gear reltol=1e-4 acct
-.tran 1n 6.6u 0 2n uic
+.tran 1n 9.1u 0 2n uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -172,12 +172,19 @@ foreach node $ties $untied
   save v($node)
 end
 
-* late in phase 1 and late in the phase 2 after it: the values to hold
-stop when time > 5.95u
+* values to hold at the ends of a long phase 1 and a long phase 2, as in
+* int_loop, since the integrators need more than a 0.5 us phase to settle to
+* the tie check's level at ss_cold
+stop when time > 5.6u
 run
 set work = $curplot
 let last = length(v(vddd)) - 1
 let logic = v(vddd)[last]
+alter @v.xsupplies.vclk[pulse] = [ $&logic $&logic 0 2n 2n 0.498u 1u ]
+delete all
+stop when time > 7.5u
+resume
+let last = length(v(vddd)) - 1
 let held1 = vector(38)
 let index = 0
 foreach node $ties $untied
@@ -185,7 +192,8 @@ foreach node $ties $untied
   let index = index + 1
 end
 delete all
-stop when time > 6.45u
+alter @v.xsupplies.vclk[pulse] = [ 0 0 0 2n 2n 0.498u 1u ]
+stop when time > 9.0u
 resume
 let last = length(v(vddd)) - 1
 let held2 = vector(38)

@@ -96,7 +96,7 @@ vf24 f24 0 0
 vf25 f25 0 0
 
 .option method=gear reltol=1e-4 acct
-.tran 1n 6.6u 0 5n uic
+.tran 1n 9.1u 0 5n uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -111,12 +111,21 @@ foreach node $ties $untied
   save v($node)
 end
 
-* late in phase 1 and late in the phase 2 after it: the values to hold
-stop when time > 5.95u
+* The integrators settle with a tail of about 90 ns at ss_cold, which a
+* 0.5 us phase leaves some 40 uV from equilibrium at their inputs, and their
+* open-loop gain turns that into tens of millivolts at a tie. The clock is
+* therefore held high from 5.6 us and low from 7.5 us, and the values are
+* taken at the end of each long phase.
+stop when time > 5.6u
 run
 set work = $curplot
 let last = length(v(vddd)) - 1
 let logic = v(vddd)[last]
+alter @v.xsupplies.vclk[pulse] = [ $&logic $&logic 0 2n 2n 0.498u 1u ]
+delete all
+stop when time > 7.5u
+resume
+let last = length(v(vddd)) - 1
 let held1 = vector(38)
 let index = 0
 foreach node $ties $untied
@@ -124,7 +133,8 @@ foreach node $ties $untied
   let index = index + 1
 end
 delete all
-stop when time > 6.45u
+alter @v.xsupplies.vclk[pulse] = [ 0 0 0 2n 2n 0.498u 1u ]
+stop when time > 9.0u
 resume
 let last = length(v(vddd)) - 1
 let held2 = vector(38)
