@@ -76,6 +76,7 @@ build/tb/canceller_tb.vvp: rtl/canceller.sv tb/canceller_tb.sv
 check:
 	cd tests && tclsh measure.test
 	cd tests && tclsh merge.test
+	cd tests && tclsh budget.test
 
 # whole circuit at the typical corner
 typ: netlist rtl core extracted
@@ -113,11 +114,19 @@ plots:
 	test -s build/plots/coarse_lock_tt.txt
 	cd build/plots && gnuplot -e "data='coarse_lock_tt.txt'; out='../../doc/coarse_lock_tt.png'" ../../doc/plots/coarse_lock.gp
 
+# a sign-off run under bash's time, its cpu counted in whole-circuit cycles of
+# the readout run's coarse_lock; signoff's own messages bypass the time file
+LOCK_FOLDER := build/signoff/readout
+define timed
+TIMEFORMAT='%U %S %R'; { time signoff run $(1) 2>&3; } 3>&2 2>build/signoff_time.txt; status=$$?; \
+  tclsh bench/common/budget.tcl $(1) $(LOCK_FOLDER) $$(cat build/signoff_time.txt) || exit 1; exit $$status
+endef
+
 test: netlist rtl logic check core extracted
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
-	TIMEFORMAT='cpu of signoff run $(CONFIG): %U s user, %S s system, %R s wall'; time signoff run $(CONFIG)
-	TIMEFORMAT='cpu of signoff run $(OTA_CONFIG): %U s user, %S s system, %R s wall'; time signoff run $(OTA_CONFIG)
+	$(call timed,$(CONFIG))
+	$(call timed,$(OTA_CONFIG))
 
 clean:
 	rm -rf build
