@@ -3,6 +3,7 @@ vctrl_kick: Vctrl at the end of phase 1 against its settled value, fine codes 0 
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .include common/codes.spice
+.include common/environment.spice
 .include ../spice/frontend.spice
 .include ../spice/fine_dac.spice
 .param vddd=1.2
@@ -16,23 +17,11 @@ vctrl_kick: Vctrl at the end of phase 1 against its settled value, fine codes 0 
 
 * the clock stays low (phase 2, C_A on vdda) for 6 us, so Vctrl settles with
 * C_A not switching before the first phase 1
-vdda vdda 0 pwl(0 0 0.5u {vdd})
-vddd vddd 0 pwl(0 0 0.5u {vddd})
-iref vdda ibias 10u
-vclk clk_in 0 pulse(0 {vddd} 6u 2n 2n 0.498u 1u)
-xclkbuf clk clk_in vddd 0 sg13g2_buf_4
-xclk clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdda 0 clkgen
-xbias ibias iref_fe iref_int1 iref_int2 iref_buf vdda 0 bias
-xvcm vdda 0 vcm_fe vcm_mod vcm_ref
-
-xcodes coarse3 coarse2 coarse1 coarse0 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vddd 0
-+ code_source coarse={coarse} fine=0 vlogic={vddd}
-xfine fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vctrl iref_buf vdda 0 fine_dac
-
-* 3.0 pF sensor through its 2 kohm lead, 0.5 pF of pad
-csensor plate 0 3p
-rlead plate sense 2k
-cpad sense 0 0.5p
+xsupplies vdda vddd clk ibias bench_supplies delay=6u
+xsurround clk ibias vctrl vcm_fe vcm_mod iref_fe iref_int1 iref_int2
++ coarse3 coarse2 coarse1 coarse0 p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vddd
++ fe_surroundings coarse={coarse} fine=0
+xsensor sense sensor
 
 xfe sense fe_p fe_n vctrl coarse3 coarse2 coarse1 coarse0 vcm_fe iref_fe
 + p1 p1b p1e p1eb p2 p2b vdda 0 frontend
@@ -46,16 +35,14 @@ xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
 set wr_singlescale
 set wr_vecnames
 save v(vctrl) v(p1) v(p1e) v(vddd)
-tran 0.2n 10.6u 0 2n uic
-let phase1 = v(p1)
-let early1 = v(p1e)
-wrdata code0.txt vctrl phase1 early1
+stop when time > 10.6u
+tran 0.2n 18.2u 0 2n uic
 
-* code 255 on its own coarse code, set through the code sources so that the
-* run's accounting covers both transients
+* code 255 on its own coarse code from 10.6 us, in phase 2; the clock is held
+* low again until 13.6 us, so that Vctrl settles before its second burst
 let logic = v(vddd)[length(v(vddd)) - 1]
 foreach bit 7 6 5 4 3 2 1 0
-  alter @v.xcodes.vf{$bit}[dc] = $&logic
+  alter @v.xsurround.xcodes.vf{$bit}[dc] = $&logic
 end
 let rest = coarse_top
 let bit = 3
@@ -64,13 +51,17 @@ foreach weight 8 4 2 1
   let rest = rest - $weight*high
   let level = high*logic
   set index = "$&bit"
-  alter @v.xcodes.vc{$index}[dc] = $&level
+  alter @v.xsurround.xcodes.vc{$index}[dc] = $&level
   let bit = bit - 1
 end
-tran 0.2n 10.6u 0 2n uic
+alter @v.xsupplies.vclk[pulse] = [ 0 $&logic 13.6u 2n 2n 0.498u 1u ]
+delete all
+resume
+
 let phase1 = v(p1)
 let early1 = v(p1e)
-wrdata code255.txt vctrl phase1 early1
+let code = 255*(time gt 10.6e-6)
+wrdata vctrl_kick.txt vctrl phase1 early1 code
 rusage all
 .endc
 .end

@@ -39,10 +39,10 @@ test budget-corner-missing {three corners fail} -body {
     set folder [copy_case three {}]
     file delete -force [file join $folder spec coarse_lock ff_cold]
     budget signoff/readout.toml $folder 8870.5 149.5 1157.3
-} -returnCodes error -match glob -result {*coarse_lock ran at 3 corners, not 4}
+} -returnCodes error -match glob -result {*coarse_lock runs found at 3 of 4 corners}
 test budget-no-lock {a folder without coarse_lock fails} -body {
     budget signoff/readout.toml [makeDirectory budget_empty] 8870.5 149.5 1157.3
-} -returnCodes error -match glob -result {*coarse_lock ran at 0 corners, not 4}
+} -returnCodes error -match glob -result {*coarse_lock runs found at 0 of 4 corners}
 test budget-log-missing {a corner without its post log fails} -body {
     set folder [copy_case unlogged {}]
     file delete [file join $folder spec coarse_lock ss_cold post.log]

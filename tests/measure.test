@@ -577,10 +577,10 @@ test settled-empty {no samples fail} -body {
 } -returnCodes error -match glob -result {no samples*}
 
 # start-up: common modes that leave the band for the last time at known phase ends
-proc startup_case {folder fe int1 int2} {
+proc startup_case {folder fe int1 int2 {samples 3000}} {
     set names {time supply fe int1 int2 phase1 phase2}
     set columns [lrepeat 7 {}]
-    for {set index 0} {$index <= 3000} {incr index} {
+    for {set index 0} {$index <= $samples} {incr index} {
         set time [expr {$index * 1e-8}]
         set supply [expr {min(1.2, 1.2 * $time / 0.5e-6)}]
         set phase [expr {fmod($time, 1e-6) >= 0.5e-6}]
@@ -615,14 +615,25 @@ test startup-never {a common mode outside the band at the end fails} -body {
     startup_case $folder 5.2e-6 40e-6 8.1e-6
     startup $folder
 } -output * -returnCodes error -match glob -result {*outside the band}
+test startup-short {a run whose phases end within 20 us of the supply ramp fails} -body {
+    set folder [makeDirectory startup_e]
+    startup_case $folder 5.2e-6 12.3e-6 8.1e-6 2040
+    startup $folder
+} -returnCodes error -match glob -result {the last phase ends 19.54 us after the supply's 90 % point, not past 20 us}
+test startup-long-enough {a phase end just past 20 us is enough} -body {
+    set folder [makeDirectory startup_f]
+    startup_case $folder 5.2e-6 12.3e-6 8.1e-6 2060
+    startup $folder
+} -output "settle_fe_us = 5.040\nsettle_int1_us = 12.040\nsettle_int2_us = 8.040\nsettle_us = 12.040\ncpu_s = 10.0\n"
 test startup-missing {a run without its table fails} -body {
     startup [makeDirectory startup_d]
 } -returnCodes error -match glob -result {*no such table}
 
 # Vctrl kick: a settled level, then phase-1 ends at known distances from it,
-# and 0.4 mV more in the last 10 ns before p1 falls, after p1e has fallen
-proc kick_case {path offsets {drift 0}} {
-    set columns [lrepeat 4 {}]
+# and 0.4 mV more in the last 10 ns before p1 falls, after p1e has fallen; the
+# code 255 rows follow those of code 0 in one table, 11 us later
+proc kick_rows {code offsets drift start} {
+    set rows {}
     for {set index 0} {$index <= 1100} {incr index} {
         set time [expr {$index * 1e-8}]
         set vctrl [expr {0.3 + $drift * $time / 6e-6}]
@@ -638,11 +649,18 @@ proc kick_case {path offsets {drift 0}} {
                 set vctrl [expr {0.3 + $drift + ($inside < 0.1e-6 ? -0.05 : $offset)}]
             }
         }
-        foreach column {0 1 2 3} value [list $time $vctrl $phase $early] {
-            lset columns $column [linsert [lindex $columns $column] end $value]
-        }
+        lappend rows [list [expr {$start + $time}] $vctrl $phase $early $code]
     }
-    write_columns $path {time vctrl phase1 early1} $columns
+    return $rows
+}
+proc kick_case {folder zero top {drift 0}} {
+    set channel [open [file join $folder vctrl_kick.txt] w]
+    puts $channel " time vctrl phase1 early1 code"
+    foreach row [concat [kick_rows 0 $zero $drift 0] [kick_rows 255 $top 0 11.01e-6]] {
+        puts $channel " [join $row { }]"
+    }
+    close $channel
+    kick_log $folder
 }
 proc kick_log {folder} {
     set channel [open [file join $folder run.log] w]
@@ -651,30 +669,81 @@ proc kick_log {folder} {
 }
 test kick-worst-255 {the worst phase-1 end of the worse code is the figure} -body {
     set folder [makeDirectory kick_a]
-    kick_case [file join $folder code0.txt] {2e-4 -3e-4 1e-4 1e-4 1e-4}
-    kick_case [file join $folder code255.txt] {1e-4 -6e-4 2e-4 1e-4 1e-4}
-    kick_log $folder
+    kick_case $folder {2e-4 -3e-4 1e-4 1e-4 1e-4} {1e-4 -6e-4 2e-4 1e-4 1e-4}
     vctrl_kick $folder
 } -output "vctrl_code0_v = 0.30000\nkick_code0_mv = 0.3000\nrelease_code0_mv = 0.6000\nvctrl_code255_v = 0.30000\nkick_code255_mv = 0.6000\nrelease_code255_mv = 0.6000\nkick_mv = 0.6000\ncpu_s = 51.8\n"
 test kick-worst-0 {the same with the codes swapped} -body {
     set folder [makeDirectory kick_b]
-    kick_case [file join $folder code0.txt] {1e-4 -6e-4 2e-4 1e-4 1e-4}
-    kick_case [file join $folder code255.txt] {2e-4 -3e-4 1e-4 1e-4 1e-4}
-    kick_log $folder
+    kick_case $folder {1e-4 -6e-4 2e-4 1e-4 1e-4} {2e-4 -3e-4 1e-4 1e-4 1e-4}
     vctrl_kick $folder
 } -output "vctrl_code0_v = 0.30000\nkick_code0_mv = 0.6000\nrelease_code0_mv = 0.6000\nvctrl_code255_v = 0.30000\nkick_code255_mv = 0.3000\nrelease_code255_mv = 0.6000\nkick_mv = 0.6000\ncpu_s = 51.8\n"
 test kick-drift {Vctrl still moving before the clock fails} -body {
     set folder [makeDirectory kick_c]
-    kick_case [file join $folder code0.txt] {1e-4 1e-4 1e-4 1e-4 1e-4} 1e-3
-    kick_case [file join $folder code255.txt] {1e-4 1e-4 1e-4 1e-4 1e-4}
-    kick_log $folder
+    kick_case $folder {1e-4 1e-4 1e-4 1e-4 1e-4} {1e-4 1e-4 1e-4 1e-4 1e-4} 1e-3
     vctrl_kick $folder
 } -output * -returnCodes error -match glob -result {*still moves*}
-test kick-missing {a missing code table fails} -body {
+test kick-code-missing {a run without the code 255 rows fails} -body {
     set folder [makeDirectory kick_d]
-    kick_case [file join $folder code0.txt] {1e-4 1e-4 1e-4 1e-4 1e-4}
+    kick_case $folder {1e-4 1e-4 1e-4 1e-4 1e-4} {1e-4 1e-4 1e-4 1e-4 1e-4}
+    set channel [open [file join $folder vctrl_kick.txt]]
+    set lines [lrange [split [string trim [read $channel]] "\n"] 0 1101]
+    close $channel
+    set channel [open [file join $folder vctrl_kick.txt] w]
+    puts $channel [join $lines "\n"]
+    close $channel
     vctrl_kick $folder
-} -output * -returnCodes error -match glob -result {*code255.txt: no such table}
+} -output * -returnCodes error -match glob -result {no rows with code 255}
+test kick-missing {a run without its table fails} -body {
+    vctrl_kick [makeDirectory kick_e]
+} -returnCodes error -match glob -result {*vctrl_kick.txt: no such table}
+
+# power: a current of 5 mA during the ramp, then 0.5 mA with a 1 MHz ripple
+# whose whole cycles average out; the clock falls 5 ns after each microsecond
+proc power_case {folder supply end} {
+    set columns [lrepeat 4 {}]
+    for {set index 0} {$index * 1e-8 <= $end + 1e-12} {incr index} {
+        set time [expr {$index * 1e-8}]
+        set drawn [expr {$time < 5e-6 ? 5e-3 : 0.5e-3 + 0.25e-3 * sin(2 * acos(-1) * $time / 1e-6)}]
+        set clock [expr {fmod($time - 1e-8, 1e-6) >= 0.5e-6 ? 1.2 : 0.0}]
+        foreach column {0 1 2 3} value [list $time $supply $drawn $clock] {
+            lset columns $column [linsert [lindex $columns $column] end $value]
+        }
+    }
+    write_columns [file join $folder power.txt] {time supply drawn clock} $columns
+    set channel [open [file join $folder run.log] w]
+    puts $channel "Total analysis time (seconds) = 98.4"
+    close $channel
+}
+test power-known {0.5 mA at 1.2 V over whole cycles after 6 us is 0.6 mW} -body {
+    set folder [makeDirectory power_a]
+    power_case $folder 1.2 10.05e-6
+    power $folder
+} -output "analog_mw = 0.60000\ncpu_s = 98.4\n"
+test power-supply {the supply voltage scales the power} -body {
+    set folder [makeDirectory power_b]
+    power_case $folder 0.6 10.05e-6
+    power $folder
+} -output "analog_mw = 0.30000\ncpu_s = 98.4\n"
+test power-short {fewer than four whole cycles after 6 us fail} -body {
+    set folder [makeDirectory power_c]
+    power_case $folder 1.2 9.9e-6
+    power $folder
+} -returnCodes error -match glob -result {3 whole clock cycles after 6 us, not four}
+test power-missing {a run without its table fails} -body {
+    power [makeDirectory power_d]
+} -returnCodes error -match glob -result {*power.txt: no such table}
+test mean-window {a mean over half a ripple cycle is not the mean current} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        lappend times [expr {$index * 1e-9}]
+        lappend values [expr {1.0 + sin(2 * acos(-1) * $index / 1000.0)}]
+    }
+    list [format %.4f [measure::mean_over $times $values 0 1e-6]] [format %.4f [measure::mean_over $times $values 0 0.5e-6]]
+} -result [list 1.0000 [format %.4f [expr {1 + 2 / acos(-1)}]]]
+test falls-interpolated {a fall between samples is placed at half swing} -body {
+    measure::falls {0 1 2 3 4 5} {0 1.2 1.2 0 0 1.2}
+} -result 2.5
 
 # the split OTA of the common-mode bench against the ota cell
 set cell_text ".subckt ota inp inn outp outn vdda vssa\nXM1 d1p inp tail vssa sg13_lv_nmos w=150u l=0.4u ng=30 m=1\nXM6 outp pcas fn vdda sg13_lv_pmos\n+ w=210u l=0.5u ng=40 m=1\nXCCP vctl outp cap_cmim w=14e-6 l=14e-6 m=1\n.ends\n"

@@ -22,7 +22,7 @@ proc number_in {path name} {
 proc cycle_seconds {folder} {
     set runs [lsort [glob -nocomplain -type d [file join $folder spec coarse_lock *]]]
     if {[llength $runs] < $::lock_corners} {
-        error "$folder: coarse_lock ran at [llength $runs] corners, not $::lock_corners"
+        error "$folder: coarse_lock runs found at [llength $runs] of $::lock_corners corners"
     }
     set total 0.0
     foreach run $runs {

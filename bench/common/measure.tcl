@@ -463,3 +463,46 @@ proc measure::trip {inputs decisions supplies} {
     }
     return [lindex $changes 0]
 }
+
+# times at which a clock falls through half its swing, by linear interpolation
+proc measure::falls {times clock} {
+    set low [tcl::mathfunc::min {*}$clock]
+    set high [tcl::mathfunc::max {*}$clock]
+    if {$high - $low <= 0} {
+        error "the clock never switches"
+    }
+    set level [expr {($low + $high) / 2.0}]
+    set falls {}
+    set previous {}
+    foreach time $times value $clock {
+        if {$previous ne {}} {
+            lassign $previous time0 value0
+            if {$value0 >= $level && $value < $level} {
+                lappend falls [expr {$time0 + ($time - $time0) * ($value0 - $level) / ($value0 - $value)}]
+            }
+        }
+        set previous [list $time $value]
+    }
+    return $falls
+}
+
+# time average of a sampled value from start to end, trapezoidal
+proc measure::mean_over {times values start end} {
+    if {$end <= $start} {
+        error "an empty window from [format %g $start] s to [format %g $end] s"
+    }
+    set points [list [list $start [measure::value_at $times $values $start]]]
+    foreach time $times value $values {
+        if {$time > $start && $time < $end} {
+            lappend points [list $time $value]
+        }
+    }
+    lappend points [list $end [measure::value_at $times $values $end]]
+    set area 0.0
+    for {set index 1} {$index < [llength $points]} {incr index} {
+        lassign [lindex $points [expr {$index - 1}]] time0 value0
+        lassign [lindex $points $index] time1 value1
+        set area [expr {$area + ($time1 - $time0) * ($value0 + $value1) / 2.0}]
+    }
+    return [expr {$area / ($end - $start)}]
+}

@@ -221,8 +221,26 @@ proc coarse_lock {folder} {
     cpu_time $folder
 }
 
-# mean analog power comes from the deck's own measures; the post adds its cost
+# mean vdda power over four whole clock cycles, from falling edge to falling
+# edge, starting with the first fall after the references and common-mode
+# loops have settled at 6 us
 proc power {folder} {
+    set table [measure::table [file join $folder power.txt]]
+    set times [measure::column $table time]
+    set falls {}
+    foreach fall [measure::falls $times [measure::column $table clock]] {
+        if {$fall >= 6e-6} {
+            lappend falls $fall
+        }
+    }
+    if {[llength $falls] < 5} {
+        error "[expr {max(0, [llength $falls] - 1)}] whole clock cycles after 6 us, not four"
+    }
+    set power [lmap supply [measure::column $table supply] drawn [measure::column $table drawn] {
+        expr {$supply * $drawn}
+    }]
+    set mean [measure::mean_over $times $power [lindex $falls 0] [lindex $falls 4]]
+    puts [format "analog_mw = %.5f" [expr {$mean * 1e3}]]
     cpu_time $folder
 }
 
@@ -493,6 +511,13 @@ proc startup {folder} {
         }
     }
     set ends [lsort -real $ends]
+
+    # a start-up just inside the limit must be seen to hold at later phase ends
+    if {[lindex $ends end] - $ready <= 20e-6} {
+        error [format "the last phase ends %.2f us after the supply's 90 %% point, not past 20 us" \
+            [expr {([lindex $ends end] - $ready) * 1e6}]]
+    }
+
     set worst 0
     foreach name {fe int1 int2} {
         set values [measure::column $table $name]
@@ -532,10 +557,28 @@ proc kick_of {table} {
     return [list $kick $settled $release]
 }
 
+# rows of a table in which a column holds a value, as a table
+proc rows_where {table name value} {
+    set keep [lmap entry [measure::column $table $name] {expr {$entry == $value}}]
+    if {[lsearch $keep 1] < 0} {
+        error "no rows with $name $value"
+    }
+    set result {}
+    dict for {key column} $table {
+        dict set result $key [lmap entry $column flag $keep {
+            if {!$flag} continue
+            set entry
+        }]
+    }
+    return $result
+}
+
+# both codes come from one run, each with its own settled level and clock burst
 proc vctrl_kick {folder} {
+    set table [measure::table [file join $folder vctrl_kick.txt]]
     set worst 0
     foreach code {0 255} {
-        lassign [kick_of [measure::table [file join $folder code$code.txt]]] kick settled release
+        lassign [kick_of [rows_where $table code $code]] kick settled release
         puts [format "vctrl_code${code}_v = %.5f" $settled]
         puts [format "kick_code${code}_mv = %.4f" [expr {$kick * 1e3}]]
         puts [format "release_code${code}_mv = %.4f" [expr {$release * 1e3}]]
