@@ -5,17 +5,13 @@ coarse_lock: test-mode coarse search of the whole readout at 3.0 pF
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/readout.spice
 .include common/canceller_cosim.spice
+.include common/environment.spice
 .param vddd=1.2
 
 * MIM scale of this corner, for the ideal coarse code
 .param mim = {cap_carea/1.5e-15}
 
-* supplies ramp from zero, so no operating point is needed
-vdda vdda 0 pwl(0 0 0.5u {vdd})
-vddd vddd 0 pwl(0 0 0.5u {vddd})
-iref vdda ibias 10u
-vclk clk_in 0 pulse(0 {vddd} 0.5u 2n 2n 0.498u 1u)
-xclkbuf clk clk_in vddd 0 sg13g2_buf_4
+xsupplies vdda vddd clk ibias bench_supplies
 
 * reset released at 4.2 us, ahead of the rising edge at 4.5 us; the run ends
 * at 70 us, so a lock later than 65 edges leaves lock_time unmeasured and
@@ -25,10 +21,7 @@ xrstbuf rst_n rst_in vddd 0 sg13g2_buf_1
 vtest test_in 0 pwl(0 0 0.5u {vddd})
 xtestbuf test_mode test_in vddd 0 sg13g2_buf_1
 
-* 3.0 pF sensor through its 2 kohm lead, 0.5 pF of pad
-csensor plate 0 3p
-rlead plate sense 2k
-cpad sense 0 0.5p
+xsensor sense sensor
 
 xlogic clk rst_n test_mode bit coarse3 coarse2 coarse1 coarse0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 int_rst coarse_lock vddd 0
