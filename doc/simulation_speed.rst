@@ -335,3 +335,74 @@ ss_hot    0.671        101.2
 ss_cold   0.621        112.5
 ff_cold   0.962        117.2
 ========  ===========  ======
+
+Bench costs
+-----------
+
+The CPU budget of a sign-off run is counted in whole-circuit cycles, because
+CPU time differs about twofold between machines. A run's CPU (user and
+system, from bash's time) is divided by the mean CPU of one coarse_lock cycle
+at the four corners of the same run, which is coarse_lock's cpu_s over its
+70 cycles. ``make test`` prints this count for each sign-off run with the CPU
+in core-minutes and the wall time (bench/common/budget.tcl), and fails when a
+corner's coarse_lock figure is missing. The sign-off run of the CI run of
+commit 7ab24f7 took about 820 cycles.
+
+The benches below were cut without changing what they measure. Each ran at
+tt through ``signoff sim signoff/readout.toml BENCH --corner tt`` on the
+extracted OTA core, before and after the change, on the shared machine. The
+CPU per Newton iteration varies with the load of the machine (the new
+fe_signal deck took 132.8 s and 161.3 s in two runs of the same 61711
+iterations), so the iteration counts are the firmer measure. The old
+fe_signal deck printed no CPU, and its figures come from a run of its deck by
+hand with ``rusage all`` after each transient.
+
+===========  ====================================  ===============  =============  ==============================
+Bench        Change                                Newton           CPU, s         Figures at tt,
+                                                   iterations,      before,        before and after
+                                                   before, after    after
+===========  ====================================  ===============  =============  ==============================
+startup      20 ns maximum step, run ends at       132290, 89269    377.8, 277.8   settle_us 4.563 and 4.563
+             21.1 us in place of 30.5 us
+fe_signal    the three sensor values in one        73982, 61711     170.0, 132.8   see below
+             transient
+vctrl_kick   codes 0 and 255 in one transient      61125, 56863     142.4, 141.2   kick_mv 0.1955 and 0.1947
+power        figure in the post, run ends at       44031, 44677     111.7, 130.3   analog_mw 0.80128 and 0.80128
+             10.01 us in place of 10 us
+coarse_lock  shared bench surroundings             292565, 293793   797.4, 866.5   code 5 in 64 cycles, both
+===========  ====================================  ===============  =============  ==============================
+
+The coarse_lock figures before are those of the third attempt (Full runs of
+the third attempt). The start-up run ends past the phase-1 end at 21 us, so a
+start-up just inside the 20 us limit is still followed by settled phase ends,
+and the post fails a run whose last phase end lies within 20 us of the
+supply's 90 % point. In vctrl_kick, Vctrl lies within 0.1 uV of its final
+value from 1 us after the start of the supply ramp, and the clock is held low
+again for 3 us after the codes change. The cost of this bench lies in its ten clock bursts and its 2 ns
+maximum step, which sets where the end of phase 1 is sampled, so neither is
+changed. The power bench runs 10 ns past the clock's fall at 10 us, so that
+the post can average over four whole cycles from the fall after 6 us.
+
+The old fe_signal deck read each point five cycles after the supply ramp.
+The differential output then still lay 0.48 mV from its settled value and
+the common mode 0.24 mV, and less than a quarter of the error is left after
+each further cycle. These errors nearly cancel in the figures, since every
+point carries them. The one-transient deck reads its first point (2 pF) after
+eight cycles and the other two three cycles after each change of the sensor.
+A run of the old deck with ten cycles a point serves as the settled
+reference, and every output of the new deck lies within 0.014 mV of it.
+
+================  ================  ===============  ===============
+Figure            Old deck,         Old deck,        One transient
+                  five cycles       ten cycles
+================  ================  ===============  ===============
+hd2_db            -66.54            -66.46           -66.72
+gain_v_per_pf     0.4922            0.4922           0.4922
+cm_even_mv        0.0598            0.0576           0.0609
+vcm_fe_signal_mv  1.465             1.471            1.465
+================  ================  ===============  ===============
+
+The second difference behind hd2_db is 0.4636 mV with the old deck, 0.4677 mV
+with ten cycles a point and 0.4541 mV in one transient. The 3 pF point reads
+0.013 mV lower in one transient than in its own settled run, while the other
+two agree within 0.001 mV.

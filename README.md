@@ -76,8 +76,15 @@ whole `.ci/run` took 8956 s of user CPU and 19 min 51 s, as printed by
 (the same circuits and benches) took 9092 s (152 core-minutes) for the
 sign-off run and 20 min 11 s for `.ci/run`, so one sign-off run sits at its
 budget of 150 core-minutes and goes over it when the machine is loaded; this
-is on signoff/pending with the cycle cost. The residual DC, in-band
-noise, SNDR and model-agreement rows wait for the behavioural model, and the
+is on signoff/pending with the cycle cost. Because CPU time differs about
+twofold between machines, `make test` also prints each sign-off run's CPU in
+whole-circuit cycles, its CPU over the mean CPU of one coarse_lock cycle at
+the four corners of the same run. The sign-off run of commit 7ab24f7 took
+about 820 of them. The cuts of the startup, fe_signal and vctrl_kick benches
+(doc/simulation_speed.rst, Bench costs) save about 60 of them, estimated from
+their Newton iterations at tt, and have not yet run in a whole sign-off run.
+The residual DC, in-band noise, SNDR and model-agreement rows wait for the
+behavioural model, and the
 canceller's flow script is not written. signoff/pending lists each of these
 with its reason.
 
