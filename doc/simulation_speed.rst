@@ -345,7 +345,7 @@ system, from bash's time) is divided by the mean CPU of one coarse_lock cycle
 at the four corners of the same run, which is coarse_lock's cpu_s over its
 70 cycles. ``make test`` prints this count for each sign-off run with the CPU
 in core-minutes and the wall time (bench/common/budget.tcl), and fails when a
-corner's coarse_lock figure is missing. The sign-off run of the CI run of
+corner's coarse_lock figure is missing. The sign-off run in the CI run of
 commit 7ab24f7 took about 820 cycles.
 
 The benches below were cut without changing what they measure. Each ran at
@@ -354,8 +354,8 @@ extracted OTA core, before and after the change, on the shared machine. The
 CPU per Newton iteration varies with the load of the machine (the new
 fe_signal deck took 132.8 s and 161.3 s in two runs of the same 61711
 iterations), so the iteration counts are the firmer measure. The old
-fe_signal deck printed no CPU, and its figures come from a run of its deck by
-hand with ``rusage all`` after each transient.
+fe_signal deck printed no CPU, so its CPU and iterations come from a run of
+its deck by hand with ``rusage all`` after each transient.
 
 ===========  ====================================  ===============  =============  ==============================
 Bench        Change                                Newton           CPU, s         Figures at tt,
@@ -378,31 +378,44 @@ start-up just inside the 20 us limit is still followed by settled phase ends,
 and the post fails a run whose last phase end lies within 20 us of the
 supply's 90 % point. In vctrl_kick, Vctrl lies within 0.1 uV of its final
 value from 1 us after the start of the supply ramp, and the clock is held low
-again for 3 us after the codes change. The cost of this bench lies in its ten clock bursts and its 2 ns
-maximum step, which sets where the end of phase 1 is sampled, so neither is
-changed. The power bench runs 10 ns past the clock's fall at 10 us, so that
+again for 3 us after the codes change. The cost of this bench lies in its
+ten clock bursts and its 2 ns maximum step, which sets where the end of
+phase 1 is sampled, so neither is changed. The power bench runs 10 ns past the clock's fall at 10 us, so that
 the post can average over four whole cycles from the fall after 6 us.
 
 The old fe_signal deck read each point five cycles after the supply ramp.
 The differential output then still lay 0.48 mV from its settled value and
-the common mode 0.24 mV, and less than a quarter of the error is left after
-each further cycle. These errors nearly cancel in the figures, since every
-point carries them. The one-transient deck reads its first point (2 pF) after
-eight cycles and the other two three cycles after each change of the sensor.
-A run of the old deck with ten cycles a point serves as the settled
-reference, and every output of the new deck lies within 0.014 mV of it.
+the common mode 0.24 mV at tt, and less than a quarter of the error is left
+after each further cycle. These errors nearly cancel in the figures, since
+every point carries them. The one-transient deck reads its first point (2 pF)
+after eight cycles and the other two three cycles after each change of the
+sensor. A run of the old deck with ten cycles a point serves as the settled
+reference. At tt and at ff_cold the 2 pF and 4 pF outputs of the new deck lie
+within 0.007 mV of it and its common modes within 0.006 mV, while its 3 pF
+output reads 0.012 to 0.013 mV lower.
 
-================  ================  ===============  ===============
-Figure            Old deck,         Old deck,        One transient
-                  five cycles       ten cycles
-================  ================  ===============  ===============
-hd2_db            -66.54            -66.46           -66.72
-gain_v_per_pf     0.4922            0.4922           0.4922
-cm_even_mv        0.0598            0.0576           0.0609
-vcm_fe_signal_mv  1.465             1.471            1.465
-================  ================  ===============  ===============
+================  ========  =========  ========  ========  =========  ========
+Figure            tt, old   tt, ten    tt, one   ff_cold,  ff_cold,   ff_cold,
+                  deck      cycles     trans-    old deck  ten        one
+                                       ient                cycles     transient
+================  ========  =========  ========  ========  =========  ========
+hd2_db            -66.54    -66.46     -66.72    -72.99    -72.01     -72.48
+gain_v_per_pf     0.4922    0.4922     0.4922    0.6058    0.6058     0.6058
+cm_even_mv        0.0598    0.0576     0.0609    0.0818    0.0871     0.0931
+vcm_fe_signal_mv  1.465     1.471      1.465     1.451     1.455      1.451
+================  ========  =========  ========  ========  =========  ========
 
-The second difference behind hd2_db is 0.4636 mV with the old deck, 0.4677 mV
-with ten cycles a point and 0.4541 mV in one transient. The 3 pF point reads
-0.013 mV lower in one transient than in its own settled run, while the other
-two agree within 0.001 mV.
+The second difference behind hd2_db is 0.4636, 0.4677 and 0.4541 mV at tt,
+and 0.2717, 0.3040 and 0.2881 mV at ff_cold, in the order of the table.
+Against the settled reference, hd2_db of the new deck is 0.26 dB lower at tt
+and 0.47 dB lower at ff_cold, where the old deck read 0.98 dB lower.
+
+The moved benches were also run at other corners. coarse_lock gave code 5 in
+64 cycles at ss_hot and ss_cold and code 7 in 64 cycles at ff_cold, as
+before, and its Newton iterations lie within 0.5 % of those of the third
+attempt at every corner. startup gave settle_us 4.565 at ss_cold. vctrl_kick at ss_cold gave kick_mv
+0.0479 with the old deck and 0.0457 in one transient, and the kicks of single
+windows differ by up to 0.017 mV between the two runs. The value printed as
+p1 falls (release_code0_mv and release_code255_mv) changes by up to 0.55 mV
+from one window to the next at ss_cold, in both decks, since it is read while
+the charge of the summing-node reset still moves Vctrl. No row uses it.
