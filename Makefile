@@ -76,6 +76,8 @@ build/tb/canceller_tb.vvp: rtl/canceller.sv tb/canceller_tb.sv
 check:
 	cd tests && tclsh measure.test
 	cd tests && tclsh merge.test
+	cd tests && tclsh open.test
+	cd tests && tclsh run.test
 
 # whole circuit at the typical corner
 typ: netlist rtl core extracted

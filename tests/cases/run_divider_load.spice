@@ -1,0 +1,3 @@
+.subckt load node
+rbottom node 0 1k
+.ends load
