@@ -2,6 +2,7 @@ cmfb_loop: common-mode loop gain of every OTA in place, front end in phase 2, in
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include common/codes.spice
 .include ../spice/fine_dac.spice
 .param vddd=1.2
@@ -35,67 +36,15 @@ csensor plate 0 3p
 rlead plate sense 2k
 cpad sense 0 0.5p
 
-* the ota cell with its output devices' drains (drivep, driven) apart from
-* everything else on its outputs, since its CMFB capacitors sense the output
-* pins inside the cell and a break at the pins leaves the common-mode loop
-* closed; the post checks it device for device against the ota cell of the run
-.subckt ota_open inp inn outp outn drivep driven vcm iref az azb p1 p1b p2 p2b vdda vssa
-XMREF iref iref vssa vssa sg13_lv_nmos w=64u l=2u ng=16 m=1
-XMTAIL tail iref vssa vssa sg13_lv_nmos w=576u l=2u ng=144 m=1
-XMB3 pcas iref vssa vssa sg13_lv_nmos w=16u l=2u ng=4 m=1
-XMPCG pcas pcas vdda vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
-XMB1 ncas pcas vdda vdda sg13_lv_pmos w=6u l=1u ng=1 m=1
-XMNCG ncas ncas vssa vssa sg13_lv_nmos w=2.5u l=2u ng=1 m=1
-XMB2 nb2 iref vssa vssa sg13_lv_nmos w=48u l=2u ng=12 m=1
-XMB2C pbias vbic nb2 vssa sg13_lv_nmos w=2.5u l=2u ng=1 m=1
-XMPB pbd pbias vdda vdda sg13_lv_pmos w=82.5u l=0.5u ng=15 m=1
-XMPBC pbias pcas pbd vdda sg13_lv_pmos w=105u l=0.5u ng=20 m=1
-XMB4 vbic pcas vdda vdda sg13_lv_pmos w=3u l=1u ng=1 m=1
-XMICG vbic vbic tail vssa sg13_lv_nmos w=0.5u l=2u ng=1 m=1
-XM1 d1p inp tail vssa sg13_lv_nmos w=150u l=0.4u ng=30 m=1
-XM2 d1n inn tail vssa sg13_lv_nmos w=150u l=0.4u ng=30 m=1
-XM1C fp vbic d1p vssa sg13_lv_nmos w=50u l=0.5u ng=10 m=1
-XM2C fn vbic d1n vssa sg13_lv_nmos w=50u l=0.5u ng=10 m=1
-XMPFP fp pbias vdda vdda sg13_lv_pmos w=418u l=0.5u ng=76 m=1
-XMPXP fp vctl vdda vdda sg13_lv_pmos w=220u l=0.5u ng=40 m=1
-XMPFN fn pbias vdda vdda sg13_lv_pmos w=418u l=0.5u ng=76 m=1
-XMPXN fn vctl vdda vdda sg13_lv_pmos w=220u l=0.5u ng=40 m=1
-XM5 driven pcas fp vdda sg13_lv_pmos w=210u l=0.5u ng=40 m=1
-XM6 drivep pcas fn vdda sg13_lv_pmos w=210u l=0.5u ng=40 m=1
-XM7 driven ncas sp vssa sg13_lv_nmos w=96u l=2u ng=24 m=1
-XM8 drivep ncas sn vssa sg13_lv_nmos w=96u l=2u ng=24 m=1
-XM9 sp iref vssa vssa sg13_lv_nmos w=96u l=2u ng=24 m=1
-XM10 sn iref vssa vssa sg13_lv_nmos w=96u l=2u ng=24 m=1
-XCCP vctl outp cap_cmim w=14e-6 l=14e-6 m=1
-XCCN vctl outn cap_cmim w=14e-6 l=14e-6 m=1
-XCSP stp sbp cap_cmim w=28e-6 l=28e-6 m=1
-XCSN stn sbn cap_cmim w=28e-6 l=28e-6 m=1
-XMS0N sbp p1 outp vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-XMS0P sbp p1b outp vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-XMS1P stp p1b vctl vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
-XMS2N sbp p2 vcm vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-XMS2P sbp p2b vcm vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-XMS3P stp p2b pbias vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
-XMS4N sbn p1 outn vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-XMS4P sbn p1b outn vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-XMS5P stn p1b vctl vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
-XMS6N sbn p2 vcm vssa sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-XMS6P sbn p2b vcm vdda sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-XMS7P stn p2b pbias vdda sg13_lv_pmos w=0.5u l=0.5u ng=1 m=1
-XMAZ1N outp az inn vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
-XMAZ1P outp azb inn vdda sg13_lv_pmos w=16u l=0.5u ng=1 m=1
-XMAZ2N outn az inp vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
-XMAZ2P outn azb inp vdda sg13_lv_pmos w=16u l=0.5u ng=1 m=1
-XMNZ1N outn vssa inn vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
-XMNZ1P outn vdda inn vdda sg13_lv_pmos w=16u l=0.5u ng=1 m=1
-XMNZ2N outp vssa inp vssa sg13_lv_nmos w=8u l=0.5u ng=1 m=1
-XMNZ2P outp vdda inp vdda sg13_lv_pmos w=16u l=0.5u ng=1 m=1
-.ends ota_open
+* ota_open is the run's ota with its output devices' drains on drivep and
+* driven, apart from everything else on its outputs, since its CMFB capacitors
+* sense the output pins inside the cell and a break at the pins leaves the
+* common-mode loop closed
 
 * front end, opened at its OTA outputs
 xnet sense sum_p sum_n ota_inp ota_inn out_p out_n vctrl vcm_fe p1 p1b p1e p1eb p2 p2b vdda 0 cv_net
 xbank coarse3 coarse2 coarse1 coarse0 sum_p vcm_fe p1b p2 vdda 0 cc_bank
-xota ota_inp ota_inn out_p out_n d0p d0n vcm_fe iref_fe p1e p1eb p1 p1b p2 p2b vdda 0 ota_open
+xota ota_inp ota_inn out_p out_n vcm_fe iref_fe p1e p1eb p1 p1b p2 p2b vdda 0 d0p d0n ota_open
 vinj0p out_p d0p dc 0 ac 0
 vinj0n out_n d0n dc 0 ac 0
 iinj0p 0 out_p dc 0 ac 0
@@ -103,13 +52,13 @@ iinj0n 0 out_n dc 0 ac 0
 
 * modulator, each integrator OTA opened at its outputs
 xint1 out_p out_n a1p a1n o1p o1n bit bitb int_rst vcm_mod p2 p2b p2e p2eb p1 p1b vdda 0 int_net
-xota1 a1p a1n o1p o1n d1p d1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota_open
+xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 d1p d1n ota_open
 vinj1p o1p d1p dc 0 ac 0
 vinj1n o1n d1n dc 0 ac 0
 iinj1p 0 o1p dc 0 ac 0
 iinj1n 0 o1n dc 0 ac 0
 xint2 o1p o1n a2p a2n o2p o2n bit bitb int_rst vcm_mod p1 p1b p1e p1eb p2 p2b vdda 0 int_net2
-xota2 a2p a2n o2p o2n d2p d2n vcm_mod iref_int2 0 vdda p1 p1b p2 p2b vdda 0 ota_open
+xota2 a2p a2n o2p o2n vcm_mod iref_int2 0 vdda p1 p1b p2 p2b vdda 0 d2p d2n ota_open
 vinj2p o2p d2p dc 0 ac 0
 vinj2n o2n d2n dc 0 ac 0
 iinj2p 0 o2p dc 0 ac 0

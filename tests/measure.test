@@ -676,30 +676,6 @@ test kick-missing {a missing code table fails} -body {
     vctrl_kick $folder
 } -output * -returnCodes error -match glob -result {*code255.txt: no such table}
 
-# the split OTA of the common-mode bench against the ota cell
-set cell_text ".subckt ota inp inn outp outn vdda vssa\nXM1 d1p inp tail vssa sg13_lv_nmos w=150u l=0.4u ng=30 m=1\nXM6 outp pcas fn vdda sg13_lv_pmos\n+ w=210u l=0.5u ng=40 m=1\nXCCP vctl outp cap_cmim w=14e-6 l=14e-6 m=1\n.ends\n"
-set split_text "title\n* split\n.subckt ota_open inp inn outp outn drivep driven vdda vssa\nXCCP vctl outp cap_cmim w=14e-6 l=14e-6 m=1\nXM6 drivep pcas fn vdda sg13_lv_pmos w=210u l=0.5u ng=40 m=1\nXM1 d1p inp tail vssa sg13_lv_nmos w=150u l=0.4u ng=30 m=1\n.ends ota_open\n"
-test split-same {a split copy with its drains joined matches the cell} -body {
-    split_matches [write_table split.sp $split_text] [write_table cell.spice $cell_text]
-} -result {}
-test split-resized {a resized device in the cell fails} -body {
-    split_matches [write_table split.sp $split_text] [write_table cell_wide.spice [string map {w=210u w=240u} $cell_text]]
-} -returnCodes error -match glob -result {*differs*}
-test split-drain {a drain left on the network side fails} -body {
-    split_matches [write_table split_drain.sp [string map {"XM6 drivep" "XM6 outn"} $split_text]] [write_table cell.spice $cell_text]
-} -returnCodes error -match glob -result {*differs*}
-test split-absent {a deck without the split copy fails} -body {
-    split_matches [write_table bare.sp "title\n.end\n"] [write_table cell.spice $cell_text]
-} -returnCodes error -match glob -result {*no subcircuit ota_open}
-
-proc split_files {folder} {
-    foreach name {run.sp cells.spice} text [list $::split_text $::cell_text] {
-        set channel [open [file join $folder $name] w]
-        puts -nonewline $channel $text
-        close $channel
-    }
-}
-
 # loop tables of a known two-pole loop: with Zo/Zi = 1, Tv = Ti = 2T + 1
 proc loop_case {folder name second} {
     set voltage [lrepeat 7 {}]
@@ -780,8 +756,7 @@ test cmfb-worst {the common-mode loop with the lowest margin sets pm_deg, wherev
         ties_case $folder ties_phase1
         ties_case $folder ties_phase2
         kick_log $folder
-        split_files $folder
-        set output [with_output {cmfb_loop $folder [file join $folder cells.spice]}]
+        set output [with_output {cmfb_loop $folder}]
         lappend results [expr {abs([printed $output pm_deg] - [margin_of 1e6]) < 0.5}]
     }
     set results
@@ -792,8 +767,7 @@ test cmfb-missing {a missing loop table fails} -body {
     loop_case $folder cm_int1 30e6
     ties_case $folder ties_phase1
     ties_case $folder ties_phase2
-    split_files $folder
-    with_output {cmfb_loop $folder [file join $folder cells.spice]}
+    with_output {cmfb_loop $folder}
 } -returnCodes error -match glob -result {*cm_int2_voltage.txt: no such table}
 
 # front-end settling helpers
@@ -829,6 +803,103 @@ test fixtures-far {a tie 20 mV off fails, whichever row holds it} -body {
 test fixtures-missing {a missing table of ties fails} -body {
     fixtures [makeDirectory ties_none] ties 0.01
 } -returnCodes error -match glob -result {*no such table}
+
+# operating points held by ties
+proc tie_rows {folder rows} {
+    set channel [open [file join $folder ties.txt] w]
+    puts $channel " node held operating current kind scale"
+    set index 0
+    foreach row $rows {
+        puts $channel " $index [join $row { }]"
+        incr index
+    }
+    close $channel
+}
+test ties-known {each kind is judged its own way: current times resistance, drift over a phase, distance from the transient} -body {
+    set folder [makeDirectory ties_known]
+    tie_rows $folder {{0.6 0.6 2e-6 1 1000} {0.8 0.8 1e-9 2 1e-12} {0.6 0.603 0 3 0}}
+    ties $folder ties
+} -output "ties_output_mv = 2.0000\nties_drift_mv = 0.5000\nties_untied_mv = 3.0000\n"
+test ties-worst-last {the worst row of a kind is printed when it comes last} -body {
+    set folder [makeDirectory ties_last]
+    tie_rows $folder {{0.6 0.6 2e-6 1 1000} {0.6 0.6 -4e-6 1 1000} {0.8 0.8 1e-10 2 1e-12} {0.6 0.601 0 3 0} {0.6 0.595 0 3 0}}
+    ties $folder ties
+} -output "ties_output_mv = 4.0000\nties_drift_mv = 0.0500\nties_untied_mv = 5.0000\n"
+test ties-worst-first {and when it comes first} -body {
+    set folder [makeDirectory ties_first]
+    tie_rows $folder {{0.6 0.6 -4e-6 1 1000} {0.6 0.6 2e-6 1 1000} {0.8 0.8 1e-10 2 1e-12} {0.6 0.595 0 3 0} {0.6 0.601 0 3 0}}
+    ties $folder ties
+} -output "ties_output_mv = 4.0000\nties_drift_mv = 0.0500\nties_untied_mv = 5.0000\n"
+test ties-output-far {an output tie whose current would move it 12 mV fails} -body {
+    set folder [makeDirectory ties_output]
+    tie_rows $folder {{0.6 0.6 1.2e-5 1 1000}}
+    ties $folder ties
+} -output * -returnCodes error -match glob -result {*output tie's current gives 12.000 mV}
+test ties-drift-far {a floating node drifting 2 mV a phase fails} -body {
+    set folder [makeDirectory ties_drift]
+    tie_rows $folder {{0.8 0.8 4e-9 2 1e-12}}
+    ties $folder ties
+} -output * -returnCodes error -match glob -result {*drifts it by 2.000 mV}
+test ties-untied-far {an untied node 20 mV from the transient fails} -body {
+    set folder [makeDirectory ties_untied]
+    tie_rows $folder {{0.6 0.58 0 3 0}}
+    ties $folder ties
+} -output * -returnCodes error -match glob -result {*untied node moves by 20.000 mV}
+test ties-no-resistance {an output row without its resistance fails} -body {
+    set folder [makeDirectory ties_scale]
+    tie_rows $folder {{0.6 0.6 1e-9 1 0}}
+    ties $folder ties
+} -returnCodes error -match glob -result {*output row 1 has no output resistance}
+test ties-kind {a row of no known kind fails} -body {
+    set folder [makeDirectory ties_kind]
+    tie_rows $folder {{0.6 0.6 0 4 0}}
+    ties $folder ties
+} -returnCodes error -match glob -result {*of no known kind*}
+test ties-missing {a missing table fails} -body {
+    ties [makeDirectory ties_absent] ties
+} -returnCodes error -match glob -result {*no such table}
+
+# phase-1 autozero loop
+proc autozero_case {folder seconds} {
+    foreach case {0 1 2} second $seconds {
+        loop_case $folder az$case $second
+        tie_rows $folder {{0.6 0.6 1e-9 1 1000} {0.8 0.8 1e-12 2 5e-13} {0.6 0.6001 0 3 0}}
+        file rename -force [file join $folder ties.txt] [file join $folder ties$case.txt]
+    }
+    kick_log $folder
+}
+test autozero-worst {the case with the lowest margin sets pm_deg and ugf_mhz, wherever it stands} -body {
+    set results {}
+    foreach order {{1e6 30e6 30e6} {30e6 1e6 30e6} {30e6 30e6 1e6}} {
+        set folder [makeDirectory autozero_[llength $results]]
+        autozero_case $folder $order
+        set output [with_output {fe_autozero $folder}]
+        set worst [lsearch $order 1e6]
+        set label [lindex {lock least most} $worst]
+        lappend results [expr {abs([printed $output pm_deg] - [margin_of 1e6]) < 0.5
+            && [printed $output pm_deg] == [printed $output pm_${label}_deg]
+            && [printed $output ugf_mhz] == [printed $output ugf_${label}_mhz]}]
+    }
+    set results
+} -result {1 1 1}
+test autozero-cpu {the analysis time is printed} -body {
+    set folder [makeDirectory autozero_cpu]
+    autozero_case $folder {30e6 30e6 30e6}
+    printed [with_output {fe_autozero $folder}] cpu_s
+} -result 51.8
+test autozero-ties {a case whose ties fail fails the bench} -body {
+    set folder [makeDirectory autozero_ties]
+    autozero_case $folder {30e6 30e6 30e6}
+    tie_rows $folder {{0.6 0.6 1e-9 1 1000} {0.6 0.58 0 3 0}}
+    file rename -force [file join $folder ties.txt] [file join $folder ties1.txt]
+    with_output {fe_autozero $folder}
+} -returnCodes error -match glob -result {*untied node moves by 20.000 mV}
+test autozero-missing {a missing case fails} -body {
+    set folder [makeDirectory autozero_missing]
+    autozero_case $folder {30e6 30e6 30e6}
+    file delete [file join $folder az2_current.txt]
+    with_output {fe_autozero $folder}
+} -returnCodes error -match glob -result {*az2_current.txt: no such table}
 
 set failed $tcltest::numTests(Failed)
 set passed $tcltest::numTests(Passed)

@@ -560,45 +560,27 @@ proc int_loop {folder} {
     cpu_time $folder
 }
 
-# device lines of a subcircuit, lower case, one space apart, comments and
-# continuations resolved
-proc subckt_devices {path name} {
-    if {![file readable $path]} {
-        error "$path: no netlist"
-    }
-    set channel [open $path]
-    set text [string tolower [read $channel]]
-    close $channel
-    set text [regsub -all {\n\+} $text { }]
-    set devices {}
-    set inside 0
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
-            set inside 1
-        } elseif {$inside && [lindex $words 0] eq ".ends"} {
-            return [lsort $devices]
-        } elseif {$inside && $words ne {} && ![string match {[*$]*} [lindex $words 0]]} {
-            lappend devices [join $words { }]
+# phase-1 autozero loop of the front end at the lock code and with the whole
+# C_C bank off and on
+proc fe_autozero {folder} {
+    set worst {}
+    foreach case {0 1 2} label {lock least most} {
+        ties $folder ties$case
+        lassign [loop_figures $folder az$case] crossing margin
+        puts [format "pm_${label}_deg = %.2f" $margin]
+        puts [format "ugf_${label}_mhz = %.3f" [expr {$crossing / 1e6}]]
+        if {$worst eq {} || $margin < [lindex $worst 1]} {
+            set worst [list $crossing $margin]
         }
     }
-    error "$path: no subcircuit $name"
-}
-
-# the bench's ota_open against the run's ota cell, with its split drains joined
-proc split_matches {deck cells} {
-    set split [lmap line [subckt_devices $deck ota_open] {
-        regsub -all {(^| )drive([pn])( |$)} $line {\1out\2\3}
-    }]
-    set cell [subckt_devices $cells ota]
-    if {[lsort $split] ne $cell} {
-        error "ota_open differs from the ota cell"
-    }
+    lassign $worst crossing margin
+    puts [format "pm_deg = %.2f" $margin]
+    puts [format "ugf_mhz = %.3f" [expr {$crossing / 1e6}]]
+    cpu_time $folder
 }
 
 # common-mode loops: integrator 1 in phase 1, the front end and integrator 2 in phase 2
-proc cmfb_loop {folder {cell build/xschem/ota.spice}} {
-    split_matches [file join $folder run.sp] $cell
+proc cmfb_loop {folder} {
     fixtures $folder ties_phase1 0.01
     fixtures $folder ties_phase2 0.01
     set margins {}
