@@ -342,3 +342,37 @@ cut, and the two transistor cuts withdrawn above are taken back with a 20 ns
 maximum step (Whole-circuit simulation time, Cause of the stops). The power
 bench, which met the same stop once the gates were shared, now uses reltol
 1e-4 like the other whole-circuit benches.
+
+Phase-1 autozero loop
+---------------------
+
+In phase 1 each CDS switch closes an OTA output onto the opposite input, and
+that input's C_CDS goes to the summing node under reset, so the switches form
+a feedback loop of their own. The bench fe_autozero breaks it between the
+switches and the input pair's gates of the merged extraction
+(bench/common/open_ota.tcl moves the gates to new ports) and measures it by
+double injection, at the 3.0 pF lock codes and with the whole C_C bank off
+and on. The three codes differ by under 0.05 degrees, because in phase 1
+every C_C unit sits on vcm_fe whatever the code.
+
+With 8/0.5 um NMOS and 16/0.5 um PMOS switches (1.69 kohm at mid-rail at
+ss_cold in switch_ron), the switch and C_CDS, in series with the summing
+node's own reset switch and capacitors, put a pole near 55 MHz against a
+crossing at 57 to 93 MHz. The loop then had 58.64 degrees at ss_cold, 62.16
+at tt, 61.47 at ss_hot and 61.70 at ff_cold.
+
+The switches and their off twins were doubled to 16/0.5 um and 32/0.5 um,
+two fingers each, so the twins still cancel the input-to-output coupling
+(8.43 and 8.37 fF from inn, 8.03 and 7.95 fF from inp, to outn and outp).
+fe_autozero on the new extraction gives 65.16 degrees at ss_cold, 66.52 at
+tt, 67.20 at ss_hot and 65.23 at ff_cold (crossing at 57.1 to 89.9 MHz).
+
+With the larger switches the other benches, run at all four corners on the
+new extraction (`signoff sim` of signoff/readout.toml), give fe_settle 232.83
+to 291.77 ns and 94.45 to 95.29 degrees, fe_signal -62.58 to -71.43 dB of
+second harmonic, 0.0535 to 0.0803 mV of even common-mode shift and 1.431 to
+1.465 mV of vcm_fe movement, int_loop 65.34 to 75.81 degrees and cmfb_loop
+67.87 to 76.82 degrees. The power bench gives 0.8014 mW at tt and startup
+4.565 us at ss_cold, and ota_dc's 30 mismatch samples at ss_hot give 62.58 to
+63.09 dB and 0.2665 to 0.2724 V of swing. The drawn core keeps its size, and
+its gain row gives 62.81 to 68.58 dB.

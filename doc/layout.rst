@@ -53,11 +53,13 @@ with equal track heights on both sides.
 
 Each CDS switch (MAZ1N, MAZ1P, MAZ2N, MAZ2P) shares its input contact with an
 off twin of the same size (MNZ1N, MNZ1P, MNZ2N, MNZ2P, gate on vssa or vdda)
-whose drain is the other output. The contact columns of a switch couple
+whose drain is the other output. Switch and twin have two fingers each, drawn
+as one strip of four fingers with the input on the outer contacts and in the
+middle. The contact columns of a switch couple
 about 5 fF from its input to its output, and the twin gives the input the
 same coupling to the opposite output, so the output swing puts no net
 charge on the input while it floats in phase 2. The extraction gives inn
-5.17 fF to outn and 5.08 fF to outp, and inp 4.75 fF to outn and 4.70 fF to
+8.43 fF to outn and 8.37 fF to outp, and inp 8.03 fF to outn and 7.95 fF to
 outp. A single device is split into two
 halves, one on each side. Outside the input pair, the outer contacts of a
 strip with an even finger count are sources.
@@ -111,7 +113,7 @@ DRC      no errors in the kit's KLayout deck (antenna and density rules
          not run)
 LVS      match, after parallel fingers are merged and the shorted input
          pair dummies are dropped
-PEX      2084 fF of wiring capacitance in total
+PEX      2106 fF of wiring capacitance in total
 Faults   the planted fault is caught by LVS
 =======  ==============================================================
 
@@ -125,13 +127,14 @@ diode and an ideal vcm at half the supply, which are the values that the
 bias and vcm_ref cells deliver. The readout's own ``ota_dc`` runs the same
 steps (``bench/common/ota_steps.spice``) with those cells in place. The gain
 row asks for at least 55 dB. At ss_hot the cell alone gives 62.8 dB and
-0.271 V of swing (``signoff sim signoff/ota.toml ota_dc --corner ss_hot``);
-the other corners are in the README, from the CI run.
+0.271 V of swing (``signoff sim signoff/ota.toml ota_dc --corner ss_hot``).
+With the CDS switches at their present size, ``signoff run signoff/ota.toml``
+gives 62.81 to 68.58 dB over the four corners.
 
 Simulated netlist
 -----------------
 
-Magic extracts every drawn finger as a transistor of its own, 733 in all
+Magic extracts every drawn finger as a transistor of its own, 737 in all
 against the 50 of the schematic. The benches therefore simulate
 ``build/extracted/ota_merged.spice``, which ``make extracted`` writes from
 signoff's extraction (``build/extracted/ota.spice``) with
@@ -144,7 +147,7 @@ merged with other dummies, and the four input pair dummies become one device.
 The ``extracted`` key of the ota cell names this file in ``signoff/ota.toml``
 and ``signoff/readout.toml``, and signoff accepts it only if it matches the
 schematic and holds at least half of Magic's wiring capacitance. The merged
-netlist (51 devices) holds all 2084 fF.
+netlist (51 devices) holds all 2106 fF.
 
 The table compares the netlists, before the CDS switches' twins were added, in ``signoff sim -j 1 signoff/ota.toml ota_dc
 --corner tt`` (Magic's netlist with ``-D merged=``, the schematic with

@@ -40,14 +40,14 @@ set devices {
     MS6N  n sbn   p2    vcm   1     0.5 1
     MS6P  p sbn   p2b   vcm   2     0.5 1
     MS7P  p stn   p2b   pbias 0.5   0.5 1
-    MAZ1N n outp  az    inn   8     0.5 1
-    MAZ1P p outp  azb   inn   16    0.5 1
-    MAZ2N n outn  az    inp   8     0.5 1
-    MAZ2P p outn  azb   inp   16    0.5 1
-    MNZ1N n outn  vssa  inn   8     0.5 1
-    MNZ1P p outn  vdda  inn   16    0.5 1
-    MNZ2N n outp  vssa  inp   8     0.5 1
-    MNZ2P p outp  vdda  inp   16    0.5 1
+    MAZ1N n outp  az    inn   16    0.5 2
+    MAZ1P p outp  azb   inn   32    0.5 2
+    MAZ2N n outn  az    inp   16    0.5 2
+    MAZ2P p outn  azb   inp   32    0.5 2
+    MNZ1N n outn  vssa  inn   16    0.5 2
+    MNZ1P p outn  vdda  inn   32    0.5 2
+    MNZ2N n outp  vssa  inp   16    0.5 2
+    MNZ2P p outp  vdda  inp   32    0.5 2
 }
 
 # mim capacitors: name, top plate, bottom plate, w, l (um)
@@ -306,13 +306,25 @@ proc drawrows {rows y0} {
                 lassign [split $pair +] a b
                 lassign $dev($a) type da ga s w l ng
                 lassign $dev($b) type db gb
-                set gates [list $ga $gb]
-                set contacts [list $da $s $db]
+                # ng fingers each, the shared input on every other contact
+                # and in the middle
+                set gates [concat [lrepeat $ng $ga] [lrepeat $ng $gb]]
+                set contacts {}
+                for {set k 0} {$k <= 2 * $ng} {incr k} {
+                    if {($k - $ng) % 2 == 0} {
+                        lappend contacts $s
+                    } else {
+                        lappend contacts [expr {$k < $ng ? $da : $db}]
+                    }
+                }
+                set order [list $da $s $db]
                 if {$side eq "R"} {
                     set gates [lreverse $gates]
                     set contacts [lreverse $contacts]
+                    set order [lreverse $order]
                 }
-                lappend row [list $side $type 2 $w $l $gates $contacts $contacts [list $ga $gb] 0]
+                lappend row [list $side $type [expr {2 * $ng}] [expr {double($w) / $ng}] $l $gates $contacts \
+                    $order [list $ga $gb] 0]
             }
             lappend pairs $row
         } else {

@@ -737,8 +737,8 @@ T {p2: Cs top plate to pbias} 3340 2240 0 0 0.16 0.16 {}
 T {cds switches, on while az is high} 0 2750 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2840 0 0 {name=MAZ1N
 l=0.5u
-w=8u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -751,12 +751,12 @@ N -20 2840 -60 2840 {lab=az}
 C {lab_pin.sym} -60 2840 0 0 {name=l163 sig_type=std_logic lab=az}
 N 20 2840 120 2840 {lab=vssa}
 C {lab_pin.sym} 120 2840 0 1 {name=l164 sig_type=std_logic lab=vssa}
-T {outp to inn, 8/0.5 um with a 16/0.5 um pmos:
-about 1 kohm at ss_cold with 0.54 V on both ends} 190 2800 0 0 0.16 0.16 {}
+T {outp to inn, 16/0.5 um with a 32/0.5 um pmos, two fingers each:
+its resistance on C_CDS is a pole inside the phase-1 autozero loop} 190 2800 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 2840 0 0 {name=MAZ1P
 l=0.5u
-w=16u
-ng=1
+w=32u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -772,8 +772,8 @@ C {lab_pin.sym} 570 2840 0 1 {name=l168 sig_type=std_logic lab=vdda}
 T {pmos half, twice the nmos width} 640 2800 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 2840 0 0 {name=MAZ2N
 l=0.5u
-w=8u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -789,8 +789,8 @@ C {lab_pin.sym} 1020 2840 0 1 {name=l172 sig_type=std_logic lab=vssa}
 T {outn to inp, same as MAZ1N} 1090 2800 0 0 0.16 0.16 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 2840 0 0 {name=MAZ2P
 l=0.5u
-w=16u
-ng=1
+w=32u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -808,8 +808,8 @@ T {off twins of the cds switches: each input sees the same drain-source coupling
 to both outputs, so output swing puts no charge on the floating inputs} 0 2960 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3060 0 0 {name=MNZ1N
 l=0.5u
-w=8u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -824,8 +824,8 @@ N 20 3060 120 3060 {lab=vssa}
 C {lab_pin.sym} 120 3060 0 1 {name=l180 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 450 3060 0 0 {name=MNZ1P
 l=0.5u
-w=16u
-ng=1
+w=32u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -840,8 +840,8 @@ N 470 3060 570 3060 {lab=vdda}
 C {lab_pin.sym} 570 3060 0 1 {name=l184 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 3060 0 0 {name=MNZ2N
 l=0.5u
-w=8u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -856,8 +856,8 @@ N 920 3060 1020 3060 {lab=vssa}
 C {lab_pin.sym} 1020 3060 0 1 {name=l188 sig_type=std_logic lab=vssa}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 3060 0 0 {name=MNZ2P
 l=0.5u
-w=16u
-ng=1
+w=32u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X

@@ -50,7 +50,7 @@ areas and estimated wire loads). The behavioural model is not built yet.
 | Fine DAC smallest step (monotonic) | above 0 mV | 1.21 to 1.44 mV | all four | schematic | fine_dac |
 | Fine DAC buffer loop phase margin | 60 degrees | 94.3 to 111.0 degrees | all four | schematic | dac_buf_loop |
 | Integrator loop phase margin | 60 degrees | 64.8 to 75.5 degrees | all four | extracted OTA | int_loop |
-| Common-mode loop phase margin | 60 degrees | 69.4 to 76.1 degrees | all four | schematic copy of the OTA | cmfb_loop |
+| Common-mode loop phase margin | 60 degrees | 67.87 to 76.82 degrees (see below) | all four | extracted OTA | cmfb_loop |
 | Start-up of OTAs, references, bias and clock | 20 us | 3.56 to 4.57 us | all four | extracted OTA | startup |
 | Analog power | 1.0 mW | 0.801 mW | tt | extracted OTA | power |
 | Clock non-overlap gap, 10 % thresholds (own row) | 5 ns | 5.19 to 10.05 ns | all four | schematic | clkgen_gap |
@@ -61,8 +61,16 @@ areas and estimated wire loads). The behavioural model is not built yet.
 | Output common mode 350 ns into phase 2 (own row) | 0.15 mV | 0.009 to 0.060 mV | all four | extracted OTA | fe_settle |
 | Even shift of the output common mode (own row) | 0.5 mV | 0.054 to 0.082 mV | all four | extracted OTA | fe_signal |
 | Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.05 to 0.20 mV | all four | schematic | vctrl_kick |
+| Autozero loop phase margin in phase 1, three codes (own row) | 60 degrees | 65.16 to 67.20 degrees (see below) | all four | extracted OTA | fe_autozero |
 | Canceller testbench failures | 0 | 0 | | | logic_bench |
 | Unknown canceller outputs after reset | 0 | 0 | | | logic_reset |
+
+The autozero and common-mode rows were measured with `signoff sim` at each
+corner on this revision, after the CDS switches were doubled (doc/design_notes.rst,
+Phase-1 autozero loop). Both benches open the run's own ota netlist with
+bench/common/open_ota.tcl, so the extraction's coupling from each output to
+vctl now lies inside cmfb_loop's margin. The other rows are those of the CI run
+above, and the same benches on this revision are listed in the design notes.
 
 Every transistor row is met at every corner. A whole-circuit cycle costs 10.3
 to 11.4 s of one core (coarse_lock's cpu_s over its 70 us: 745, 720, 756 and
@@ -76,7 +84,10 @@ whole `.ci/run` took 8956 s of user CPU and 19 min 51 s, as printed by
 (the same circuits and benches) took 9092 s (152 core-minutes) for the
 sign-off run and 20 min 11 s for `.ci/run`, so one sign-off run sits at its
 budget of 150 core-minutes and goes over it when the machine is loaded; this
-is on signoff/pending with the cycle cost. The residual DC, in-band
+is on signoff/pending with the cycle cost. The fe_autozero bench adds about
+540 s of analysis time over the four corners, and cmfb_loop on the extraction
+about 140 s more than on its former hand copy (their cpu_s on this revision),
+which has not been measured in a whole sign-off run yet. The residual DC, in-band
 noise, SNDR and model-agreement rows wait for the behavioural model, and the
 canceller's flow script is not written. signoff/pending lists each of these
 with its reason.
