@@ -376,3 +376,9 @@ second harmonic, 0.0535 to 0.0803 mV of even common-mode shift and 1.431 to
 4.565 us at ss_cold, and ota_dc's 30 mismatch samples at ss_hot give 62.58 to
 63.09 dB and 0.2665 to 0.2724 V of swing. The drawn core keeps its size, and
 its gain row gives 62.81 to 68.58 dB.
+
+cmfb_loop now opens the run's own ota netlist in the same way (the output
+devices' drains to new ports), in place of its hand copy of the schematic.
+On the former core it gives 67.93 degrees at ff_cold and 69.37 at tt, against
+69.36 and 70.09 with the hand copy, so the extraction's coupling from the
+outputs to vctl costs about 1.4 degrees and the larger switches under 0.1.

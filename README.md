@@ -86,7 +86,7 @@ sign-off run and 20 min 11 s for `.ci/run`, so one sign-off run sits at its
 budget of 150 core-minutes and goes over it when the machine is loaded; this
 is on signoff/pending with the cycle cost. The fe_autozero bench adds about
 540 s of analysis time over the four corners, and cmfb_loop on the extraction
-about 140 s more than on its former hand copy (their cpu_s on this revision),
+about 100 s more than on its former hand copy (their cpu_s on this revision),
 which has not been measured in a whole sign-off run yet. The residual DC, in-band
 noise, SNDR and model-agreement rows wait for the behavioural model, and the
 canceller's flow script is not written. signoff/pending lists each of these
