@@ -256,11 +256,11 @@ Loops of the modulator and the common mode
 
 Injection at the OTA's output pins left every common-mode loop closed, so the
 measured loop gain never reached unity (at most 0.23, cmfb_loop at tt),
-because the CMFB capacitors sense the pins inside the ota cell. The common-mode bench therefore holds a
-copy of the cell (ota_open) whose output drains are apart from the CMFB
-capacitors, the switches and the network, with the injection sources between
-them. Its post script compares the copy with the run's ota cell device by
-device and fails on any difference.
+because the CMFB capacitors sense the pins inside the ota cell. The common-mode
+bench therefore simulates a copy of the run's own ota netlist (ota_open,
+written by bench/common/open_ota.tcl) whose output drains are apart from the
+CMFB capacitors, the switches and the network, with the injection sources
+between them.
 
 The fixtures' table written after the operating point was refused by wrdata
 under wr_singlescale, since the operating point's plot has a one-point scale.
