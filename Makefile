@@ -78,6 +78,8 @@ check:
 	cd tests && tclsh merge.test
 	cd tests && tclsh layout.test
 	cd tests && tclsh budget.test
+	cd tests && tclsh open.test
+	cd tests && tclsh run.test
 
 # whole circuit at the typical corner
 typ: netlist rtl core extracted

@@ -87,17 +87,20 @@ proc ties {folder name} {
         }
         dict lappend worst $kind $error
     }
+    # a kind without rows prints nothing, but a table without a tie held nothing
+    if {[dict get $worst 1] eq {} && [dict get $worst 2] eq {}} {
+        error "$name: no tied node"
+    }
     foreach kind {1 2 3} figure {output drift untied} {
-        if {[dict get $worst $kind] eq {}} {
-            error "$name: no row of kind $kind"
+        if {[dict get $worst $kind] ne {}} {
+            dict set worst $kind [tcl::mathfunc::max {*}[dict get $worst $kind]]
+            puts [format "${name}_${figure}_mv = %.4f" [expr {[dict get $worst $kind] * 1e3}]]
         }
-        dict set worst $kind [tcl::mathfunc::max {*}[dict get $worst $kind]]
-        puts [format "${name}_${figure}_mv = %.4f" [expr {[dict get $worst $kind] * 1e3}]]
     }
     foreach kind {1 2 3} limit {0.01 0.001 0.01} what {
         "an output tie's current gives" "a floating node's tie current drifts it by" "an untied node moves by"
     } {
-        if {[dict get $worst $kind] > $limit} {
+        if {[dict get $worst $kind] ne {} && [dict get $worst $kind] > $limit} {
             error "$name: $what [format %.3f [expr {[dict get $worst $kind] * 1e3}]] mV"
         }
     }
@@ -598,45 +601,27 @@ proc int_loop {folder} {
     cpu_time $folder
 }
 
-# device lines of a subcircuit, lower case, one space apart, comments and
-# continuations resolved
-proc subckt_devices {path name} {
-    if {![file readable $path]} {
-        error "$path: no netlist"
-    }
-    set channel [open $path]
-    set text [string tolower [read $channel]]
-    close $channel
-    set text [regsub -all {\n\+} $text { }]
-    set devices {}
-    set inside 0
-    foreach line [split $text "\n"] {
-        set words [regexp -all -inline {\S+} $line]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $name} {
-            set inside 1
-        } elseif {$inside && [lindex $words 0] eq ".ends"} {
-            return [lsort $devices]
-        } elseif {$inside && $words ne {} && ![string match {[*$]*} [lindex $words 0]]} {
-            lappend devices [join $words { }]
+# phase-1 autozero loop of the front end at the lock code and with the whole
+# C_C bank off and on
+proc fe_autozero {folder} {
+    set worst {}
+    foreach case {0 1 2} label {lock least most} {
+        ties $folder ties$case
+        lassign [loop_figures $folder az$case] crossing margin
+        puts [format "pm_${label}_deg = %.2f" $margin]
+        puts [format "ugf_${label}_mhz = %.3f" [expr {$crossing / 1e6}]]
+        if {$worst eq {} || $margin < [lindex $worst 1]} {
+            set worst [list $crossing $margin]
         }
     }
-    error "$path: no subcircuit $name"
-}
-
-# the bench's ota_open against the run's ota cell, with its split drains joined
-proc split_matches {deck cells} {
-    set split [lmap line [subckt_devices $deck ota_open] {
-        regsub -all {(^| )drive([pn])( |$)} $line {\1out\2\3}
-    }]
-    set cell [subckt_devices $cells ota]
-    if {[lsort $split] ne $cell} {
-        error "ota_open differs from the ota cell"
-    }
+    lassign $worst crossing margin
+    puts [format "pm_deg = %.2f" $margin]
+    puts [format "ugf_mhz = %.3f" [expr {$crossing / 1e6}]]
+    cpu_time $folder
 }
 
 # common-mode loops: integrator 1 in phase 1, the front end and integrator 2 in phase 2
-proc cmfb_loop {folder {cell build/xschem/ota.spice}} {
-    split_matches [file join $folder run.sp] $cell
+proc cmfb_loop {folder} {
     ties $folder ties_phase1
     ties $folder ties_phase2
     set margins {}
