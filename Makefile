@@ -91,10 +91,18 @@ corners: netlist rtl core extracted
 	signoff run $(CONFIG) --only spec
 
 # design-review runs, recorded in doc/design_review.rst
-review: netlist rtl core extracted
+review: netlist rtl core extracted build/review/fe_signal_fine.spice
 	signoff sim bench/review.toml fe_code_step --corner tt
 	signoff sim $(CONFIG) fe_signal --corner tt
 	signoff sim bench/review.toml fe_small_step --corner ff_cold
+	signoff sim bench/review.toml fe_signal_fine --corner ss_hot
+
+# fe_signal at reltol 1e-5, its includes made absolute since the copy lives in build/
+build/review/fe_signal_fine.spice: bench/fe_signal.spice
+	@mkdir -p build/review
+	sed -e 's/reltol=1e-4/reltol=1e-5/' -e 's#^\.include common/#.include $(CURDIR)/bench/common/#' \
+	  -e 's#^\.include \.\./spice/#.include $(CURDIR)/spice/#' $< > $@
+	grep -q 'reltol=1e-5' $@
 
 # mismatch samples outside CI, recorded in doc/design_review.rst
 MC := bench/mc.toml
@@ -104,8 +112,9 @@ mc: netlist
 	signoff sim -j 1 $(MC) cmp_offset --corner ss_cold
 
 # each block's shortest bench at the crossings, recorded in doc/design_review.rst
-crossings: netlist
-	signoff sim -j 2 bench/crossings.toml ota_dc fine_dac cmp_decision clkgen_gap dac_buf_loop
+crossings: netlist core extracted
+	signoff sim -j 6 bench/crossings.toml ota_dc fine_dac cmp_decision clkgen_gap dac_buf_loop \
+	  fe_settle int_loop cmfb_loop fe_autozero startup
 
 # datasheet plots from the coarse_lock run of a whole sign-off run (or set LOCK_RUN)
 LOCK_RUN ?= build/signoff/readout/spec/coarse_lock/tt

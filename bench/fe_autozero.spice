@@ -8,14 +8,11 @@ fe_autozero: phase-1 autozero loop of the front end, broken between the CDS swit
 .include common/lock_codes.spice
 .include ../spice/fine_dac.spice
 
-* coarse code of the case: the lock code first, then the whole bank off and on
-.param code = {coarse}
-
 xsupplies vdda vddd clk ibias bench_supplies
 xsensor sense sensor cs=3p
 xsurround clk ibias vctrl vcm_fe vcm_mod iref_fe iref_int1 iref_int2
 + coarse3 coarse2 coarse1 coarse0 p1 p1b p1e p1eb p2 p2b p2e p2eb vdda vddd
-+ fe_surroundings coarse={code} fine={fine}
++ fe_surroundings coarse={coarse} fine={fine}
 
 * front end; ota_open is the run's ota with its input pair's gates on gate_p
 * and gate_n, so the break leaves the CDS switches, their off twins and C_CDS
@@ -33,20 +30,28 @@ iinj_n 0 gate_n dc 0 ac 0
 xint1 out_p out_n a1p a1n o1p o1n 0 vdda vdda vcm_mod p2 p2b p2e p2eb p1 p1b vdda 0 int_net
 xota1 a1p a1n o1p o1n vcm_mod iref_int1 0 vdda p1 p1b p2 p2b vdda 0 ota
 
-* dc fixtures on the OTA outputs and the floating CMFB nodes: 1 GH carries
-* under 10 fA through the transient and opens above 1 kHz
+* dc ties: 1 GH carries under 10 fA through the transient and opens above
+* 1 kHz. Without the ties on the outputs and the input pair's gates the
+* phase-1 operating point fails to converge, and the transient fallback ends
+* a volt off the transient. Each output still sees its CDS switch (about
+* 1 kohm) to a held gate, so its resistance with the other ties held is that
+* of the switch and not the OTA's open-loop one.
 l1 out_p f1 1e9
 l2 out_n f2 1e9
-l3 xota.vctl f3 1e9
-l4 o1p f4 1e9
-l5 o1n f5 1e9
-l6 xota1.vctl f6 1e9
+l3 gate_p f3 1e9
+l4 gate_n f4 1e9
+l5 o1p f5 1e9
+l6 o1n f6 1e9
+l7 xota.vctl f7 1e9
+l8 xota1.vctl f8 1e9
 vf1 f1 0 0
 vf2 f2 0 0
 vf3 f3 0 0
 vf4 f4 0 0
 vf5 f5 0 0
 vf6 f6 0 0
+vf7 f7 0 0
+vf8 f8 0 0
 
 .option method=gear reltol=1e-4
 
@@ -58,44 +63,49 @@ set wr_singlescale
 set wr_vecnames
 set numdgt = 12
 
-* tied nodes first (outputs kind 1, CMFB nodes kind 2 with the CC pair's
-* capacitance less 15 %), then the untied ones
-set nodes = ( out_p out_n xota.vctl o1p o1n xota1.vctl ota_inp ota_inn sum_p sum_n
+* tied nodes first (outputs and gates kind 1, CMFB nodes kind 2 with the CC
+* pair's capacitance less 15 %), then the untied ones (kind 3)
+set nodes = ( out_p out_n gate_p gate_n o1p o1n xota.vctl xota1.vctl sum_p sum_n
 + vcm_fe xota.fp xota.fn xota.tail xota.pbias a1p a1n )
-save i(vf1) i(vf2) i(vf3) i(vf4) i(vf5) i(vf6) i(vinj_p) i(vinj_n) v(gate_p) v(gate_n)
-+ v(vddd) v(out_p) v(out_n) v(xota.vctl) v(o1p) v(o1n) v(xota1.vctl) v(ota_inp) v(ota_inn)
-+ v(sum_p) v(sum_n) v(vcm_fe) v(xota.fp) v(xota.fn) v(xota.tail) v(xota.pbias) v(a1p) v(a1n)
+save i(vinj_p) i(vinj_n) v(vddd) v(ota_inp) v(ota_inn) v(gate_p) v(gate_n) i(vf1) i(vf2) i(vf3) i(vf4) i(vf5) i(vf6) i(vf7) i(vf8)
+foreach node $nodes
+  save v($node)
+end
 
+* late in phase 1 on the lock codes: the values to hold. In phase 1 every C_C
+* unit sits on vcm_fe whatever the code, so the other two codes take the same
+* point, which their own tie check confirms.
+tran 0.2n 5.95u 0 0.5n uic
+set held_plot = $curplot
+let last = length(v(vddd)) - 1
+let logic = v(vddd)[last]
+let held = vector(17)
+let index = 0
+foreach node $nodes
+  let held[index] = v($node)[last]
+  let index = index + 1
+end
+compose kinds values 1 1 1 1 1 1 2 2 3 3 3 3 3 3 3 3 3
+alter @v.xsupplies.vclk[dc] = $&logic
+let index = 0
+while index < 8
+  let tie = held[index]
+  let index = index + 1
+  set source = "$&index"
+  alter @vf{$source}[dc] = tie
+end
+
+* the lock code, then the whole bank off and on, through the code sources
 foreach case 0 1 2
   if $case = 1
-    alterparam code = 0
-    reset
+    foreach bit 3 2 1 0
+      alter @v.xsurround.xcodes.vc{$bit}[dc] = 0
+    end
   end
   if $case = 2
-    alterparam code = 15
-    reset
-  end
-
-  * late in phase 1: the fixtures' values
-  tran 0.2n 5.95u 0 0.5n uic
-  set held_plot = $curplot
-  let last = length(v(vddd)) - 1
-  let logic = v(vddd)[last]
-  let held = vector(17)
-  let index = 0
-  foreach node $nodes
-    let held[index] = v($node)[last]
-    let index = index + 1
-  end
-
-  * phase 1 at dc, each tie on its transient value
-  alter @v.xsupplies.vclk[dc] = $&logic
-  let index = 0
-  while index < 6
-    let tie = held[index]
-    let index = index + 1
-    set source = "$&index"
-    alter @vf{$source}[dc] = tie
+    foreach bit 3 2 1 0
+      alter @v.xsurround.xcodes.vc{$bit}[dc] = $&logic
+    end
   end
   op
   set op_plot = $curplot
@@ -106,37 +116,42 @@ foreach case 0 1 2
     let operating[index] = v($node)
     let index = index + 1
   end
-  let current[0] = i(vf1)
-  let current[1] = i(vf2)
-  let current[2] = i(vf3)
-  let current[3] = i(vf4)
-  let current[4] = i(vf5)
-  let current[5] = i(vf6)
-  compose kinds values 1 1 2 1 1 2 3 3 3 3 3 3 3 3 3 3 3
+  let index = 0
+  while index < 8
+    let index = index + 1
+    set source = "$&index"
+    let current[index - 1] = i(vf{$source})
+  end
 
-  * each output's resistance from its tie moved by one step, the others held
-  let scale = vector(17)*0
-  let scale[2] = 0.5e-12
-  let scale[5] = 0.5e-12
-  foreach output 1 2 4 5
-    let index = $output - 1
-    let moved = {$held_plot}.held[index] + 1e-3
-    alter @vf{$output}[dc] = moved
-    op
-    let stepped = i(vf{$output})
-    set step_plot = $curplot
-    setplot $op_plot
-    let scale[index] = -1e-3/({$step_plot}.stepped - current[index])
-    let tie = {$held_plot}.held[index]
-    alter @vf{$output}[dc] = tie
+  * each output's and gate's resistance from its tie moved by 1 mV, the
+  * others held; the code changes no dc path in phase 1, so the lock code's
+  * resistances serve the other two
+  if $case = 0
+    let scale = vector(17)*0
+    let scale[6] = 0.5e-12
+    let scale[7] = 0.5e-12
+    foreach tied 1 2 3 4 5 6
+      let index = $tied - 1
+      let moved = {$held_plot}.held[index] + 1e-3
+      alter @vf{$tied}[dc] = moved
+      op
+      let stepped = i(vf{$tied})
+      set step_plot = $curplot
+      setplot $op_plot
+      let scale[index] = -1e-3/({$step_plot}.stepped - current[index])
+      destroy $step_plot
+      let tie = {$held_plot}.held[index]
+      alter @vf{$tied}[dc] = tie
+    end
+    set scale_plot = $op_plot
   end
 
   setplot new
   let held = {$held_plot}.held
   let operating = {$op_plot}.operating
   let current = {$op_plot}.current
-  let kind = {$op_plot}.kinds
-  let scale = {$op_plot}.scale
+  let kind = {$held_plot}.kinds
+  let scale = {$scale_plot}.scale
   let node = vector(17)
   setscale node
   wrdata ties{$case}.txt held operating current kind scale
@@ -172,7 +187,7 @@ foreach case 0 1 2
   wrdata az{$case}_current.txt is_re is_im if_re if_im
   alter @iinj_p[acmag] = 0
   alter @iinj_n[acmag] = 0
-  destroy all
+  setplot $held_plot
 end
 rusage all
 .endc

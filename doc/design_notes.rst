@@ -398,3 +398,28 @@ devices' drains to new ports), in place of its hand copy of the schematic.
 On the former core it gives 67.93 degrees at ff_cold and 69.37 at tt, against
 69.36 and 70.09 with the hand copy, so the extraction's coupling from the
 outputs to vctl costs about 1.4 degrees and the larger switches under 0.1.
+
+Tie check of the loop benches
+-----------------------------
+
+Once the 1 GH ties were judged by their currents, int_loop and cmfb_loop
+failed at ss_cold. The integrator outputs' ties gave 60 mV in phase 1 and
+24 mV in phase 2 against 10 mV (`signoff sim` at ss_cold). The integrators
+settle with a tail of about 90 ns there, so the end of a 0.5 us phase leaves
+their inputs some 40 uV from equilibrium, and an open-loop output resistance
+of about 3.5 Mohm turns that into tens of millivolts at a tie. Both benches
+now hold the clock high from 5.6 us to 7.5 us and low to 9.0 us, and take the
+tie values at the end of each long phase. At ss_cold int_loop then gives
+2.09 mV and 0.57 mV with margins of 86.25 and 72.37 degrees (86.26 and 72.46
+before), and cmfb_loop 1.85 mV and 0.68 mV with the same margins to within
+0.1 degree. fe_settle keeps its ties at the end of the measured phase 2,
+since its settling figure is read against that phase's own final value. It
+gives 7.35 mV at ss_cold and 6.84 mV at ss_hot with a 6 pF sensor.
+
+In fe_autozero the outputs and the input pair's gates are tied as well as
+the CMFB nodes. With the CMFB nodes alone, or with nodesets on the outputs,
+the phase-1 operating point failed gmin and source stepping and the transient
+fallback ended a volt off the transient, which the tie check caught. Each
+output reaches its held gate through a CDS switch of about 1 kohm, so its
+tie figure is small by nature (0.012 mV at ss_cold), and the untied nodes and
+the CMFB drift carry the check there.

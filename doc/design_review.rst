@@ -163,9 +163,10 @@ Review of the sensor-side front end
      - A phase-2 operating point left the high-gain outputs at a rail.
      - serious
      - Floating and high-gain nodes tied through 1 GH to their transient
-       values, checked within 10 mV.
-     - fe_settle (ties_6pf_worst_mv, ties_1p5pf_worst_mv); the small-step
-       check below.
+       values. The ties were first checked by their voltage, which cannot
+       fail (T2), and are now judged by their currents (T12).
+     - fe_settle (ties_6pf_output_mv and the other tie figures); the
+       small-step check below.
    * - S6
      - 730 whole-circuit cycles at 25 s a cycle did not fit a 2-core CI.
      - serious
@@ -180,6 +181,150 @@ Review of the sensor-side front end
        pbias at tt), matched sum_n reset.
      - fe_settle's step from the autozeroed output (design notes); the
        tester's reading of C waits for the scan.
+
+Review of the drawn core at every corner
+----------------------------------------
+
+This review read the landed circuit, benches and layout at every corner,
+re-ran the phase-1 loop on the extracted core, tried mutants of the measuring
+code and repeated a whole sign-off run on a clean clone. T6 to T11 concern
+the canceller and the behavioural model, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - In phase 1 each CDS switch closes an OTA output onto the opposite
+       input, whose 3.0 pF C_CDS goes to the reset summing node. About
+       1.7 kohm of switch at mid-rail put a pole near 31 MHz inside a
+       60 to 93 MHz loop, which had 51.7 degrees at ss_cold. No bench
+       measured this loop.
+     - serious
+     - The CDS switches and their off twins were doubled to 16/0.5 um NMOS
+       and 32/0.5 um PMOS in two fingers each, and the core was drawn and
+       extracted again.
+     - fe_autozero at every corner on the extracted core (own row
+       fe_autozero_margin, at least 60 degrees), worst of the 3.0 pF lock
+       codes and the empty and full C_C bank.
+   * - T2
+     - A 1 GH tie is a short at DC, so a tied node equals its source in the
+       operating point whatever the circuit wants. The ties' voltage check
+       read 0.000 to 0.001 mV at every corner and could not fail.
+     - serious
+     - Each tie is judged by its current (T12), and the untied nodes of the
+       operating point are compared with the transient.
+     - fe_settle, int_loop and cmfb_loop (ties_*_output_mv, _drift_mv,
+       _untied_mv); tests of the ties procedure with a 50 mV-off output and
+       a node drifting 5 mV a phase, both failing.
+   * - T3
+     - Five mutants of the figure code passed all 114 tests: the better of
+       the two front-end margins, a step gate ten times wider, the even
+       shift taken as a difference, vcm_fe movement doubled, and the common
+       mode read at 175 ns.
+     - serious
+     - Known-answer cases for each figure behind a binding row.
+     - make check (tests/measure.test, tests/layout.test), each mutant
+       failing at least one case.
+   * - T4
+     - The crossings record named blocks that never ran at a crossing, and
+       ota_dc had run before the off twins changed the core.
+     - serious
+     - The front end, both integrators, the common-mode loops, the autozero
+       loop and start-up run at every crossing on the present core.
+     - make crossings, recorded below with its commit.
+   * - T5
+     - The same circuits took 148 core-minutes in one sign-off run and 314
+       in another machine's, so an absolute CPU budget could not hold.
+     - serious
+     - CPU is counted in whole-circuit cycles (a run's CPU over the mean
+       coarse_lock cycle of the same run). Start-up, the operating-point
+       transients of the loop benches, fe_signal and vctrl_kick were made
+       shorter.
+     - make test prints each sign-off run in core-minutes and in
+       whole-circuit cycles, recorded in the README.
+   * - T6
+     - A model far below the transistors would pass an agreement row with
+       only a maximum, and 0.03 in density over 96 cycles is coarse.
+     - serious
+     - The agreement is an absolute difference with the model's noise off,
+       with the front end's sample per pF and the first integrator's step
+       within 2 % each.
+     - None yet: the model is not built.
+   * - T7
+     - With force high, shifting the shadow register or raising force
+       mid-window changed the codes with no integrator reset.
+     - serious
+     - Codes take the shadow register only in a cycle that begins with
+       int_rst, and shifting never reaches them while forced.
+     - None yet: scan and force are not built.
+   * - T8
+     - Decisions stuck at one made the carry cycle the coarse bank for ever,
+       and a 2^14 fine window could lock at -37.8 dBFS.
+     - moderate
+     - The coarse code saturates at 0 and 15, fine windows are 2^16 cycles,
+       and the model's lock run fails after 2^21 cycles.
+     - None yet: the fine search is not built.
+   * - T9
+     - A 14-bit ones counter wraps in a 2^16 fine window, which inverts the
+       majority over the whole fine range.
+     - serious
+     - In normal mode the fine direction is the sign of the signed
+       accumulator.
+     - None yet: the fine search is not built.
+   * - T10
+     - Codes change only in an int_rst cycle, and int_rst stays low once
+       codes are frozen or forced, so forced codes never loaded.
+     - serious
+     - Each rise and fall of force gives exactly one int_rst cycle, in which
+       the codes change.
+     - None yet: scan and force are not built.
+   * - T11
+     - C_C, C_A and C_F are all MIM, so a tester reads (C_S + C_pad)/s, and
+       a plain count of 509 decisions resolves only 7.9 fF.
+     - serious
+     - The read is judged in the die's MIM units, with the decisions
+       weighted triangularly.
+     - None yet: the tester's read is not built.
+   * - T12
+     - At a floating node a tie's current times the node's resistance is
+       only its distance from a leakage equilibrium, and a closed-loop
+       output resistance let a 50 mV-off tie pass at 0.24 mV.
+     - serious
+     - OTA outputs by current times the open-loop output resistance with
+       every other tie held (10 mV), floating nodes by the drift their tie
+       current gives over one phase (1 mV), tie values with ten or more
+       significant digits.
+     - As T2.
+   * - T13
+     - The 1200-cycle budget did not close once the model, the agreement
+       and the flow were counted, and its unit depended on the corner.
+     - serious
+     - The unit is the mean coarse_lock cycle over the four corners, the
+       budget 1300 cycles, with the model's and the flow's CPU printed apart.
+     - make test's print (the model and the flow are not built yet).
+
+Minor findings of the same review:
+
+* cmfb_loop broke a hand copy of the schematic OTA, so the extraction's
+  16 fF from each output to vctl was outside its margin. cmfb_loop now opens a copy of
+  the run's own ota netlist (bench/common/open_ota.tcl), which costs about
+  1.4 degrees against the hand copy.
+* ota_dc's mismatch samples run on the merged extraction, which the README
+  called schematic. The README's table now says so.
+* The second harmonic rests on a second difference of 0.2 to 0.7 mV at
+  reltol 1e-4. HD2_FIX
+* Nothing tested the input pair's centroids in the layout script.
+  tests/layout.test takes the finger order from the procedure that draws the
+  row and fails on a swapped order.
+* A tester's read that waits for the test-mode fine lock takes 0.70 to
+  0.88 ms, and about 0.59 ms if it counts right after the coarse lock. Not
+  built yet.
 
 Review runs
 -----------
