@@ -318,7 +318,12 @@ Minor findings of the same review:
 * ota_dc's mismatch samples run on the merged extraction, which the README
   called schematic. The README's table now says so.
 * The second harmonic rests on a second difference of 0.2 to 0.7 mV at
-  reltol 1e-4. HD2_FIX
+  reltol 1e-4. fe_signal was repeated at reltol 1e-5 at ss_hot, its worst
+  corner (`make review`, bench fe_signal_fine, at commit d8e7031). It gave
+  -62.91 dB and an even shift of 0.0599 mV, against -63.06 dB and 0.0619 mV
+  at reltol 1e-4 in the CI run of the same commit, with the same gain
+  (0.3981 V/pF) and vcm_fe movement (1.452 mV). The second harmonic moves by
+  0.15 dB.
 * Nothing tested the input pair's centroids in the layout script.
   tests/layout.test takes the finger order from the procedure that draws the
   row and fails on a swapped order.

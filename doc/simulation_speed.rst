@@ -419,3 +419,45 @@ windows differ by up to 0.017 mV between the two runs. The value printed as
 p1 falls (release_code0_mv and release_code255_mv) changes by up to 0.55 mV
 from one window to the next at ss_cold, in both decks, since it is read while
 the charge of the summing-node reset still moves Vctrl. No row uses it.
+
+The transients that only build an operating point for a loop gain now run
+at a coarser maximum step, since the tie check guards the point they leave:
+5 ns in int_loop and in fe_settle's 1.5 pF run, and 2 ns in cmfb_loop, which
+stopped with "timestep too small" at 4.53 us at 5 ns. fe_settle's 6 pF run
+keeps 0.5 ns over the phase whose settling it measures. At tt fe_settle went
+from 256.7 s to 246.6 s with the same figures (settle_ns 279.21, pm_deg
+94.56). int_loop's transient went from about 146 s to 93 s, but the bench as a
+whole went from 152.2 s to 162.9 s, because the thirty operating points of its
+tie check take about 1.3 s each in gmin stepping, and cmfb_loop likewise from
+154.9 s to 160.4 s. Their margins moved by at most 0.05 degree. The long
+final phases that the tie check later needed at ss_cold (doc/design_notes.rst,
+Tie check of the loop benches) cost little, since nothing switches in them.
+
+The whole sign-off run of the CI run of commit d8e7031 took 10626 s of CPU
+(175.4 core-minutes) and 22 min 49 s of wall time on eight cores, with every
+bench running side by side. Its coarse_lock cycle cost 13.48 s (cpu_s of 939.1,
+898.6, 937.6 and 998.8 s over 70 cycles at tt, ss_hot, ss_cold and ff_cold),
+so the run came to 781 whole-circuit cycles, against about 820 in the CI run
+of commit 7ab24f7. The benches' own cpu_s, summed over their corners, share
+it out as follows.
+
+===========  ======  ======
+Bench        CPU, s  Cycles
+===========  ======  ======
+coarse_lock  3774    280
+startup      1167    87
+fe_settle    1029    76
+cmfb_loop    830     62
+int_loop     765     57
+fe_autozero  625     46
+fe_signal    600     45
+vctrl_kick   587     44
+power        159     12
+the rest     1090    81
+===========  ======  ======
+
+The rest holds the 30 mismatch samples of ota_dc, the short block benches, the
+logic benches, the planted fault and the time that ngspice spends outside its
+analyses. int_loop and cmfb_loop each gained about 30 operating points for
+their tie check (doc/design_notes.rst, Tie check of the loop benches), and
+fe_autozero and cmfb_loop on the opened extraction are new in this run.

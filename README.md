@@ -31,70 +31,64 @@ canceller logic finds both codes from the bitstream and freezes them.
 ## Results
 
 Every figure below was read from the whole `signoff run` that `.ci/run` made on
-a clean clone of commit 7ab24f7 (SIGNOFF OPEN on signoff/readout.toml, SIGNOFF
+a clean clone of commit d8e7031 (SIGNOFF OPEN on signoff/readout.toml, SIGNOFF
 PASS on signoff/ota.toml). The front-end OTA is drawn (layout/ota.tcl), and
 every bench that holds an OTA simulates its extraction, with Magic's parallel
 fingers merged by layout/merge_fingers.tcl. Rows marked "extracted" come from
 that netlist, the others from the schematics (xschem netlists with junction
-areas and estimated wire loads). The behavioural model is not built yet.
+areas and estimated wire loads). signoff's own table calls every figure of
+this configuration "met on the schematic", that of a command bench too,
+although the run's netlist (cells.spice in each run folder) holds the
+extracted OTA. The behavioural model is not built yet.
 
 | Row | Limit | Result | Corners | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- |
 | Test-mode coarse lock at 3.0 pF, cycles | at most 80 | 64 | all four | extracted OTA | coarse_lock |
 | Test-mode coarse lock, code error | at most 1 | 0 at tt (code 5), 1 elsewhere (5 for 4 at ss_hot and ss_cold, 7 for 6 at ff_cold) | all four | extracted OTA | coarse_lock |
-| Front-end settling to 0.1 % of a 0.3 V step, 6 pF | 350 ns | 229.7 to 287.8 ns (steps of 0.2987 to 0.2997 V) | all four | extracted OTA | fe_settle |
-| Front-end loop phase margin, 6 pF and 1.5 pF | 60 degrees | 94.6 to 95.4 degrees | all four | extracted OTA | fe_settle |
-| OTA DC gain, 30 mismatch samples | 55 dB | 62.46 to 63.02 dB | ss_hot | schematic (samples) | ota_dc |
-| OTA swing with the gain held, 30 samples | 0.25 V | 0.268 to 0.273 V | ss_hot | schematic (samples) | ota_dc |
-| OTA DC gain of the drawn core alone (signoff/ota.toml) | 55 dB | 62.8 to 68.6 dB | all four | extracted OTA | ota_dc |
+| Front-end settling to 0.1 % of a 0.3 V step, 6 pF | 350 ns | 232.8 to 291.8 ns (steps of 0.2982 to 0.2984 V) | all four | extracted OTA | fe_settle |
+| Front-end loop phase margin, 6 pF and 1.5 pF | 60 degrees | 94.45 to 95.29 degrees | all four | extracted OTA | fe_settle |
+| OTA DC gain, 30 mismatch samples | 55 dB | 62.58 to 63.09 dB | ss_hot | extracted OTA (samples) | ota_dc |
+| OTA swing with the gain held, 30 samples | 0.25 V | 0.2665 to 0.2724 V | ss_hot | extracted OTA (samples) | ota_dc |
+| OTA DC gain of the drawn core alone (signoff/ota.toml) | 55 dB | 62.81 to 68.58 dB | all four | extracted OTA | ota_dc |
 | Fine DAC smallest step (monotonic) | above 0 mV | 1.21 to 1.44 mV | all four | schematic | fine_dac |
 | Fine DAC buffer loop phase margin | 60 degrees | 94.3 to 111.0 degrees | all four | schematic | dac_buf_loop |
-| Integrator loop phase margin | 60 degrees | 64.8 to 75.5 degrees | all four | extracted OTA | int_loop |
-| Common-mode loop phase margin | 60 degrees | 67.87 to 76.82 degrees (see below) | all four | extracted OTA | cmfb_loop |
+| Integrator loop phase margin | 60 degrees | 65.31 to 75.68 degrees | all four | extracted OTA | int_loop |
+| Common-mode loop phase margin | 60 degrees | 67.87 to 76.85 degrees | all four | extracted OTA, opened | cmfb_loop |
 | Start-up of OTAs, references, bias and clock | 20 us | 3.56 to 4.57 us | all four | extracted OTA | startup |
 | Analog power | 1.0 mW | 0.801 mW | tt | extracted OTA | power |
+| Autozero loop phase margin in phase 1, three codes (own row) | 60 degrees | 65.18 to 67.21 degrees | all four | extracted OTA, opened | fe_autozero |
 | Clock non-overlap gap, 10 % thresholds (own row) | 5 ns | 5.19 to 10.05 ns | all four | schematic | clkgen_gap |
 | Sense switch on-resistance (own row) | 1 kohm | 837 ohm | ss_cold | schematic | switch_ron |
 | Comparator decision, 1 mV (own row) | 20 ns | 1.0 to 3.4 ns | all four | schematic | cmp_decision |
 | vcm_fe movement for +-1 pF (own row) | 2 mV | 1.43 to 1.47 mV | all four | extracted OTA | fe_signal |
-| Front-end second harmonic for +-1 pF (own row) | -60 dB | -62.8 to -73.0 dB | all four | extracted OTA | fe_signal |
-| Output common mode 350 ns into phase 2 (own row) | 0.15 mV | 0.009 to 0.060 mV | all four | extracted OTA | fe_settle |
-| Even shift of the output common mode (own row) | 0.5 mV | 0.054 to 0.082 mV | all four | extracted OTA | fe_signal |
-| Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.05 to 0.20 mV | all four | schematic | vctrl_kick |
-| Autozero loop phase margin in phase 1, three codes (own row) | 60 degrees | 65.16 to 67.20 degrees (see below) | all four | extracted OTA | fe_autozero |
+| Front-end second harmonic for +-1 pF (own row) | -60 dB | -63.1 to -71.1 dB | all four | extracted OTA | fe_signal |
+| Output common mode 350 ns into phase 2 (own row) | 0.15 mV | 0.009 to 0.059 mV | all four | extracted OTA | fe_settle |
+| Even shift of the output common mode (own row) | 0.5 mV | 0.060 to 0.089 mV | all four | extracted OTA | fe_signal |
+| Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.05 to 0.18 mV | all four | schematic | vctrl_kick |
 | Canceller testbench failures | 0 | 0 | | | logic_bench |
 | Unknown canceller outputs after reset | 0 | 0 | | | logic_reset |
 
-The autozero and common-mode rows were measured with `signoff sim` at each
-corner on this revision, after the CDS switches were doubled (doc/design_notes.rst,
-Phase-1 autozero loop). Both benches open the run's own ota netlist with
-bench/common/open_ota.tcl, so the extraction's coupling from each output to
-vctl now lies inside cmfb_loop's margin. The other rows are those of the CI run
-above, and the same benches on this revision are listed in the design notes.
+"Opened" marks the two benches that break the OTA inside its cell. They copy
+the run's own OTA netlist with chosen terminals on new ports
+(bench/common/open_ota.tcl) and run their decks as command benches
+(bench/common/run_deck.tcl). The loop benches take their AC analyses about an
+operating point held by 1 GH ties, and each tie is judged by its current: an
+OTA output's current times its open-loop output resistance stays within
+10 mV, a floating node's drift over one phase within 1 mV, and the untied
+nodes within 10 mV of the transient. The worst of these in the run was
+7.17 mV at an output (fe_settle, 6 pF, ss_cold).
 
-Every transistor row is met at every corner. A whole-circuit cycle costs 10.3
-to 11.4 s of one core (coarse_lock's cpu_s over its 70 us: 745, 720, 756 and
-795 s at tt, ss_hot, ss_cold and ff_cold), against a budget of 8 s. A coarser
-charge tolerance would meet it, but lets runs stop on the phase-1 edge for a
-cause in the simulator (doc/simulation_speed.rst), so this row stays on
-signoff/pending. One `signoff run signoff/readout.toml` took 8872 s of user
-CPU (148 core-minutes) and 19 min 17 s of wall time on eight cores, and the
-whole `.ci/run` took 8956 s of user CPU and 19 min 51 s, as printed by
-`make test` and by bash's time around `.ci/run`. The CI run of commit dd3d654
-(the same circuits and benches) took 9092 s (152 core-minutes) for the
-sign-off run and 20 min 11 s for `.ci/run`, so one sign-off run sits at its
-budget of 150 core-minutes and goes over it when the machine is loaded; this
-is on signoff/pending with the cycle cost. Because CPU time differs about
-twofold between machines, `make test` also prints each sign-off run's CPU in
-whole-circuit cycles, its CPU over the mean CPU of one coarse_lock cycle at
-the four corners of the same run. The sign-off run of commit 7ab24f7 took
-about 820 of them. The cuts of the startup, fe_signal and vctrl_kick benches
-(doc/simulation_speed.rst, Bench costs) save about 60 of them, estimated from
-their Newton iterations at tt, and have not yet run in a whole sign-off run.
-The residual DC, in-band noise, SNDR and model-agreement rows wait for the
-behavioural model, and the
-canceller's flow script is not written. signoff/pending lists each of these
-with its reason.
+Every transistor row is met at every corner. One sign-off run of
+signoff/readout.toml took 10626 s of CPU (175.4 core-minutes), which `make
+test` counts as 781 whole-circuit cycles of 13.48 s (the mean coarse_lock
+cycle of the same run), and 22 min 49 s of wall time on eight cores. The
+whole `.ci/run` took 23 min 30 s. The CI run of commit 7ab24f7 counted about
+820 such cycles. The present benches aim at 650, so that the model, the
+agreement and the flow fit within the budget of 1300, and the shortfall is on
+signoff/pending with each bench's share (doc/simulation_speed.rst, Bench
+costs). The residual DC, in-band noise, SNDR and model-agreement rows wait for
+the behavioural model, and the canceller's flow script is not written.
+signoff/pending lists each of these with its reason.
 
 The drawn core (96.5 um x 289 um) is shown below and described in
 doc/layout.rst.
@@ -105,7 +99,8 @@ doc/layout.rst.
 
 The plot shows the test-mode coarse search of the whole circuit at tt with
 3.0 pF (bench coarse_lock of the CI run of commit 7ab24f7, drawn by `make
-plots LOCK_RUN=...` from that run's folder). The code starts at 8,
+plots LOCK_RUN=...` from that run's folder, before the CDS switches were
+doubled). The code starts at 8,
 keeps or drops each bit in 16-cycle windows whose first cycle resets both
 integrators, and ends on the ideal code 5.
 
@@ -132,7 +127,7 @@ Other targets: `make netlist` (xschem netlists into build/xschem/), `make rtl`
 (every bench at every corner, judged), `make core` (the OTA layout into
 build/layout/), `make extracted` (its merged extraction), `make drc`, `make lvs`
 and `make pex` (the core's checks alone), `make mc` (mismatch runs of the fine
-DAC and the comparator), `make crossings` (each block's shortest bench at the
+DAC and the comparator), `make crossings` (the blocks' benches at the
 crossings of the corners) and `make review` (the design review's runs). The
 last three run outside CI, and their results are recorded in
 doc/design_review.rst. `make plots` draws the coarse-lock figure below from a
