@@ -426,11 +426,21 @@ both 1 mV inputs were decided the same way and q did not toggle. In the other
 Crossings
 ---------
 
-Each block's shortest bench was run once at the crossings of process, supply,
+The blocks' benches were run once at the crossings of process, supply,
 temperature and passives that the specification's ranges allow (`make
-crossings`, configuration bench/crossings.toml, at commit 820159b on
-2026-12-22, and ota_dc again on the resized OTA at commit 59bcb0b). The
-passives are typical except where named. Every row held.
+crossings`, configuration bench/crossings.toml, at commit d8e7031 on
+2026-12-23). Every bench ran at all eight crossings on the drawn core's
+merged extraction: ota_dc, fine_dac, cmp_decision, clkgen_gap, dac_buf_loop,
+fe_settle (6 pF and 1.5 pF), int_loop, cmfb_loop, fe_autozero and startup.
+The passives are typical except where named. Two cases miss at ff, 1.08 V
+and 85 C, and both stand on signoff/pending. fe_settle settles in 424.9 ns
+against 350 ns there, and its vctl tie drifts 1.08 mV a phase against 1 mV,
+so its margin was not judged. int_loop and cmfb_loop stop on an integrator
+output's tie, 11.36 mV against 10 mV in phase 2, with a floating node
+drifting 1.08 mV a phase. Neither has been mended yet. int_loop also gave no
+figure at fs, 1.08 V and 85 C, where its control script passed over its
+first stop and then lacked a vector. The cause is not found, and it is listed
+too.
 
 .. list-table::
    :header-rows: 1
@@ -453,7 +463,7 @@ passives are typical except where named. Every row held.
      - 3.21
    * - sf, 1.08 V, -20 C
      - 65.8
-     - 0.342
+     - 0.343
      - 1.231
      - 0.261
      - 101.1
@@ -461,7 +471,7 @@ passives are typical except where named. Every row held.
      - 2.41
    * - fs, 1.08 V, -20 C
      - 65.7
-     - 0.342
+     - 0.343
      - 1.224
      - 0.215
      - 102.6
@@ -469,7 +479,7 @@ passives are typical except where named. Every row held.
      - 2.32
    * - ff, 1.08 V, 85 C
      - 63.8
-     - 0.268
+     - 0.269
      - 1.155
      - 0.371
      - 92.0
@@ -477,7 +487,7 @@ passives are typical except where named. Every row held.
      - 1.70
    * - fs, 1.08 V, 85 C
      - 63.3
-     - 0.269
+     - 0.270
      - 1.199
      - 0.299
      - 91.4
@@ -485,7 +495,7 @@ passives are typical except where named. Every row held.
      - 2.18
    * - sf, 1.08 V, 85 C
      - 63.2
-     - 0.268
+     - 0.269
      - 1.216
      - 0.347
      - 90.0
@@ -493,7 +503,7 @@ passives are typical except where named. Every row held.
      - 2.28
    * - ss, 1.08 V, 85 C, res and cap bcs
      - 62.8
-     - 0.270
+     - 0.271
      - 1.217
      - 0.271
      - 83.9
@@ -501,7 +511,7 @@ passives are typical except where named. Every row held.
      - 2.79
    * - ff, 1.32 V, -20 C, res and cap wcs
      - 68.5
-     - 0.458
+     - 0.459
      - 1.326
      - 0.419
      - 104.0
@@ -516,7 +526,93 @@ passives are typical except where named. Every row held.
      - 5
      - 20
 
-The strict clock gap has the least margin. It is 5.08 ns against 5 ns at ff
-with wcs passives, and 5.19 ns at the locked ff_cold corner. The buffer's
-margin falls to 83.9 degrees with bcs passives at ss and 85 C, below the
-94.3 degrees of the locked corners, and still above the 60 degree row.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling, 6 pF (ns)
+     - Front-end margin (deg)
+     - Output CM at 350 ns (mV)
+     - Integrator margin (deg)
+     - CMFB margin (deg)
+     - Autozero margin (deg)
+     - Start-up (us)
+   * - ss, 1.08 V, -20 C
+     - 249.4
+     - 95.1
+     - 0.041
+     - 72.1
+     - 75.6
+     - 63.4
+     - 4.57
+   * - sf, 1.08 V, -20 C
+     - 272.5
+     - 95.2
+     - 0.019
+     - 73.3
+     - 72.0
+     - 64.7
+     - 3.56
+   * - fs, 1.08 V, -20 C
+     - 228.5
+     - 93.3
+     - 0.007
+     - 72.7
+     - 70.8
+     - 64.8
+     - 3.56
+   * - ff, 1.08 V, 85 C
+     - 424.9 (missed)
+     - tie drift 1.08 mV, not judged
+     - 0.071
+     - tie 11.36 mV, not judged
+     - tie 11.36 mV, not judged
+     - 67.7
+     - 3.57
+   * - fs, 1.08 V, 85 C
+     - 322.7
+     - 94.8
+     - 0.014
+     - no figure (the script stopped)
+     - 69.5
+     - 66.6
+     - 3.57
+   * - sf, 1.08 V, 85 C
+     - 308.2
+     - 95.3
+     - 0.024
+     - 73.3
+     - 70.9
+     - 67.0
+     - 3.57
+   * - ss, 1.08 V, 85 C, res and cap bcs
+     - 292.8
+     - 95.1
+     - 0.015
+     - 72.6
+     - 71.0
+     - 63.6
+     - 3.57
+   * - ff, 1.32 V, -20 C, res and cap wcs
+     - 239.4
+     - 94.7
+     - 0.062
+     - 68.5
+     - 68.7
+     - 68.7
+     - SU8
+   * - Row
+     - 350
+     - 60
+     - 0.15
+     - 60
+     - 60
+     - 60
+     - 20
+
+The strict clock gap has the least margin among the short benches, 5.08 ns
+against 5 ns at ff with wcs passives. The buffer's margin falls to 83.9
+degrees with bcs passives at ss and 85 C. The front end's settling grows at
+85 C and 1.08 V on every process, from 292.8 ns at ss with bcs passives to
+424.9 ns at ff, so the hot, low-supply crossings, which the locked corners do
+not hold, bind this row.

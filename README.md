@@ -78,7 +78,10 @@ OTA output's current times its open-loop output resistance stays within
 nodes within 10 mV of the transient. The worst of these in the run was
 7.17 mV at an output (fe_settle, 6 pF, ss_cold).
 
-Every transistor row is met at every corner. One sign-off run of
+Every transistor row is met at every corner of the lock. At the crossings
+outside CI (`make crossings` at commit d8e7031, doc/design_review.rst) the
+front end settles in 424.9 ns at ff, 1.08 V and 85 C, and the loop benches'
+ties fail there. These cases are on signoff/pending. One sign-off run of
 signoff/readout.toml took 10626 s of CPU (175.4 core-minutes), which `make
 test` counts as 781 whole-circuit cycles of 13.48 s (the mean coarse_lock
 cycle of the same run), and 22 min 49 s of wall time on eight cores. The
