@@ -437,7 +437,8 @@ and 85 C, and both stand on signoff/pending. fe_settle settles in 424.9 ns
 against 350 ns there, and its vctl tie drifts 1.08 mV a phase against 1 mV,
 so its margin was not judged. int_loop and cmfb_loop stop on an integrator
 output's tie, 11.36 mV against 10 mV in phase 2, with a floating node
-drifting 1.08 mV a phase. Neither has been mended yet. int_loop also gave no
+drifting 1.08 mV a phase. Neither has been mended yet, and `make crossings`
+ends with an error on these runs. int_loop also gave no
 figure at fs, 1.08 V and 85 C, where its control script passed over its
 first stop and then lacked a vector. The cause is not found, and it is listed
 too.
@@ -600,7 +601,7 @@ too.
      - 68.5
      - 68.7
      - 68.7
-     - SU8
+     - 4.56
    * - Row
      - 350
      - 60
