@@ -206,12 +206,15 @@ the canceller and the behavioural model, which are not built yet.
        60 to 93 MHz loop, which had 51.7 degrees at ss_cold. No bench
        measured this loop.
      - serious
-     - The CDS switches and their off twins were doubled to 16/0.5 um NMOS
+     - fe_autozero, with the summing node's own reset switch and
+       capacitors in the loop, gave 58.64 degrees at ss_cold on that core.
+       The CDS switches and their off twins were doubled to 16/0.5 um NMOS
        and 32/0.5 um PMOS in two fingers each, and the core was drawn and
        extracted again.
      - fe_autozero at every corner on the extracted core (own row
        fe_autozero_margin, at least 60 degrees), worst of the 3.0 pF lock
-       codes and the empty and full C_C bank.
+       codes and the empty and full C_C bank: 65.18 to 67.21 degrees in
+       the CI run of commit d8e7031.
    * - T2
      - A 1 GH tie is a short at DC, so a tied node equals its source in the
        operating point whatever the circuit wants. The ties' voltage check
@@ -220,8 +223,9 @@ the canceller and the behavioural model, which are not built yet.
      - Each tie is judged by its current (T12), and the untied nodes of the
        operating point are compared with the transient.
      - fe_settle, int_loop and cmfb_loop (ties_*_output_mv, _drift_mv,
-       _untied_mv); tests of the ties procedure with a 50 mV-off output and
-       a node drifting 5 mV a phase, both failing.
+       _untied_mv), at most 7.17 mV at an output in the CI run of commit
+       d8e7031; tests of the ties procedure with a 50 mV-off output and a
+       node drifting 5 mV a phase, both failing.
    * - T3
      - Five mutants of the figure code passed all 114 tests: the better of
        the two front-end margins, a step gate ten times wider, the even
@@ -240,14 +244,16 @@ the canceller and the behavioural model, which are not built yet.
      - make crossings, recorded below with its commit.
    * - T5
      - The same circuits took 148 core-minutes in one sign-off run and 314
-       in another machine's, so an absolute CPU budget could not hold.
+       in another, on another machine, so an absolute CPU budget could not
+       hold.
      - serious
      - CPU is counted in whole-circuit cycles (a run's CPU over the mean
        coarse_lock cycle of the same run). Start-up, the operating-point
        transients of the loop benches, fe_signal and vctrl_kick were made
        shorter.
      - make test prints each sign-off run in core-minutes and in
-       whole-circuit cycles, recorded in the README.
+       whole-circuit cycles: 781 cycles in the CI run of commit d8e7031,
+       recorded in the README.
    * - T6
      - A model far below the transistors would pass an agreement row with
        only a maximum, and 0.03 in density over 96 cycles is coarse.
