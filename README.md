@@ -85,8 +85,11 @@ ties fail there. These cases are on signoff/pending. One sign-off run of
 signoff/readout.toml took 10626 s of CPU (175.4 core-minutes), which `make
 test` counts as 781 whole-circuit cycles of 13.48 s (the mean coarse_lock
 cycle of the same run), and 22 min 49 s of wall time on eight cores. The
-whole `.ci/run` took 23 min 30 s. The CI run of commit 7ab24f7 counted about
-820 such cycles. The present benches aim at 650, so that the model, the
+whole `.ci/run` took 23 min 30 s. A second CI run, on commit 621c47d (the
+same circuits and benches, with the machine more loaded), took 202.3
+core-minutes at 15.62 s a cycle, and so 777 cycles, with 26 min 25 s for the
+sign-off run and 27 min 10 s for `.ci/run`. The CI run of commit 7ab24f7
+counted about 820 such cycles. The present benches aim at 650, so that the model, the
 agreement and the flow fit within the budget of 1300, and the shortfall is on
 signoff/pending with each bench's share (doc/simulation_speed.rst, Bench
 costs). The residual DC, in-band noise, SNDR and model-agreement rows wait for
