@@ -9,7 +9,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/readout.toml
 
-.PHONY: all netlist rtl logic check typ corners review plots test clean core extracted drc lvs pex mc crossings
+.PHONY: all netlist rtl logic model check typ corners review plots test clean core extracted drc lvs pex mc crossings
 
 all: netlist rtl
 
@@ -70,6 +70,25 @@ logic: build/tb/canceller_tb.vvp
 
 build/tb/canceller_tb.vvp: rtl/canceller.sv tb/canceller_tb.sv
 	@mkdir -p build/tb
+	iverilog -g2012 -Wall -o $@ $^
+
+# real-number model: its equations against the plan's numbers, a rejected
+# parameter file of each kind, and a normal-mode lock at 3.0 pF with the canceller
+model: build/model/equations.vvp build/model/lock.vvp
+	vvp -n build/model/equations.vvp +model_params=model/equations.params
+	for case in unknown unparsed; do \
+	  vvp -n build/model/equations.vvp +model_params=tests/cases/model_$$case.params \
+	    > build/model/$$case.log 2>&1 && { echo "model_$$case.params was accepted"; exit 1; }; \
+	  grep -q FATAL build/model/$$case.log || { cat build/model/$$case.log; exit 1; }; \
+	done
+	vvp -n build/model/lock.vvp
+
+build/model/equations.vvp: model/readout_model.sv model/equations_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
+build/model/lock.vvp: model/readout_model.sv model/readout_top.sv rtl/canceller.sv model/lock_tb.sv
+	@mkdir -p build/model
 	iverilog -g2012 -Wall -o $@ $^
 
 # own tests of the measurement scripts
