@@ -10,9 +10,11 @@ module lock_tb;
     real cs_static_pf = 3.0;
     real cs_signal_pf = 0.0;
 
+    // The five-MSB rule can lock within 2^-8 of full scale of the balance,
+    // 3.3 fine steps, so three codes either side are accepted.
     integer coarse_expected = 5;
     integer fine_expected = 85;
-    integer fine_tolerance = 2;
+    integer fine_tolerance = 3;
     longint limit = 2 ** 21;
     longint release_ns, coarse_cycles, fine_cycles;
     integer failures = 0;
