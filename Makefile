@@ -1,5 +1,6 @@
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+export FLOW_HOME ?= /opt/orfs/flow
 
 # bash's time counts the CPU of every simulation that a sign-off run waits for
 SHELL := /bin/bash
@@ -9,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/readout.toml
 
-.PHONY: all netlist rtl logic check typ corners review plots test clean core extracted drc lvs pex mc crossings
+.PHONY: all netlist rtl logic flow check typ corners review plots test clean core extracted drc lvs pex mc crossings
 
 all: netlist rtl
 
@@ -72,6 +73,11 @@ build/tb/canceller_tb.vvp: rtl/canceller.sv tb/canceller_tb.sv
 	@mkdir -p build/tb
 	iverilog -g2012 -Wall -o $@ $^
 
+# canceller through the stock OpenROAD flow, and its figures
+flow:
+	tclsh flow/run.tcl build/flow
+	tclsh flow/report.tcl build/flow
+
 # own tests of the measurement scripts
 check:
 	cd tests && tclsh measure.test
@@ -80,6 +86,7 @@ check:
 	cd tests && tclsh budget.test
 	cd tests && tclsh open.test
 	cd tests && tclsh run.test
+	cd tests && tclsh flow.test
 
 # whole circuit at the typical corner
 typ: netlist rtl core extracted
