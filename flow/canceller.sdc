@@ -12,18 +12,21 @@ set_load 0.01 [all_outputs]
 
 set quiet_inputs [get_ports {rst_n test_mode scan_en scan_in force_codes}]
 
-# the comparator's SR latch decides within 20 ns of the rising edge and holds until the next one
+# the comparator's SR latch decides within 20 ns of the rising edge and
+# holds its decision until the next one
 set_input_delay -clock clk -max 20.0 [get_ports decision]
 set_input_delay -clock clk -min 0.0 [get_ports decision]
 
-# rst_n and the test pins are quasi-static, so half a period is budgeted
-set_input_delay -clock clk -max [expr {$clk_period / 2}] $quiet_inputs
+# rst_n and the test pins are quasi-static and are given a fifth of the period,
+# which leaves time for paths that pass straight through to the outputs
+set_input_delay -clock clk -max [expr {$clk_period / 5}] $quiet_inputs
 set_input_delay -clock clk -min 0.0 $quiet_inputs
 
-# the codes and int_rst must settle 100 ns before the falling edge, where phase 2 starts, and the other outputs get the same budget
+# the codes and int_rst must settle 100 ns before the falling edge, where
+# phase 2 starts, and the other outputs are held to the same time
 set_output_delay -clock clk -max [expr {$clk_period / 2 + 100.0}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # Removal is not checked, because rst_n is released asynchronously to clk and
-# no input delay describes that edge. Recovery keeps the half-period budget.
+# no input delay describes that edge. Recovery keeps the budget above.
 set_false_path -hold -from [get_ports rst_n]

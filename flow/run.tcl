@@ -44,7 +44,11 @@ if {[inside $work $root] && ![inside $work [file join $root build]]} {
     fail "$work lies in the project outside build/"
 }
 
-# earlier results are removed, so that make starts again from the RTL
+# Earlier results are removed, so that make starts again from the RTL. A
+# folder that holds other files and no flow.log is left alone.
+if {[glob -nocomplain -directory $work *] ne {} && ![file exists [file join $work flow.log]]} {
+    fail "$work holds other files and no flow.log of an earlier run"
+}
 file mkdir $work
 foreach name {logs objects reports results sta flow.log cpu_time.txt} {
     file delete -force [file join $work $name]
@@ -55,7 +59,8 @@ set make [list make -f [file join $flow_home Makefile] DESIGN_CONFIG=$config WOR
 
 # settings as the flow resolves them
 set settings [dict create]
-if {[catch {exec {*}$make -s print-LOG_DIR print-RESULTS_DIR print-CORNERS print-SLOW_LIB_FILES print-FAST_LIB_FILES 2>@1} text]} {
+set names {LOG_DIR RESULTS_DIR CORNERS SLOW_LIB_FILES FAST_LIB_FILES}
+if {[catch {exec {*}$make -s {*}[lmap name $names {string cat print- $name}] 2>@1} text]} {
     fail "make cannot read $config: $text"
 }
 foreach line [split $text "\n"] {
@@ -70,10 +75,11 @@ foreach name {LOG_DIR RESULTS_DIR CORNERS} {
 }
 set results [dict get $settings RESULTS_DIR]
 
-# One openroad session for each corner, with only its Liberty loaded.
-# the final report's log is the make target that writes 6_final.odb and its parasitics
+# the final report's log is the make target that writes 6_final.odb and 6_final.spef
 set target [file join [dict get $settings LOG_DIR] 6_report.log]
 set steps [list "[join $make] $target > flow.log 2>&1"]
+
+# then one openroad session for each corner, with only its Liberty loaded
 foreach corner [dict get $settings CORNERS] {
     set name [string toupper $corner]_LIB_FILES
     if {![dict exists $settings $name] || [dict get $settings $name] eq ""} {

@@ -1,5 +1,6 @@
-# one corner at a time, as sign-off times it: openroad -exit sta.tcl, with
-# STA_CORNER, STA_LIBS, STA_ODB, STA_SPEF, STA_SDC and STA_REPORT set
+# the routed canceller at one corner, with only that corner's Liberty loaded:
+# openroad -exit sta.tcl, with STA_CORNER, STA_LIBS, STA_ODB, STA_SPEF, STA_SDC
+# and STA_REPORT set
 
 foreach name {STA_CORNER STA_LIBS STA_ODB STA_SPEF STA_SDC STA_REPORT} {
     if {![info exists env($name)] || $env($name) eq ""} {
@@ -37,5 +38,6 @@ close $channel
 report_worst_slack -max -digits 4 >> $report
 report_worst_slack -min -digits 4 >> $report
 check_setup -verbose >> $report
+report_parasitic_annotation -report_unannotated >> $report
 report_checks -path_delay max -format full_clock_expanded -digits 4 >> $report
 report_checks -path_delay min -format full_clock_expanded -digits 4 >> $report
