@@ -156,6 +156,35 @@ cycles to each lock flag, both codes and the CPU of the run, and fails
 without a fine lock within 2^21 cycles or away from codes 5 and 85 (three
 fine codes either side).
 
+Locks
+-----
+
+The lock testbench takes the sensor and the expected codes from plusargs
+(+cs_pf, +coarse_expected, +fine_expected, +fine_tolerance, +limit) and the
+MIM scale from a parameter file. The table gives the normal-mode locks of
+commit 06443d3 with every other parameter nominal. Balance is the fine code
+at which the charge equation gives zero, for the locked coarse code. The
+five-MSB rule ends a fine search once the window's mean lies within 2^-8 of
+full scale, which is 3.3 fine codes, so a lock up to three codes from balance
+is expected.
+
+=======  =====  ======  ====  =======  =======  ===========  =====
+C_S      s      coarse  fine  balance  planned  fine lock    CPU
+=======  =====  ======  ====  =======  =======  ===========  =====
+3.0 pF   1.0    5       88    85.00    5, 85    458,752      7.7 s
+1.5 pF   1.1    1       120   119.27   1, 120   393,216      6.6 s
+1.5 pF   0.9    2       120   118.06   2, 119   393,216      6.3 s
+6.0 pF   1.1    11      80    81.14    11, 81   327,680      5.5 s
+6.0 pF   0.9    15      200   203.07   15, 204  524,288      8.9 s
+=======  =====  ======  ====  =======  =======  ===========  =====
+
+Fine lock is counted in rising edges from reset release, and coarse lock came
+at edge 65,536 in every case. The lock at 3.0 pF is the same with noise off
+and with seeds 2, 3 and 12345. The planned fine codes at 1.5 pF (×0.9) and
+6.0 pF (×0.9) lie about one code above the balance, so the lock at 6.0 pF
+(×0.9) falls outside three codes of the plan's 204 while it is 3.07 codes
+from its balance.
+
 Not modelled
 ------------
 
