@@ -91,7 +91,10 @@ module lock_tb;
         $display("fine_lock_cycles = %0d", fine_cycles);
         $display("coarse_code = %0d", dut.coarse);
         $display("fine_code = %0d", dut.fine);
-        $display("cpu_s = %.2f", cpu);
+        if (cpu >= 0.0)
+            $display("cpu_s = %.2f", cpu);
+        else
+            $display("note: /proc/self/stat gave no CPU time");
 
         if (fine_cycles < 0) begin
             $display("error: no fine lock within %0d cycles", limit);
