@@ -10,7 +10,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/readout.toml
 
-.PHONY: all netlist rtl logic model flow check typ corners review plots test clean core extracted drc lvs pex mc crossings
+.PHONY: all netlist rtl tb logic model lock-sweep flow check typ corners review plots test clean core extracted drc lvs pex mc crossings
 
 all: netlist rtl
 
@@ -65,11 +65,16 @@ build/rtl/canceller.vvp: rtl/canceller.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# canceller testbench in Icarus
-logic: build/tb/canceller_tb.vvp
-	vvp -n $<
+# canceller testbenches in Icarus, the self-checking one around the model
+TB := build/tb/canceller_tb.vvp build/tb/canceller_reset_tb.vvp
 
-build/tb/canceller_tb.vvp: rtl/canceller.sv tb/canceller_tb.sv
+tb: $(TB)
+
+build/tb/canceller_tb.vvp: rtl/canceller.sv model/readout_model.sv tb/canceller_tb.sv
+	@mkdir -p build/tb
+	iverilog -g2012 -Wall -o $@ $^
+
+build/tb/canceller_reset_tb.vvp: rtl/canceller.sv tb/canceller_reset_tb.sv
 	@mkdir -p build/tb
 	iverilog -g2012 -Wall -o $@ $^
 
@@ -92,10 +97,22 @@ build/model/lock.vvp: model/readout_model.sv model/readout_top.sv rtl/canceller.
 	@mkdir -p build/model
 	iverilog -g2012 -Wall -o $@ $^
 
+# test-mode locks of the model over the static range at three MIM scales
+lock-sweep: build/model/lock_sweep.vvp
+	vvp -n $<
+
+build/model/lock_sweep.vvp: model/readout_model.sv model/readout_top.sv rtl/canceller.sv model/lock_sweep_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
 # canceller through the stock OpenROAD flow, and its figures
 flow:
 	tclsh flow/run.tcl build/flow
 	tclsh flow/report.tcl build/flow
+
+logic: $(TB) flow
+	vvp -n build/tb/canceller_tb.vvp
+	vvp -n build/tb/canceller_reset_tb.vvp
 
 # own tests of the measurement scripts
 check:
@@ -153,14 +170,15 @@ plots:
 	cd build/plots && gnuplot -e "data='coarse_lock_tt.txt'; out='../../doc/coarse_lock_tt.png'" ../../doc/plots/coarse_lock.gp
 
 # a sign-off run under bash's time, its cpu counted in whole-circuit cycles of
-# the readout run's coarse_lock; signoff's own messages bypass the time file
+# the readout run's coarse_lock with the logic benches' own cpu apart;
+# signoff's own messages bypass the time file
 LOCK_FOLDER := build/signoff/readout
 define timed
 TIMEFORMAT='%U %S %R'; { time signoff run $(1) 2>&3; } 3>&2 2>build/signoff_time.txt; status=$$?; \
-  tclsh bench/common/budget.tcl $(1) $(LOCK_FOLDER) $$(cat build/signoff_time.txt) || exit 1; exit $$status
+  tclsh bench/common/budget.tcl $(1) $(LOCK_FOLDER) build/signoff/$(basename $(notdir $(1))) $$(cat build/signoff_time.txt) || exit 1; exit $$status
 endef
 
-test: netlist rtl logic check core extracted
+test: netlist rtl tb model check core extracted
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	$(call timed,$(CONFIG))

@@ -423,3 +423,32 @@ fallback ended a volt off the transient, which the tie check caught. Each
 output reaches its held gate through a CDS switch of about 1 kohm, so its
 tie figure is small by nature (0.012 mV at ss_cold), and the untied nodes and
 the CMFB drift carry the check there.
+
+Test-mode fine lock
+-------------------
+
+The first canceller testbench around the model expected test-mode fine locks
+within one code of the balance and missed at all five planned points, by 7
+to 24 codes (3.0 pF typ ended on 77 against 85.0, 1.5 pF at x1.1 on 96
+against 119.8). A test-mode window counts 13 decisions of a modulator that
+starts from reset, and its majority carries the start-up of both integrators
+as well as the input. Below about 0.03 of full scale the start decides the
+majority, so the search settles where the count of 13 changes sign rather
+than at the balance. ``make lock-sweep`` runs test-mode locks of the model
+from 1.5 to 6 pF in 0.01 pF steps at MIM scales of 0.9, 1.0 and 1.1 (1353
+locks with its nominal parameters). On the commit that adds this note every
+search locked, with fine codes within 25.8 codes of the balance on both sides
+(the worst at 3.13 pF, typ).
+
+No change to the logic removes this within 16-cycle windows. A tester reads
+the capacitance from the forced codes and a count of the raw bitstream over
+512 cycles, which resolves the remainder, so the test-mode fine code only has
+to keep that remainder well inside full scale. The testbench therefore holds
+test-mode locks to the ideal coarse code and to within one first step of the
+fine search (32 codes, 75 fF) of the balance, and normal-mode locks to within
+3.5 codes, the reach of the five-MSB rule (2^-8 of full scale is 3.3 codes).
+
+A window of the canceller testbench that gives its ones as a block (all the
+ones, then all the zeros) saturates the 13-bit accumulator twice and ends on
+the wrong sign. The modulator spreads its ones, so the patterned windows
+spread them evenly too.

@@ -31,7 +31,9 @@ First review
      - serious
      - Passing 255 lowers the coarse code, passing 0 raises it, and the
        fine code returns to 128. A majority of ones lowers the fine code.
-     - None yet: the fine search is not built.
+     - Canceller testbench: test-mode searches started one coarse code high
+       and one low at 3.0 pF typ and at 2.55 pF with the MIMs at x0.9 end
+       on coarse code 5; a planted fault with the carry reversed fails it.
    * - R3
      - At ss_cold and 1.08 V a PMOS pair with about 0.50 V of gate drive
        left the buffer tail 40 mV at code 255, so the top codes came out flat.
@@ -70,7 +72,8 @@ First review
        on any window with seven ones.
      - minor
      - The five-MSB rule acts in normal mode only.
-     - None yet: the fine search is not built.
+     - Canceller testbench: six ones of 13 counted decisions at fine code
+       128 raise the code to 160 and leave fine_lock low.
    * - R8
      - Each window counted the decisions of the reset cycle and of the
        previous code, which could move a result by 0.5 pF in test mode.
@@ -112,7 +115,7 @@ Second review
      - serious
      - vcm_fe comes from a 5 kohm / 5 kohm rppd divider (2.5 kohm source,
        120 uA) with 40 pF of MIM decoupling. The model's share of the term
-       is not built yet.
+       is vcm_fe_per_pf in the model (2 mV per pF until the block runs set it).
      - fe_signal at every corner (own row vcm_fe_signal): 1.47 mV at tt
        with the sensor-side front end.
 
@@ -188,7 +191,7 @@ Review of the drawn core at every corner
 This review read the landed circuit, benches and layout at every corner,
 re-ran the phase-1 loop on the extracted core, tried mutants of the measuring
 code and repeated a whole sign-off run on a clean clone. T6 to T11 concern
-the canceller and the behavioural model, which are not built yet.
+the canceller and the behavioural model.
 
 .. list-table::
    :header-rows: 1
@@ -261,35 +264,41 @@ the canceller and the behavioural model, which are not built yet.
      - The agreement is an absolute difference with the model's noise off,
        with the front end's sample per pF and the first integrator's step
        within 2 % each.
-     - None yet: the model is not built.
+     - None yet: the model is built (model/readout_model.sv), its
+       agreement bench is not.
    * - T7
      - With force high, shifting the shadow register or raising force
        mid-window changed the codes with no integrator reset.
      - serious
      - Codes take the shadow register only in a cycle that begins with
        int_rst, and shifting never reaches them while forced.
-     - None yet: scan and force are not built.
+     - Canceller testbench: force raised mid-window, a shift while forced,
+       and every code change of every case checked against int_rst.
    * - T8
      - Decisions stuck at one made the carry cycle the coarse bank for ever,
        and a 2^14 fine window could lock at -37.8 dBFS.
      - moderate
      - The coarse code saturates at 0 and 15, fine windows are 2^16 cycles,
        and the model's lock run fails after 2^21 cycles.
-     - None yet: the fine search is not built.
+     - Canceller testbench: decisions stuck high and low end on codes 15
+       and 0, and 0 and 255, with fine_lock low; normal-mode locks at 3.0 pF
+       end on fine code 88 after 458,752 cycles (make model).
    * - T9
      - A 14-bit ones counter wraps in a 2^16 fine window, which inverts the
        majority over the whole fine range.
      - serious
      - In normal mode the fine direction is the sign of the signed
        accumulator.
-     - None yet: the fine search is not built.
+     - Canceller testbench: 33,423 ones of 65,533 lower the fine code, and
+       normal-mode locks around the model at 1.5, 3 and 6 pF.
    * - T10
      - Codes change only in an int_rst cycle, and int_rst stays low once
        codes are frozen or forced, so forced codes never loaded.
      - serious
      - Each rise and fall of force gives exactly one int_rst cycle, in which
        the codes change.
-     - None yet: scan and force are not built.
+     - Canceller testbench: force raised after a fine lock and lowered
+       again, each with one int_rst cycle.
    * - T11
      - C_C, C_A and C_F are all MIM, so a tester reads (C_S + C_pad)/s, and
        a plain count of 509 decisions resolves only 7.9 fF.
@@ -313,7 +322,8 @@ the canceller and the behavioural model, which are not built yet.
      - serious
      - The unit is the mean coarse_lock cycle over the four corners, the
        budget 1300 cycles, with the model's and the flow's CPU printed apart.
-     - make test's print (the model and the flow are not built yet).
+     - make test's print, with the logic benches' and the flow's CPU apart
+       in seconds.
 
 Minor findings of the same review:
 

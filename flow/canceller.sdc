@@ -17,8 +17,8 @@ set quiet_inputs [get_ports {rst_n test_mode scan_en scan_in force_codes}]
 set_input_delay -clock clk -max 20.0 [get_ports decision]
 set_input_delay -clock clk -min 0.0 [get_ports decision]
 
-# rst_n and the test pins are quasi-static and are given a fifth of the period,
-# which leaves time for paths that pass straight through to the outputs
+# rst_n and the test pins are quasi-static, set by a tester a fifth of the
+# period after the rising edge at the latest
 set_input_delay -clock clk -max [expr {$clk_period / 5}] $quiet_inputs
 set_input_delay -clock clk -min 0.0 $quiet_inputs
 

@@ -8,6 +8,8 @@ module equations_tb;
     logic clk = 1'b0;
     logic int_rst = 1'b1;
     logic decision;
+    logic [3:0] coarse = 4'd5;
+    logic [7:0] fine = 8'd85;
     real cs_static_pf = 3.0;
     real cs_signal_pf = 0.0;
 
@@ -15,8 +17,8 @@ module equations_tb;
 
     readout_model dut (
         .clk(clk),
-        .coarse(4'd5),
-        .fine(8'd85),
+        .coarse(coarse),
+        .fine(fine),
         .int_rst(int_rst),
         .cs_static_pf(cs_static_pf),
         .cs_signal_pf(cs_signal_pf),
@@ -41,6 +43,7 @@ module equations_tb;
         real zero_output, signal_output, per_pf, full_scale, previous;
         real step_one, step_zero, density;
         integer ones, zeros;
+        logic [1:4] latency_bits;
 
         // held codes 5 and 85 cancel 3.0 pF exactly, at 1.2 V by default
         @(negedge clk);
@@ -78,6 +81,30 @@ module equations_tb;
 
         density = 1.0 * ones / COUNTED;
         check("ones_density", density, 0.5 * (1.0 + signal_output / full_scale));
+
+        // Codes set on edge k with int_rst high in cycle k: the decision of
+        // edge k+1 is the old code's, that of k+2 is taken on the reset
+        // integrator 2, and the first of the new codes is registered at k+3.
+        // The old codes overload to zeros and the new ones to ones at 6 pF and -1 pF.
+        cs_static_pf = 6.0;
+        cs_signal_pf = -1.0;
+        coarse = 4'd15;
+        fine = 8'd0;
+        repeat (64) @(posedge clk);
+        #1;
+        coarse = 4'd0;
+        fine = 8'd255;
+        int_rst = 1'b1;
+        for (int edge_index = 1; edge_index <= 4; edge_index++) begin
+            @(posedge clk);
+            latency_bits[edge_index] = decision;
+            #1 int_rst = 1'b0;
+        end
+        $display("decisions after the code edge = %b", latency_bits);
+        if (latency_bits !== 4'b0011) begin
+            $display("error: decisions after the code edge are %b, not 0011", latency_bits);
+            failures = failures + 1;
+        end
 
         $display("failures = %0d", failures);
         if (failures != 0)

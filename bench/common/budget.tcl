@@ -2,7 +2,7 @@
 set lock_cycles 70
 set lock_corners 4
 
-proc number_in {path name} {
+proc number_in {path name {zero_allowed 0}} {
     if {![file readable $path]} {
         error "$path: no such file"
     }
@@ -12,7 +12,7 @@ proc number_in {path name} {
     if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
         error "$path: no $name"
     }
-    if {![string is double -strict $value] || $value <= 0} {
+    if {![string is double -strict $value] || $value < 0 || ($value == 0 && !$zero_allowed)} {
         error "$path: $name = $value is no positive number"
     }
     return $value
@@ -31,24 +31,43 @@ proc cycle_seconds {folder} {
     return [expr {$total / [llength $runs] / $::lock_cycles}]
 }
 
-# user and system seconds from bash's time, against the cycle of a run's folder
-proc budget {name folder user system wall} {
+# Icarus and OpenROAD time does not scale with ngspice's between machines, so
+# the logic benches print their own cpu_s and are counted apart in seconds,
+# their reruns under planted faults too
+proc apart_seconds {folder} {
+    set logs [concat \
+        [glob -nocomplain [file join $folder spec logic_* * command.log]] \
+        [glob -nocomplain [file join $folder faults * run spec logic_* * command.log]]]
+    set total 0.0
+    foreach log [lsort $logs] {
+        set total [expr {$total + [number_in $log cpu_s 1]}]
+    }
+    return $total
+}
+
+# user and system seconds from bash's time, against the cycle of the folder
+# that holds coarse_lock, with the logic of the run's own folder apart
+proc budget {name folder run_folder user system wall} {
     foreach {label value} [list user $user system $system wall $wall] {
         if {![string is double -strict $value] || $value < 0} {
             error "$label time '$value' is no number of seconds"
         }
     }
     set cycle [cycle_seconds $folder]
+    set apart [apart_seconds $run_folder]
     set cpu [expr {$user + $system}]
+    if {$apart > $cpu} {
+        error "logic cpu of $apart s exceeds the run's $cpu s"
+    }
     set minutes [expr {int($wall) / 60}]
     set seconds [expr {int($wall) % 60}]
-    return [format "cpu of signoff run %s: %.1f core-minutes, %.0f whole-circuit cycles of %.2f s, %d min %02d s wall" \
-        $name [expr {$cpu / 60.0}] [expr {$cpu / $cycle}] $cycle $minutes $seconds]
+    return [format "cpu of signoff run %s: %.1f core-minutes, %.0f whole-circuit cycles of %.2f s and %.0f s of logic apart, %d min %02d s wall" \
+        $name [expr {$cpu / 60.0}] [expr {($cpu - $apart) / $cycle}] $cycle $apart $minutes $seconds]
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {
-    if {[llength $argv] != 5} {
-        puts stderr "usage: tclsh budget.tcl CONFIG FOLDER USER SYSTEM WALL"
+    if {[llength $argv] != 6} {
+        puts stderr "usage: tclsh budget.tcl CONFIG LOCK_FOLDER RUN_FOLDER USER SYSTEM WALL"
         exit 1
     }
     if {[catch {puts [budget {*}$argv]} message]} {

@@ -128,7 +128,11 @@ On a fresh machine of this kind, from the project's root:
     make typ          # the whole circuit at the typical corner, with its figures
 
 Other targets: `make netlist` (xschem netlists into build/xschem/), `make rtl`
-(the canceller for d_cosim), `make logic` (canceller testbench in Icarus),
+(the canceller for d_cosim), `make tb` (the canceller's testbenches in
+Icarus), `make model` (the model's equations and a normal-mode lock),
+`make lock-sweep` (test-mode locks of the model over 1.5 to 6 pF), `make flow`
+(the canceller through the stock OpenROAD flow into build/flow/), `make logic`
+(both testbenches and the flow),
 `make check` (tests of the measurement and netlist scripts), `make corners`
 (every bench at every corner, judged), `make core` (the OTA layout into
 build/layout/), `make extracted` (its merged extraction), `make drc`, `make lvs`
@@ -160,9 +164,11 @@ scan_out, pdm, coarse_lock and fine_lock at the IP's boundary.
 | xschem/ | leaf cells, one schematic each |
 | spice/ | frontend, modulator, fine_dac and readout |
 | rtl/ | the canceller |
-| tb/ | the canceller's testbench |
+| model/ | the real-number model of the readout, its equation check and its lock runs |
+| tb/ | the canceller's testbench around the model and its reset test |
+| flow/ | the canceller's OpenROAD configuration, SDC, flow script and report reader |
 | bench/ | ngspice decks, one for each figure, and their measurement scripts |
 | layout/ | the OTA core's Magic script and the finger-merging script |
 | signoff/ | the two configurations, the copies of the locked limits and the pending list |
 | tests/ | tests of the scripts, their cases and the planted faults |
-| doc/ | design review, design notes, layout notes, simulation time |
+| doc/ | canceller, model, design review, design notes, layout notes, simulation time |
