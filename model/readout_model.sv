@@ -183,6 +183,15 @@ module readout_model (
         $fclose(file);
     endtask
 
+    // a differential output held within its swing
+    function automatic real clip(input real value, input real limit);
+        if (value > limit)
+            return limit;
+        if (value < -limit)
+            return -limit;
+        return value;
+    endfunction
+
     // with an OTA gain A, a = Cs/Ci and f = Cf/Ci, charge conservation at
     // the OTA input gives y' = (y (1 + 1/A) + a x - f r) / (1 + (1 + a + f)/A)
     task automatic integrator_terms(input real sample_pf, input real feedback_pf,
@@ -244,10 +253,7 @@ module readout_model (
 
         // a one connects the p-side feedback plate to vdda and the n side to vssa
         integrator1 = leak1 * integrator1 + input1 * sample1 - (latched ? reference1 : -reference1);
-        if (integrator1 > limit1)
-            integrator1 = limit1;
-        else if (integrator1 < -limit1)
-            integrator1 = -limit1;
+        integrator1 = clip(integrator1, limit1);
 
         sample2 = integrator1;
         if (sample2_noise_v != 0.0)
@@ -268,10 +274,7 @@ module readout_model (
             integrator2 = 0.0;
         end else begin
             integrator2 = leak2 * integrator2 + input2 * sample2 - (latched ? reference2 : -reference2);
-            if (integrator2 > limit2)
-                integrator2 = limit2;
-            else if (integrator2 < -limit2)
-                integrator2 = -limit2;
+            integrator2 = clip(integrator2, limit2);
         end
 
         // phase 1 holds sense at vssa, selected C_C bottoms at vcm_fe and the
@@ -290,10 +293,7 @@ module readout_model (
         residual_pf = charge / vcm_fe;
         fe_output = 2.0 * side * (1.0 - fe_gain_error) * (1.0 - fe_settle_error)
                     - 2.0 * fe_even_cm_v * residual_pf * residual_pf + fe_offset_v;
-        if (fe_output > limit_fe)
-            fe_output = limit_fe;
-        else if (fe_output < -limit_fe)
-            fe_output = -limit_fe;
+        fe_output = clip(fe_output, limit_fe);
 
         sample1 = fe_output;
         if (sample1_noise_v != 0.0)
