@@ -107,3 +107,57 @@ A tester forces codes as follows:
 
 scan_en must not fall before force_codes rises, because the shadow register
 captures the live codes on the first clock with both low.
+
+Verification
+------------
+
+``tb/canceller_tb.sv`` runs the canceller around the real-number model
+(``model/readout_model.sv``) at its nominal parameters, with the decisions
+that a window must discard driven as X, so that a canceller which counts one
+of them ends on unknown codes. Every code change of every case is checked to
+land on an edge that starts an int_rst cycle. It prints ``failures = N``
+(row logic_bench) and runs in about 45 s of one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Case
+     - Expected
+   * - Test-mode locks, 1.5 pF (x1.1, x0.9), 3.0 pF, 6.0 pF (x1.1, x0.9)
+     - Coarse code of the plan, coarse lock after 64 edges, fine code within 32 codes of the balance
+   * - Normal-mode locks, 1.5 pF (x1.1), 3.0 pF, 6.0 pF (x0.9)
+     - Coarse code of the plan, fine code within 3.5 codes of the balance
+   * - Carry from coarse 6 and 4 at 3.0 pF and at 2.55 pF (x0.9), test mode
+     - Coarse code 5 at the end
+   * - Decision stuck high and low, both modes
+     - Codes 15 and 0, or 0 and 255, and no fine lock
+   * - 6 and 7 ones of 13 at code 128, test mode
+     - Fine 160 and 96, no lock
+   * - 33,423 and 32,110 ones of 65,533, normal mode
+     - Fine 96 and 160, no lock
+   * - 8,191 ones of 16,381 in each coarse window
+     - Coarse code as patterned
+   * - Scan out after a lock
+     - Both codes, MSB first
+   * - Force after a lock, a shift while forced, force lowered, new forced codes
+     - One int_rst cycle at each force edge and none in between
+   * - Force raised and lowered mid-window
+     - Search held while forced, then a lock
+
+The test-mode fine tolerance and its cause are in the design notes
+(Test-mode fine lock). ``tb/canceller_reset_tb.sv`` starts two cancellers, one
+in each mode, with every input X, asserts rst_n and counts the X or Z output
+bits on every clock edge of the two windows after release (row logic_reset).
+Its mutant, the ones counter left out of the reset, is a planted fault of
+the sign-off, as is the carry in the wrong direction, which the testbench
+catches.
+
+The logic is taken through the kit's stock OpenROAD flow by
+``flow/run.tcl`` (config, SDC and track settings in ``flow/``), which stops
+at the routed, filled design and then times it at the slow (1.08 V, 125 C)
+and fast (1.32 V, -40 C) Liberty corners, one corner loaded at a time, with a
+5 % derate and the flow's extracted parasitics. ``flow/report.tcl`` reads the
+worst setup and hold slack and the routing, DRC and antenna violations. In
+the CI run of commit 622e92d the routed canceller gave 398.21 ns of setup
+slack, 0.116 ns of hold slack and no violation, in 160 s of CPU.

@@ -149,8 +149,12 @@ codes at 5 and 85 with 3.0 pF, noise off and vcm_fe fixed
 (model/equations.params), and fails where the front end's sample per pF, the
 first integrator's mean step for each decision or the ones density is more
 than 1 % from the plan's numbers (0.25 V per pF each side at 1.2 V, a1 = 0.2,
-full scale 5/6 VDD). It also checks that a file with an unknown name and one
-with an unparsed line each stop the model. model/lock_tb.sv then locks the
+full scale 5/6 VDD). It then switches the codes from an overload to zeros to
+an overload to ones on an edge with int_rst, and fails unless the decisions
+of the next four edges are 0, 0, 1, 1 (the old code's, the reset
+integrator's, then the new code's from the third edge). It also checks that
+a file with an unknown name and one with an unparsed line each stop the
+model. model/lock_tb.sv then locks the
 model with the canceller in normal mode at 3.0 pF from reset, prints the
 cycles to each lock flag, both codes and the CPU of the run, and fails
 without a fine lock within 2^21 cycles or away from codes 5 and 85 (three
@@ -184,6 +188,12 @@ and with seeds 2, 3 and 12345. The planned fine codes at 1.5 pF (×0.9) and
 6.0 pF (×0.9) lie about one code above the balance, so the lock at 6.0 pF
 (×0.9) falls outside three codes of the plan's 204 while it is 3.07 codes
 from its balance.
+
+`make lock-sweep` (model/lock_sweep_tb.sv) runs test-mode locks from reset
+at 451 static values from 1.5 to 6 pF at MIM scales of 0.9, 1.0 and 1.1, and
+prints the worst distance of a locked fine code from its balance. It fails
+when a search does not lock within 4096 edges. The design notes (Test-mode
+fine lock) give its result.
 
 Not modelled
 ------------

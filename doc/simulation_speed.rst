@@ -348,6 +348,15 @@ in core-minutes and the wall time (bench/common/budget.tcl), and fails when a
 corner's coarse_lock figure is missing. The sign-off run in the CI run of
 commit 7ab24f7 took about 820 cycles.
 
+Icarus and OpenROAD time does not scale with ngspice's between machines, so
+the canceller's benches (every bench named logic_*, their reruns under
+planted faults included) print their own cpu_s, through
+bench/common/timed.tcl or the flow script, and ``make test`` counts them apart
+in seconds and leaves them out of the cycles. A bench named logic_* without
+its cpu_s fails the count. In the CI run of commit 622e92d they took 256 s:
+160 s for the flow, 47 s for the testbench around the model, 1 s for the
+reset test and 48 s for the two logic faults' reruns.
+
 The benches below were cut without changing what they measure. Each ran at
 tt through ``signoff sim signoff/readout.toml BENCH --corner tt`` on the
 extracted OTA core, before and after the change, on the shared machine. The

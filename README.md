@@ -31,15 +31,21 @@ canceller logic finds both codes from the bitstream and freezes them.
 ## Results
 
 Every figure below was read from the whole `signoff run` that `.ci/run` made on
-a clean clone of commit d8e7031 (SIGNOFF OPEN on signoff/readout.toml, SIGNOFF
-PASS on signoff/ota.toml). The front-end OTA is drawn (layout/ota.tcl), and
+a clean clone of commit 622e92d (SIGNOFF OPEN on signoff/readout.toml, SIGNOFF
+PASS on signoff/ota.toml). The transistor figures are the same as those of
+the CI run of commit d8e7031, since no circuit changed between them. The front-end OTA is drawn (layout/ota.tcl), and
 every bench that holds an OTA simulates its extraction, with Magic's parallel
 fingers merged by layout/merge_fingers.tcl. Rows marked "extracted" come from
 that netlist, the others from the schematics (xschem netlists with junction
 areas and estimated wire loads). signoff's own table calls every figure of
 this configuration "met on the schematic", that of a command bench too,
 although the run's netlist (cells.spice in each run folder) holds the
-extracted OTA. The behavioural model is not built yet.
+extracted OTA. The canceller's rows come from its Icarus testbenches around
+the real-number model (tb/ and model/, doc/canceller.rst and doc/model.rst)
+and from the stock OpenROAD flow
+(flow/), whose slacks are the worst of its slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners with a 5 % derate. The model itself runs on
+the plan's nominal values, and its own rows are not built yet.
 
 | Row | Limit | Result | Corners | Netlist | Bench |
 | --- | --- | --- | --- | --- | --- |
@@ -65,8 +71,11 @@ extracted OTA. The behavioural model is not built yet.
 | Output common mode 350 ns into phase 2 (own row) | 0.15 mV | 0.009 to 0.059 mV | all four | extracted OTA | fe_settle |
 | Even shift of the output common mode (own row) | 0.5 mV | 0.060 to 0.089 mV | all four | extracted OTA | fe_signal |
 | Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.05 to 0.18 mV | all four | schematic | vctrl_kick |
-| Canceller testbench failures | 0 | 0 | | | logic_bench |
-| Unknown canceller outputs after reset | 0 | 0 | | | logic_reset |
+| Canceller testbench failures, around the model | 0 | 0 of 28 checks | | RTL and model | logic_bench |
+| Unknown canceller outputs after reset, both modes | 0 | 0 | | RTL | logic_reset |
+| Canceller setup slack, routed | 0 ns | 398.21 ns | slow and fast Liberty | routed netlist | logic_flow |
+| Canceller hold slack, routed | 0 ns | 0.116 ns | slow and fast Liberty | routed netlist | logic_flow |
+| Canceller routing, DRC and antenna violations | 0 | 0 | | routed design | logic_flow |
 
 "Opened" marks the two benches that break the OTA inside its cell. They copy
 the run's own OTA netlist with chosen terminals on new ports
@@ -81,20 +90,23 @@ nodes within 10 mV of the transient. The worst of these in the run was
 Every transistor row is met at every corner of the lock. At the crossings
 outside CI (`make crossings` at commit d8e7031, doc/design_review.rst) the
 front end settles in 424.9 ns at ff, 1.08 V and 85 C, and the loop benches'
-ties fail there. These cases are on signoff/pending. One sign-off run of
-signoff/readout.toml took 10626 s of CPU (175.4 core-minutes), which `make
-test` counts as 781 whole-circuit cycles of 13.48 s (the mean coarse_lock
-cycle of the same run), and 22 min 49 s of wall time on eight cores. The
-whole `.ci/run` took 23 min 30 s. A second CI run, on commit 621c47d (the
-same circuits and benches, with the machine more loaded), took 202.3
-core-minutes at 15.62 s a cycle, and so 777 cycles, with 26 min 25 s for the
-sign-off run and 27 min 10 s for `.ci/run`. The CI run of commit 7ab24f7
-counted about 820 such cycles. The present benches aim at 650, so that the model, the
-agreement and the flow fit within the budget of 1300, and the shortfall is on
+ties fail there. These cases are on signoff/pending. The planted faults (a
+sense switch on the wrong phase, the canceller's carry reversed, its ones
+counter left out of the reset) each failed their rows in the same run.
+
+One sign-off run of signoff/readout.toml in the CI run of commit 622e92d
+took 141.4 core-minutes, which `make test` counts as 784 whole-circuit
+cycles of 10.50 s (the mean coarse_lock cycle of the same run) and 256 s of
+Icarus and OpenROAD CPU apart (the canceller's testbenches, their reruns
+under the planted faults and the flow, 160 s of it), with 19 min 38 s of
+wall time on eight cores. The whole `.ci/run` took 20 min 16 s. Earlier CI
+runs counted 781 cycles (commit d8e7031) and 777 (commit 621c47d) for the
+same transistor benches. The present benches aim at 650, so that the model
+and the agreement fit within the budget of 1300, and the shortfall is on
 signoff/pending with each bench's share (doc/simulation_speed.rst, Bench
-costs). The residual DC, in-band noise, SNDR and model-agreement rows wait for
-the behavioural model, and the canceller's flow script is not written.
-signoff/pending lists each of these with its reason.
+costs). The residual DC, in-band noise, SNDR and model-agreement rows wait
+for the model's parameters from block runs and its benches, and
+signoff/pending lists each of them with its reason.
 
 The drawn core (96.5 um x 289 um) is shown below and described in
 doc/layout.rst.
