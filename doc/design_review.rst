@@ -357,22 +357,22 @@ the differential output was read at the end of the fourth phase 2
 (`make review`, bench fe_code_step). The output changes sign between codes 5
 and 6 as planned, and vcm_fe stays within 4.4 mV of VDD/2.
 
-======  ==========  ===========
- Code    Output (V)  vcm_fe (V)
-======  ==========  ===========
-  0       1.053       0.5956
-  1       0.928       0.5961
-  2       0.749       0.5966
-  3       0.558       0.5970
-  4       0.367       0.5975
-  5       0.175       0.5979
-  6      -0.016       0.5983
-  7      -0.207       0.5987
-  8      -0.398       0.5991
-  9      -0.589       0.5994
- 10      -0.779       0.5997
- 11      -0.953       0.6000
-======  ==========  ===========
+======  ===========  ===========
+Code    Output (V)   vcm_fe (V)
+======  ===========  ===========
+0       1.053        0.5956
+1       0.928        0.5961
+2       0.749        0.5966
+3       0.558        0.5970
+4       0.367        0.5975
+5       0.175        0.5979
+6       -0.016       0.5983
+7       -0.207       0.5987
+8       -0.398       0.5991
+9       -0.589       0.5994
+10      -0.779       0.5997
+11      -0.953       0.6000
+======  ===========  ===========
 
 Codes 12 to 15 were not reached in that run, which stopped at the bench's
 30-minute limit. The step is 0.19 V a code against 0.20 V for an ideal
