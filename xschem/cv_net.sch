@@ -21,12 +21,33 @@ C {iopin.sym} -400 -340 0 0 {name=p14 lab=p2}
 C {iopin.sym} -400 -320 0 0 {name=p15 lab=p2b}
 C {iopin.sym} -400 -300 0 0 {name=p16 lab=vdda}
 C {iopin.sym} -400 -280 0 0 {name=p17 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=Msr l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=Msr1 l=0.13e-6 w=8e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=p1}
-C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=vssa}
+C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=sr_mid}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vssa}
-T {sense to vssa: full VGS, short L} 60 -420 0 0 0.2 0.2 {}
+T {sense to vssa in phase 1 through two devices in series: full VGS, short L,
+twice the width so that the pair has one device's resistance} 60 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=Msr2 l=0.13e-6 w=8e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -730 0 0 {name=l99 lab=sr_mid}
+C {lab_pin.sym} -20 -700 0 0 {name=l100 lab=p1}
+C {lab_pin.sym} 20 -670 0 0 {name=l101 lab=vssa}
+C {lab_pin.sym} 20 -700 0 0 {name=l102 lab=vssa}
+T {lower half of the sense reset: in phase 2 its 6.5 nA of leakage at ff and 85 C
+is drawn from vcm_fe through the tie, not from the summing node} 60 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -700 0 0 {name=Mstn l=0.3e-6 w=1e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -730 0 0 {name=l103 lab=sr_mid}
+C {lab_pin.sym} 280 -700 0 0 {name=l104 lab=p2}
+C {lab_pin.sym} 320 -670 0 0 {name=l105 lab=vcm_fe}
+C {lab_pin.sym} 320 -700 0 0 {name=l106 lab=vssa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -700 0 0 {name=Mstp l=0.3e-6 w=2e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 480 -670 0 0 {name=l107 lab=sr_mid}
+C {lab_pin.sym} 440 -700 0 0 {name=l108 lab=p2b}
+C {lab_pin.sym} 480 -730 0 0 {name=l109 lab=vcm_fe}
+C {lab_pin.sym} 480 -700 0 0 {name=l110 lab=vdda}
+T {tie of the middle node to vcm_fe in phase 2 alone, so the non-overlap gap keeps it
+from ever meeting the reset: Msr1 then holds under a millivolt with its gate 0.6 V
+below its source, and leaks only through its junction; it charges about 20 fF} 560 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=Mscn l=0.4e-6 w=16e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l5 lab=sense}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=p2}
