@@ -157,7 +157,7 @@ Review of the sensor-side front end
        returned through a 15 uA sink and a 30 to 40 ns common-mode loop.
      - serious
      - Bottom-plate drivers slowed to the lead's time constant, a larger
-       CMFB-controlled share of the folding source, Cs four times Cc. The
+       CMFB-controlled share of the folding source, Cs 1.2 pF. The
        sinks carry 30 uA, not a full pull-down (design notes, sensor-side
        feedback).
      - fe_settle's cm_350_mv (own row fe_output_cm_settle) and fe_signal's
@@ -324,6 +324,12 @@ the canceller and the behavioural model.
        budget 1300 cycles, with the model's and the flow's CPU printed apart.
      - make test's print, with the logic benches' and the flow's CPU apart
        in seconds.
+   * - T14
+     - At ff, 85 C the sense reset drained 6.5 nA from sum_p, and gate
+       leakage ramped vctl: 422.6 to 440.6 ns.
+     - serious
+     - Sense reset split, middle tied to vcm_fe in phase 2; Cc 0.6 pF.
+     - fe_settle, ff hot crossings.
 
 Minor findings of the same review:
 
@@ -442,22 +448,20 @@ both 1 mV inputs were decided the same way and q did not toggle. In the other
 Crossings
 ---------
 
-The blocks' benches were run once at the crossings of process, supply,
+The blocks' benches were run at the crossings of process, supply,
 temperature and passives that the specification's ranges allow (`make
-crossings`, configuration bench/crossings.toml, at commit d8e7031 on
-2026-12-23). Every bench ran at all eight crossings on the drawn core's
-merged extraction: ota_dc, fine_dac, cmp_decision, clkgen_gap, dac_buf_loop,
-fe_settle (6 pF and 1.5 pF), int_loop, cmfb_loop, fe_autozero and startup.
-The passives are typical except where named. Two cases miss at ff, 1.08 V
-and 85 C, and both stand on signoff/pending. fe_settle settles in 424.9 ns
-against 350 ns there, and its vctl tie drifts 1.08 mV a phase against 1 mV,
-so its margin was not judged. int_loop and cmfb_loop stop on an integrator
-output's tie, 11.36 mV against 10 mV in phase 2, with a floating node
-drifting 1.08 mV a phase. Neither has been mended yet, and `make crossings`
-ends with an error on these runs. int_loop also gave no
-figure at fs, 1.08 V and 85 C, where its control script passed over its
-first stop and then lacked a vector. The cause is not found, and it is listed
-too.
+crossings`, configuration bench/crossings.toml, at commit fce1768 on
+2026-12-24). Every bench ran at all ten crossings on the drawn core's merged
+extraction: ota_dc, fine_dac, cmp_decision, clkgen_gap, dac_buf_loop,
+fe_settle (6 pF and 1.5 pF), int_loop, cmfb_loop, fe_autozero and startup,
+and every row was met. The passives are typical except where named. The
+two crossings at ff, 1.32 V and 85 C hold the front end's leakage case
+(design notes, Leakage in phase 2): on the circuit of commit d7b4a54,
+fe_settle gave 440.60 ns there with bcs passives, 422.58 ns with wcs passives
+and 424.90 ns at 1.08 V, and the loop benches' ties failed at ff, 1.08 V and
+85 C. int_loop at fs, 1.08 V and 85 C, whose control script stopped without
+a figure in the run at commit d8e7031, ran there; the cause of that stop was
+not found.
 
 .. list-table::
    :header-rows: 1
@@ -472,7 +476,7 @@ too.
      - Decision, 1 mV (ns)
    * - ss, 1.08 V, -20 C
      - 65.4
-     - 0.344
+     - 0.343
      - 1.227
      - 0.192
      - 100.1
@@ -480,7 +484,7 @@ too.
      - 3.21
    * - sf, 1.08 V, -20 C
      - 65.8
-     - 0.343
+     - 0.342
      - 1.231
      - 0.261
      - 101.1
@@ -488,15 +492,15 @@ too.
      - 2.41
    * - fs, 1.08 V, -20 C
      - 65.7
-     - 0.343
+     - 0.342
      - 1.224
      - 0.215
      - 102.6
      - 6.93
-     - 2.32
+     - 2.31
    * - ff, 1.08 V, 85 C
      - 63.8
-     - 0.269
+     - 0.270
      - 1.155
      - 0.371
      - 92.0
@@ -504,7 +508,7 @@ too.
      - 1.70
    * - fs, 1.08 V, 85 C
      - 63.3
-     - 0.270
+     - 0.271
      - 1.199
      - 0.299
      - 91.4
@@ -512,12 +516,28 @@ too.
      - 2.18
    * - sf, 1.08 V, 85 C
      - 63.2
-     - 0.269
+     - 0.271
      - 1.216
      - 0.347
      - 90.0
      - 9.20
      - 2.28
+   * - ff, 1.32 V, 85 C, res and cap bcs
+     - 66.1
+     - 0.390
+     - 1.358
+     - 0.496
+     - 89.0
+     - 7.06
+     - 1.08
+   * - ff, 1.32 V, 85 C, res and cap wcs
+     - 66.1
+     - 0.390
+     - 1.199
+     - 0.505
+     - 99.1
+     - 6.94
+     - 1.21
    * - ss, 1.08 V, 85 C, res and cap bcs
      - 62.8
      - 0.271
@@ -528,7 +548,7 @@ too.
      - 2.79
    * - ff, 1.32 V, -20 C, res and cap wcs
      - 68.5
-     - 0.459
+     - 0.456
      - 1.326
      - 0.419
      - 104.0
@@ -555,68 +575,84 @@ too.
      - Autozero margin (deg)
      - Start-up (us)
    * - ss, 1.08 V, -20 C
-     - 249.4
-     - 95.1
-     - 0.041
-     - 72.1
-     - 75.6
-     - 63.4
+     - 260.2
+     - 93.0
+     - 0.033
+     - 76.9
+     - 79.8
+     - 62.8
      - 4.57
    * - sf, 1.08 V, -20 C
-     - 272.5
-     - 95.2
-     - 0.019
-     - 73.3
-     - 72.0
-     - 64.7
-     - 3.56
+     - 276.1
+     - 93.4
+     - 0.008
+     - 76.5
+     - 77.0
+     - 64.6
+     - 4.56
    * - fs, 1.08 V, -20 C
-     - 228.5
-     - 93.3
-     - 0.007
-     - 72.7
-     - 70.8
-     - 64.8
-     - 3.56
+     - 237.6
+     - 91.5
+     - 0.005
+     - 75.6
+     - 76.5
+     - 64.9
+     - 4.56
    * - ff, 1.08 V, 85 C
-     - 424.9 (missed)
-     - tie drift 1.08 mV, not judged
-     - 0.071
-     - tie 11.36 mV, not judged
-     - tie 11.36 mV, not judged
-     - 67.7
-     - 3.57
+     - 285.8
+     - 93.5
+     - 0.039
+     - 74.4
+     - 73.5
+     - 68.1
+     - 4.57
    * - fs, 1.08 V, 85 C
-     - 322.7
-     - 94.8
-     - 0.014
-     - no figure (the script stopped)
-     - 69.5
-     - 66.6
-     - 3.57
+     - 201.4
+     - 93.2
+     - 0.012
+     - 75.4
+     - 74.7
+     - 66.8
+     - 4.57
    * - sf, 1.08 V, 85 C
-     - 308.2
-     - 95.3
-     - 0.024
-     - 73.3
-     - 70.9
+     - 301.0
+     - 93.7
+     - 0.009
+     - 76.0
+     - 75.3
      - 67.0
      - 3.57
+   * - ff, 1.32 V, 85 C, res and cap bcs
+     - 322.3
+     - 93.4
+     - 0.048
+     - 69.9
+     - 71.2
+     - 67.6
+     - 3.56
+   * - ff, 1.32 V, 85 C, res and cap wcs
+     - 264.1
+     - 93.5
+     - 0.072
+     - 72.8
+     - 72.4
+     - 70.8
+     - 4.56
    * - ss, 1.08 V, 85 C, res and cap bcs
-     - 292.8
-     - 95.1
-     - 0.015
-     - 72.6
-     - 71.0
-     - 63.6
+     - 303.2
+     - 93.5
+     - 0.017
+     - 75.6
+     - 76.3
+     - 63.5
      - 3.57
    * - ff, 1.32 V, -20 C, res and cap wcs
-     - 239.4
-     - 94.7
-     - 0.062
-     - 68.5
-     - 68.7
-     - 68.7
+     - 241.1
+     - 93.1
+     - 0.047
+     - 71.6
+     - 72.2
+     - 69.3
      - 4.56
    * - Row
      - 350
@@ -629,7 +665,7 @@ too.
 
 The strict clock gap has the least margin among the short benches, 5.08 ns
 against 5 ns at ff with wcs passives. The buffer's margin falls to 83.9
-degrees with bcs passives at ss and 85 C. The front end's settling grows at
-85 C and 1.08 V on every process, from 292.8 ns at ss with bcs passives to
-424.9 ns at ff, so the hot, low-supply crossings, which the locked corners do
-not hold, bind this row.
+degrees with bcs passives at ss and 85 C. The front end settles slowest at
+ff, 1.32 V and 85 C with bcs passives, 322.3 ns, where the gate leakage into
+vctl still ramps the output common mode, and the phase-1 autozero loop has
+the least margin, 62.8 degrees at ss, 1.08 V and -20 C.

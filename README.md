@@ -87,10 +87,10 @@ OTA output's current times its open-loop output resistance stays within
 nodes within 10 mV of the transient. The worst of these in the run was
 7.17 mV at an output (fe_settle, 6 pF, ss_cold).
 
-Every transistor row is met at every corner of the lock. At the crossings
-outside CI (`make crossings` at commit d8e7031, doc/design_review.rst) the
-front end settles in 424.9 ns at ff, 1.08 V and 85 C, and the loop benches'
-ties fail there. These cases are on signoff/pending. The planted faults (a
+Every transistor row is met at every corner of the lock, and at the ten
+crossings outside CI (`make crossings` at commit fce1768,
+doc/design_review.rst), where the front end settles in 201.4 to 322.3 ns,
+the slowest at ff, 1.32 V and 85 C with bcs passives. The planted faults (a
 sense switch on the wrong phase, the canceller's carry reversed, its ones
 counter left out of the reset) each failed their rows in the same run.
 
@@ -108,7 +108,7 @@ costs). The residual DC, in-band noise, SNDR and model-agreement rows wait
 for the model's parameters from block runs and its benches, and
 signoff/pending lists each of them with its reason.
 
-The drawn core (96.5 um x 289 um) is shown below and described in
+The drawn core (96.5 um x 295 um) is shown below and described in
 doc/layout.rst.
 
 ![OTA core](doc/ota_layout.png)
