@@ -128,8 +128,8 @@ foreach case 0 1 2
   * resistances serve the other two
   if $case = 0
     let scale = vector(17)*0
-    let scale[6] = 1e-12
-    let scale[7] = 1e-12
+    let scale[6] = 0.5e-12
+    let scale[7] = 0.5e-12
     foreach tied 1 2 3 4 5 6
       let index = $tied - 1
       let moved = {$held_plot}.held[index] + 1e-3

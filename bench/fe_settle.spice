@@ -135,10 +135,10 @@ let early1 = v(p1e)
 wrdata fe_step.txt vd cm phase2 early2 early1
 
 * lower bounds of the floating nodes' capacitance (F), at 0.9 of the nominal
-* MIM: 1 pF for vctl (its two 20 um CMFB capacitors), 1 pF for the OTA
+* MIM: 0.5 pF for vctl (its two 14 um CMFB capacitors), 1 pF for the OTA
 * inputs (CDS capacitor in series with the summing node), 2.5 pF for sum_p
 * (C_F and the pad), 8 pF for sum_n (CM0 and CM1)
-compose capacitance values 0 0 1p 1p 1p 2.5p 8p 0 0 1p 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose capacitance values 0 0 0.5p 1p 1p 2.5p 8p 0 0 0.5p 0 0 0 0 0 0 0 0 0 0 0 0 0
 
 * loop gain at 6 pF
 * kind of each row: 1 driven, 2 floating, 3 untied
@@ -271,7 +271,7 @@ foreach node $ties $untied
 end
 delete all
 resume
-compose capacitance values 0 0 1p 1p 1p 2.5p 8p 0 0 1p 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose capacitance values 0 0 0.5p 1p 1p 2.5p 8p 0 0 0.5p 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose kind values 1 1 2 2 2 2 2 1 1 2 1 1 3 3 3 3 3 3 3 3 3 3 3
 
 * tie currents, and the resistance of every tie of kind 1 from an operating

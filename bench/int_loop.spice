@@ -147,11 +147,11 @@ delete all
 resume
 
 * lower bounds of the floating nodes' capacitance (F), at 0.9 of the nominal
-* MIM: 1 pF for vctl (its two 20 um CMFB capacitors), 1 pF for the
+* MIM: 0.5 pF for vctl (its two 14 um CMFB capacitors), 1 pF for the
 * front-end OTA inputs (CDS capacitor in series with the summing node), 2.5 pF
 * for sum_p (C_F and the pad), 8 pF for sum_n (CM0 and CM1), 1.5 pF and
 * 0.8 pF for the inputs of integrators 1 and 2 (their C_I)
-compose capacitance values 0 0 1p 1p 1p 2.5p 8p 0 0 1p 1.5p 1.5p 0 0 1p 0.8p 0.8p 0 0 0 0 0 0
+compose capacitance values 0 0 0.5p 1p 1p 2.5p 8p 0 0 0.5p 1.5p 1.5p 0 0 0.5p 0.8p 0.8p 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 
 * integrator 1 in phase 1

@@ -52,8 +52,8 @@ set devices {
 
 # mim capacitors: name, top plate, bottom plate, w, l (um)
 set mims {
-    CCP vctl outp 20 20
-    CCN vctl outn 20 20
+    CCP vctl outp 14 14
+    CCN vctl outn 14 14
     CSP stp  sbp  28 28
     CSN stn  sbn  28 28
 }

@@ -484,20 +484,19 @@ T {sink, same as M9} 1090 1120 0 0 0.16 0.16 {}
 T {switched-capacitor cmfb: p1 hangs Cs on the outputs, p2 recharges it to vcm - pbias} 0 1630 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1720 0 0 {name=CCP
 model=cap_cmim
-w=20e-6
-l=20e-6
+w=14e-6
+l=14e-6
 m=1
 spiceprefix=X}
 N 0 1690 0 1660 {lab=vctl}
 C {lab_pin.sym} 0 1660 0 1 {name=l105 sig_type=std_logic lab=vctl}
 N 0 1750 0 1780 {lab=outp}
 C {lab_pin.sym} 0 1780 0 1 {name=l106 sig_type=std_logic lab=outp}
-T {Cc 0.6 pF: the gate leakage of MPXP and MPXN, 0.5 nA at ff and 85 C,
-ramps the output common mode by 0.3 mV/us through it in phase 2} 40 1700 0 0 0.16 0.16 {}
+T {Cc 0.3 pF, against about 0.8 pF of vctl gate} 40 1700 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 450 1720 0 0 {name=CCN
 model=cap_cmim
-w=20e-6
-l=20e-6
+w=14e-6
+l=14e-6
 m=1
 spiceprefix=X}
 N 450 1690 450 1660 {lab=vctl}
@@ -515,8 +514,8 @@ N 900 1690 900 1660 {lab=stp}
 C {lab_pin.sym} 900 1660 0 1 {name=l109 sig_type=std_logic lab=stp}
 N 900 1750 900 1780 {lab=sbp}
 C {lab_pin.sym} 900 1780 0 1 {name=l110 sig_type=std_logic lab=sbp}
-T {Cs 1.2 pF, twice Cc: each phase 1 takes two thirds
-of the common-mode error, a tenth within three cycles} 940 1700 0 0 0.16 0.16 {}
+T {Cs 1.2 pF, four times Cc: the common mode settles
+to a tenth within three cycles} 940 1700 0 0 0.16 0.16 {}
 C {sg13g2_pr/cap_cmim.sym} 1350 1720 0 0 {name=CSN
 model=cap_cmim
 w=28e-6
