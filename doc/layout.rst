@@ -4,7 +4,7 @@ OTA core layout
 The front-end OTA (cell ``ota``) is drawn by one Magic script,
 ``layout/ota.tcl``, from the kit's transistor and MIM generators. ``make core``
 runs it in batch and writes ``build/layout/ota.gds``. The cell is 96.5 um wide
-and 295 um tall (28478 um2) and holds the folded-cascode core, its bias
+and 289 um tall (27899 um2) and holds the folded-cascode core, its bias
 branch, the switched-capacitor CMFB, the CDS and autozero switches, and the
 four MIM capacitors (CCP, CCN, CSP, CSN).
 
@@ -28,7 +28,7 @@ MNCG, MB2C, MB2, MB3, MREF), the tail (MTAIL), the input pair, the cascodes
 M1C/M2C, the sinks M9/M10 and cascodes M7/M8, and the NMOS switches. The PMOS
 region above it holds the PMOS switches, the cascodes M5/M6, the folding
 sources MPXP/MPXN and MPFP/MPFN, and the PMOS bias (MPBC, MPB, MPCG, MB1,
-MB4). The MIMs sit at the top, the 20 um CMFB pair CCN/CCP on vctl under the
+MB4). The MIMs sit at the top, the 14 um CMFB pair CCN/CCP on vctl under the
 28 um switched pair CSN/CSP, with their bottom plates (Metal5) and top
 plates (TopMetal1 through a TopVia1 pad) taken to their spines through Via4.
 

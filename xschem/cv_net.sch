@@ -21,14 +21,14 @@ C {iopin.sym} -400 -340 0 0 {name=p14 lab=p2}
 C {iopin.sym} -400 -320 0 0 {name=p15 lab=p2b}
 C {iopin.sym} -400 -300 0 0 {name=p16 lab=vdda}
 C {iopin.sym} -400 -280 0 0 {name=p17 lab=vssa}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=Msr1 l=0.13e-6 w=8e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -400 0 0 {name=Msr1 l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l1 lab=sense}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=p1}
 C {lab_pin.sym} 20 -370 0 0 {name=l3 lab=sr_mid}
 C {lab_pin.sym} 20 -400 0 0 {name=l4 lab=vssa}
-T {sense to vssa in phase 1 through two devices in series: full VGS, short L,
-twice the width so that the pair has one device's resistance} 60 -420 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=Msr2 l=0.13e-6 w=8e-6 ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sense to vssa in phase 1 through two devices in series: full VGS, short L;
+the pair adds little to the sensor's 2 kohm lead} 60 -420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -700 0 0 {name=Msr2 l=0.13e-6 w=4e-6 ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -730 0 0 {name=l99 lab=sr_mid}
 C {lab_pin.sym} -20 -700 0 0 {name=l100 lab=p1}
 C {lab_pin.sym} 20 -670 0 0 {name=l101 lab=vssa}

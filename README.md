@@ -108,7 +108,7 @@ costs). The residual DC, in-band noise, SNDR and model-agreement rows wait
 for the model's parameters from block runs and its benches, and
 signoff/pending lists each of them with its reason.
 
-The drawn core (96.5 um x 295 um) is shown below and described in
+The drawn core (96.5 um x 289 um) is shown below and described in
 doc/layout.rst.
 
 ![OTA core](doc/ota_layout.png)
