@@ -180,10 +180,8 @@ alone.
 
 The switched-capacitor CMFB corrected its common mode by a third a cycle with
 Cs at half of Cc, so the front-end output still drifted by several
-millivolts a cycle after seven cycles. Cs became four times Cc (1.2 pF against
-0.3 pF), which brought the drift after five cycles under 0.05 mV. Cc is now
-0.6 pF (Leakage in phase 2), so Cs is twice Cc and takes two thirds of the
-error each cycle.
+millivolts a cycle after seven cycles. Cs is now four times Cc (1.2 pF against
+0.3 pF) and the drift after five cycles is under 0.05 mV.
 
 The output common mode in phase 2 differs from its phase-1 value by 4 to 8 mV,
 from the charge of the CMFB's vctl switch amplified by the small share of Cc in
@@ -470,28 +468,32 @@ an operating point of that device alone gives 6.46 nA at ff, 1.32 V and
 and the tie check saw it as a drift of 1.08 to 1.19 mV a phase on sum_p. In
 this kit a longer NMOS leaks more, so a longer switch was no fix.
 
-The reset is now two 8/0.13 um NMOS in series, both on p1, and their middle
+The reset is now two 4/0.13 um NMOS in series, both on p1, and their middle
 node is tied to vcm_fe by a small transmission gate on p2 alone, so the clock
-gap keeps the tie from ever meeting the reset. In phase 2 the upper device
-has only the summing node's few millivolts from vcm_fe across it, with its
-gate at vssa more than half a volt below its source, and the lower device's leakage comes from
-vcm_fe's 2.5 kohm source, a DC shift of about 16 uV. With this alone the
-three cases settled in 277.05, 324.16 and 246.46 ns.
+gap keeps the tie from ever meeting the reset. The tie charges the middle
+node in about 2 ns even at ss_cold. In phase 2 the upper device has only the
+summing node's few millivolts from vcm_fe across it, with its gate at vssa
+more than half a volt below its source, and the lower device's leakage comes
+from vcm_fe's 2.5 kohm source, a DC shift of about 16 uV. With 4/0.13 um
+halves the three cases settle in 280.05, 325.12 and 248.90 ns. A
+first cut with 8/0.13 um halves settled in 277.05, 324.16 and 246.46 ns, but
+it raised fe_settle's output tie at ss_cold, 6 pF, from 7.17 mV to 9.99 mV
+against the bench's 10 mV; the 4/0.13 um halves give 9.09 mV (6 pF) and
+7.43 mV (1.5 pF) there (`signoff sim signoff/readout.toml fe_settle --corner
+ss_cold` on each circuit).
 
-The rest of the ramp followed the output common mode, which fell 0.61 to
-0.74 mV/us through phase 2. vctl floats in phase 2 on Cc alone, and the gate
-current of the CMFB-controlled folding sources MPXP and MPXN (0.26 nA each
-at ff and 85 C, 0.11 nA at -20 C, by the same kind of operating point) flows
-into it, so the common-mode loop ramps the outputs at the leakage over 2 Cc.
-The charge on C_F pins outp, so the whole common-mode movement lands on outn
-and the differential output moves by twice it, 1.35 mV/us against a band of
-0.3 mV. Taking that ramp out of the recorded waveforms left 289, 245 and
-226 ns. Cc is now 0.6 pF (20 um MIMs, 0.3 pF before), which halves the ramp
-(0.33 mV/us at ff, 1.32 V, 85 C, bcs) and gave 322.3 ns there, with the
-output common mode 0.048 mV from its end value at 350 ns against 0.092 mV.
-At ss_hot the larger Cc also shrank a slow tail of about 150 ns from 1 mV to
-0.35 mV, and the positive step settled in 140.4 ns against 281.2 ns with Cc
-at 0.3 pF (both `signoff sim signoff/readout.toml fe_settle --corner
-ss_hot`). Cs stays 1.2 pF, now twice Cc, and the drawn core grew from 289 to
-295 um in height.
-
+The rest of the ramp follows the output common mode, which falls 0.61 to
+0.74 mV/us through phase 2 at ff and 85 C. vctl floats in phase 2 on Cc
+alone, and the gate current of the CMFB-controlled folding sources MPXP and
+MPXN (0.26 nA each at ff and 85 C, 0.11 nA at -20 C, by the same kind of
+operating point) flows into it, so the common-mode loop ramps the outputs at
+the leakage over 2 Cc. The charge on C_F pins outp, so the whole
+common-mode movement lands on outn and the differential output moves by
+twice it, 1.35 mV/us against a band of 0.3 mV. Taking that ramp out of the
+recorded waveforms left 289, 245 and 226 ns for the first cut. One attempt
+at this drift failed: Cc at 0.6 pF (20 um MIMs) halved the ramp, gave
+322.3 ns at 1.32 V with bcs passives and met every row at ten crossings
+(`make crossings` at commit fce1768), but fe_settle's output tie at ss_cold
+with the 1.5 pF sensor rose to 11.85 mV against 10 mV in the CI run of
+commit 9bbfffa, and to 10.85 mV with 4/0.13 um reset halves. Cc stays
+0.3 pF, and the drift is on signoff/pending.

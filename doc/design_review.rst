@@ -157,7 +157,7 @@ Review of the sensor-side front end
        returned through a 15 uA sink and a 30 to 40 ns common-mode loop.
      - serious
      - Bottom-plate drivers slowed to the lead's time constant, a larger
-       CMFB-controlled share of the folding source, Cs 1.2 pF. The
+       CMFB-controlled share of the folding source, Cs four times Cc. The
        sinks carry 30 uA, not a full pull-down (design notes, sensor-side
        feedback).
      - fe_settle's cm_350_mv (own row fe_output_cm_settle) and fe_signal's
@@ -328,7 +328,7 @@ the canceller and the behavioural model.
      - At ff, 85 C the sense reset drained 6.5 nA from sum_p, and gate
        leakage ramped vctl: 422.6 to 440.6 ns.
      - serious
-     - Sense reset split, middle tied to vcm_fe in phase 2; Cc 0.6 pF.
+     - Sense reset split, its middle tied to vcm_fe in phase 2.
      - fe_settle, ff hot crossings.
 
 Minor findings of the same review:
@@ -454,14 +454,17 @@ crossings`, configuration bench/crossings.toml, at commit fce1768 on
 2026-12-24). Every bench ran at all ten crossings on the drawn core's merged
 extraction: ota_dc, fine_dac, cmp_decision, clkgen_gap, dac_buf_loop,
 fe_settle (6 pF and 1.5 pF), int_loop, cmfb_loop, fe_autozero and startup,
-and every row was met. The passives are typical except where named. The
-two crossings at ff, 1.32 V and 85 C hold the front end's leakage case
-(design notes, Leakage in phase 2): on the circuit of commit d7b4a54,
-fe_settle gave 440.60 ns there with bcs passives, 422.58 ns with wcs passives
-and 424.90 ns at 1.08 V, and the loop benches' ties failed at ff, 1.08 V and
-85 C. int_loop at fs, 1.08 V and 85 C, whose control script stopped without
-a figure in the run at commit d8e7031, ran there; the cause of that stop was
-not found.
+and every row was met. The passives are typical except where named. That
+circuit differs from the present one: its Cc was 0.6 pF and its sense reset
+halves 8/0.13 um (design notes, Leakage in phase 2), so the tables below are
+of commit fce1768. On the present circuit fe_settle alone was run at the
+three ff, 85 C crossings, in the table after them; the other benches were not
+rerun at the crossings, and signoff/pending says so. On the circuit of commit
+d7b4a54, fe_settle gave 440.60 ns at ff, 1.32 V and 85 C with bcs passives,
+422.58 ns with wcs passives and 424.90 ns at 1.08 V, and the loop benches'
+ties failed at ff, 1.08 V and 85 C. int_loop at fs, 1.08 V and 85 C, whose
+control script stopped without a figure in the run at commit d8e7031, ran
+there at commit fce1768; the cause of that stop was not found.
 
 .. list-table::
    :header-rows: 1
@@ -665,7 +668,37 @@ not found.
 
 The strict clock gap has the least margin among the short benches, 5.08 ns
 against 5 ns at ff with wcs passives. The buffer's margin falls to 83.9
-degrees with bcs passives at ss and 85 C. The front end settles slowest at
-ff, 1.32 V and 85 C with bcs passives, 322.3 ns, where the gate leakage into
-vctl still ramps the output common mode, and the phase-1 autozero loop has
-the least margin, 62.8 degrees at ss, 1.08 V and -20 C.
+degrees with bcs passives at ss and 85 C. At commit fce1768 the front end
+settled slowest at ff, 1.32 V and 85 C with bcs passives, 322.3 ns, and the
+phase-1 autozero loop had the least margin, 62.8 degrees at ss, 1.08 V and
+-20 C.
+
+fe_settle on the present circuit (`signoff sim bench/crossings.toml fe_settle
+--corner CORNER` on the circuit of commit c8340ae). At 1.08 V and at 1.32 V
+with wcs passives the runs shared the machine with a CI run and reached
+signoff's 30-minute limit in their 1.5 pF part, so their settling and 6 pF
+margin come from the finished 6 pF part, read by bench/common/post.tcl:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Settling, 6 pF (ns)
+     - Front-end margin (deg)
+     - Output CM at 350 ns (mV)
+   * - ff, 1.08 V, 85 C
+     - 280.1
+     - 103.2 at 6 pF (1.5 pF not run)
+     - 0.072
+   * - ff, 1.32 V, 85 C, res and cap bcs
+     - 325.1
+     - 94.8
+     - 0.091
+   * - ff, 1.32 V, 85 C, res and cap wcs
+     - 248.9
+     - 102.7 at 6 pF (1.5 pF not run)
+     - 0.103
+   * - Row
+     - 350
+     - 60
+     - 0.15

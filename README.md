@@ -31,9 +31,8 @@ canceller logic finds both codes from the bitstream and freezes them.
 ## Results
 
 Every figure below was read from the whole `signoff run` that `.ci/run` made on
-a clean clone of commit 622e92d (SIGNOFF OPEN on signoff/readout.toml, SIGNOFF
-PASS on signoff/ota.toml). The transistor figures are the same as those of
-the CI run of commit d8e7031, since no circuit changed between them. The front-end OTA is drawn (layout/ota.tcl), and
+a clean clone of commit c8340ae (SIGNOFF OPEN on signoff/readout.toml, SIGNOFF
+PASS on signoff/ota.toml). The front-end OTA is drawn (layout/ota.tcl), and
 every bench that holds an OTA simulates its extraction, with Magic's parallel
 fingers merged by layout/merge_fingers.tcl. Rows marked "extracted" come from
 that netlist, the others from the schematics (xschem netlists with junction
@@ -51,8 +50,8 @@ the plan's nominal values, and its own rows are not built yet.
 | --- | --- | --- | --- | --- | --- |
 | Test-mode coarse lock at 3.0 pF, cycles | at most 80 | 64 | all four | extracted OTA | coarse_lock |
 | Test-mode coarse lock, code error | at most 1 | 0 at tt (code 5), 1 elsewhere (5 for 4 at ss_hot and ss_cold, 7 for 6 at ff_cold) | all four | extracted OTA | coarse_lock |
-| Front-end settling to 0.1 % of a 0.3 V step, 6 pF | 350 ns | 232.8 to 291.8 ns (steps of 0.2982 to 0.2984 V) | all four | extracted OTA | fe_settle |
-| Front-end loop phase margin, 6 pF and 1.5 pF | 60 degrees | 94.45 to 95.29 degrees | all four | extracted OTA | fe_settle |
+| Front-end settling to 0.1 % of a 0.3 V step, 6 pF | 350 ns | 228.5 to 284.9 ns (steps of 0.2976 to 0.2990 V) | all four | extracted OTA | fe_settle |
+| Front-end loop phase margin, 6 pF and 1.5 pF | 60 degrees | 94.45 to 95.30 degrees | all four | extracted OTA | fe_settle |
 | OTA DC gain, 30 mismatch samples | 55 dB | 62.58 to 63.09 dB | ss_hot | extracted OTA (samples) | ota_dc |
 | OTA swing with the gain held, 30 samples | 0.25 V | 0.2665 to 0.2724 V | ss_hot | extracted OTA (samples) | ota_dc |
 | OTA DC gain of the drawn core alone (signoff/ota.toml) | 55 dB | 62.81 to 68.58 dB | all four | extracted OTA | ota_dc |
@@ -67,10 +66,10 @@ the plan's nominal values, and its own rows are not built yet.
 | Sense switch on-resistance (own row) | 1 kohm | 837 ohm | ss_cold | schematic | switch_ron |
 | Comparator decision, 1 mV (own row) | 20 ns | 1.0 to 3.4 ns | all four | schematic | cmp_decision |
 | vcm_fe movement for +-1 pF (own row) | 2 mV | 1.43 to 1.47 mV | all four | extracted OTA | fe_signal |
-| Front-end second harmonic for +-1 pF (own row) | -60 dB | -63.1 to -71.1 dB | all four | extracted OTA | fe_signal |
-| Output common mode 350 ns into phase 2 (own row) | 0.15 mV | 0.009 to 0.059 mV | all four | extracted OTA | fe_settle |
-| Even shift of the output common mode (own row) | 0.5 mV | 0.060 to 0.089 mV | all four | extracted OTA | fe_signal |
-| Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.05 to 0.18 mV | all four | schematic | vctrl_kick |
+| Front-end second harmonic for +-1 pF (own row) | -60 dB | -62.9 to -71.6 dB | all four | extracted OTA | fe_signal |
+| Output common mode 350 ns into phase 2 (own row) | 0.15 mV | 0.006 to 0.060 mV | all four | extracted OTA | fe_settle |
+| Even shift of the output common mode (own row) | 0.5 mV | 0.060 to 0.088 mV | all four | extracted OTA | fe_signal |
+| Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.05 to 0.17 mV | all four | schematic | vctrl_kick |
 | Canceller testbench failures, around the model | 0 | 0 of 28 checks | | RTL and model | logic_bench |
 | Unknown canceller outputs after reset, both modes | 0 | 0 | | RTL | logic_reset |
 | Canceller setup slack, routed | 0 ns | 398.21 ns | slow and fast Liberty | routed netlist | logic_flow |
@@ -85,23 +84,25 @@ operating point held by 1 GH ties, and each tie is judged by its current: an
 OTA output's current times its open-loop output resistance stays within
 10 mV, a floating node's drift over one phase within 1 mV, and the untied
 nodes within 10 mV of the transient. The worst of these in the run was
-7.17 mV at an output (fe_settle, 6 pF, ss_cold).
+9.09 mV at an output (fe_settle, 6 pF, ss_cold).
 
-Every transistor row is met at every corner of the lock, and at the ten
-crossings outside CI (`make crossings` at commit fce1768,
-doc/design_review.rst), where the front end settles in 201.4 to 322.3 ns,
-the slowest at ff, 1.32 V and 85 C with bcs passives. The planted faults (a
+Every transistor row is met at every corner of the lock. Outside CI, `make
+crossings` last ran at commit fce1768, whose circuit had a larger Cc and met
+every row at ten crossings; on the present circuit fe_settle alone was run at
+the three ff, 85 C crossings, where it settles in 248.9 to 325.1 ns
+(doc/design_review.rst, Crossings). The rest of the crossings is on
+signoff/pending. The planted faults (a
 sense switch on the wrong phase, the canceller's carry reversed, its ones
 counter left out of the reset) each failed their rows in the same run.
 
-One sign-off run of signoff/readout.toml in the CI run of commit 622e92d
-took 141.4 core-minutes, which `make test` counts as 784 whole-circuit
-cycles of 10.50 s (the mean coarse_lock cycle of the same run) and 256 s of
-Icarus and OpenROAD CPU apart (the canceller's testbenches, their reruns
-under the planted faults and the flow, 160 s of it), with 19 min 38 s of
-wall time on eight cores. The whole `.ci/run` took 20 min 16 s. Earlier CI
-runs counted 781 cycles (commit d8e7031) and 777 (commit 621c47d) for the
-same transistor benches. The present benches aim at 650, so that the model
+One sign-off run of signoff/readout.toml in the CI run of commit c8340ae
+took 339.6 core-minutes, which `make test` counts as 732 whole-circuit
+cycles of 27.02 s (the mean coarse_lock cycle of the same run) and 596 s of
+Icarus and OpenROAD CPU apart, with 48 min 27 s of wall time on eight cores.
+The whole `.ci/run` took 50 min 2 s. One coarse_lock cycle took 27.02 s of
+CPU here against 10.50 s in the CI run of commit 622e92d (784 cycles, 256 s
+apart), whose circuit differed only in the sense reset; the count in cycles
+takes that difference between machines out. The present benches aim at 650, so that the model
 and the agreement fit within the budget of 1300, and the shortfall is on
 signoff/pending with each bench's share (doc/simulation_speed.rst, Bench
 costs). The residual DC, in-band noise, SNDR and model-agreement rows wait
