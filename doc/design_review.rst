@@ -688,7 +688,7 @@ margin come from the finished 6 pF part, read by bench/common/post.tcl:
      - Output CM at 350 ns (mV)
    * - ff, 1.08 V, 85 C
      - 280.1
-     - 103.2 at 6 pF (1.5 pF not run)
+     - 103.2 at 6 pF (1.5 pF unfinished)
      - 0.072
    * - ff, 1.32 V, 85 C, res and cap bcs
      - 325.1
@@ -696,7 +696,7 @@ margin come from the finished 6 pF part, read by bench/common/post.tcl:
      - 0.091
    * - ff, 1.32 V, 85 C, res and cap wcs
      - 248.9
-     - 102.7 at 6 pF (1.5 pF not run)
+     - 102.7 at 6 pF (1.5 pF unfinished)
      - 0.103
    * - Row
      - 350

@@ -46,8 +46,8 @@ C {lab_pin.sym} 440 -700 0 0 {name=l108 lab=p2b}
 C {lab_pin.sym} 480 -730 0 0 {name=l109 lab=vcm_fe}
 C {lab_pin.sym} 480 -700 0 0 {name=l110 lab=vdda}
 T {tie of the middle node to vcm_fe in phase 2 alone, so the non-overlap gap keeps it
-from ever meeting the reset: Msr1 then holds under a millivolt with its gate 0.6 V
-below its source, and leaks only through its junction; it charges about 20 fF} 560 -720 0 0 0.2 0.2 {}
+from ever meeting the reset: Msr1 then has only the summing node's few millivolts
+from vcm_fe across it, with its gate more than half a volt below its source} 560 -720 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -400 0 0 {name=Mscn l=0.4e-6 w=16e-6 ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -430 0 0 {name=l5 lab=sense}
 C {lab_pin.sym} 280 -400 0 0 {name=l6 lab=p2}
