@@ -1,4 +1,4 @@
-fe_settle: front-end settling after a 0.3 V step, and its phase-2 loop gain at 6 pF and 1.5 pF
+fe_settle: front-end settling after 0.3 V steps of either sign, and its phase-2 loop gain at 6 pF and 1.5 pF
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
@@ -7,13 +7,17 @@ fe_settle: front-end settling after a 0.3 V step, and its phase-2 loop gain at 6
 .include ../spice/fine_dac.spice
 .param vddd=1.2 sensor_pf=6
 
-* codes for 0.36 pC into C_F (0.3 V differential at 2.4 pF), fine code near the
-* top of its range; the pad and the sense node's own 50 fF are counted
+* codes for 0.36 pC into C_F (0.3 V differential at 2.4 pF) of either sign; the
+* pad and the sense node's own 50 fF are counted. A fine code spans 0.3 of C_A's
+* charge range and a coarse code 0.2, so a step is reached by the coarse code
+* below which the fine code lies in its upper part and, where the fine code
+* stays in range, also by the coarse code under it with the fine code 171 lower.
 .param mim = {cap_carea/1.5e-15}
 .param charge = {0.36*mim/vdd}
-.func coarse_of(cs) {min(15, floor((0.5*(cs + 0.55) - charge - 0.55*mim)/(0.2*mim)))}
-.func xfine_of(cs) {1 - (0.5*(cs + 0.55) - charge - 0.2*coarse_of(cs)*mim)/mim}
-.func fine_of(cs) {max(0, min(255, floor((xfine_of(cs) - 0.15)/0.3*256 + 0.5)))}
+.func coarse_at(cs, q) {min(15, floor((0.5*(cs + 0.55) - q - 0.55*mim)/(0.2*mim)))}
+.func fine_raw(cs, q, c) {floor((1 - (0.5*(cs + 0.55) - q - 0.2*c*mim)/mim - 0.15)/0.3*256 + 0.5)}
+.func coarse_of(cs) {coarse_at(cs, charge)}
+.func fine_of(cs) {max(0, min(255, fine_raw(cs, charge, coarse_of(cs))))}
 .param coarse = {coarse_of(sensor_pf)}
 .param fine = {fine_of(sensor_pf)}
 
@@ -71,8 +75,13 @@ vf12 f12 0 0
 * clock generator's inverter chains defeat gmin and source stepping unless the
 * phases start from their phase-2 levels
 .nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0 v(p2e)={vdd} v(p2eb)=0 v(clk)=0
-.tran 0.2n 8.6u 0 0.5n uic
+.tran 0.2n 23.6u 0 0.5n uic
+.csparam first_coarse = {coarse}
 .csparam first_fine = {fine}
+.csparam rise_low_fine = {fine_raw(sensor_pf, charge, coarse - 1)}
+.csparam fall_coarse = {coarse_at(sensor_pf, -charge)}
+.csparam fall_fine = {fine_raw(sensor_pf, -charge, coarse_at(sensor_pf, -charge))}
+.csparam fall_low_fine = {fine_raw(sensor_pf, -charge, coarse_at(sensor_pf, -charge) - 1)}
 .csparam small_coarse = {coarse_of(1.5)}
 .csparam small_fine = {fine_of(1.5)}
 .control
@@ -93,17 +102,43 @@ end
 stop when time > 5.7u
 run
 set work = $curplot
+let logic = v(vddd)[length(v(vddd))-1]
+
+* the steps: a row each, in order rise with the fine code high (the loop gain's
+* case), rise with it low, fall with it high, fall with it low
+let case_end = vector(4)*0
+let case_target = vector(4)*0
+let case_coarse = vector(4)*0
+let case_fine = vector(4)*0
+let case_high = vector(4)*0
+let estimate = vector(4)*0
+let case_target[0] = 0.3
+let case_target[1] = 0.3
+let case_target[2] = -0.3
+let case_target[3] = -0.3
+let case_coarse[0] = first_coarse
+let case_coarse[1] = first_coarse - 1
+let case_coarse[2] = fall_coarse
+let case_coarse[3] = fall_coarse - 1
+let estimate[0] = first_fine
+let estimate[1] = rise_low_fine
+let estimate[2] = fall_fine
+let estimate[3] = fall_low_fine
+let case_high[0] = 1
+let case_high[2] = 1
+
+let fine_lsb = logic*0.3/256*2/2.4
 let vd = v(out_p) - v(out_n)
 meas tran start_last when v(p1e)=0.6 fall=last
 meas tran end_last when v(p2e)=0.6 fall=last
 meas tran step_first find vd at=end_last-2n
 meas tran zero_first find vd at=start_last
-let logic = v(vddd)[length(v(vddd))-1]
-let fine_lsb = logic*0.3/256*2/2.4
 let code = first_fine + floor((0.3 - step_first + zero_first)/fine_lsb + 0.5)
 let code = code*(code gt 0)
 let code = code - (code - 255)*(code gt 255)
 echo "fine_corrected = $&code"
+let shift = code - first_fine
+let case_fine[0] = code
 let rest = code
 let weight = 128
 foreach bit 7 6 5 4 3 2 1 0
@@ -125,14 +160,114 @@ foreach node $ties $untied
   let held[index] = v($node)[last]
   let index = index + 1
 end
+let case_end[0] = 8.55u
 delete all
+stop when time > 8.55u
 resume
+
+* each further split whose estimate, moved by the first case's error, lies in
+* range, 5 us a case from the end of the last one. Codes are set early in
+* phase 1, and the fine DAC's output settles with a tail of about 0.2 us, so
+* the next phase 2 carries a few percent of a code change and the one after it
+* under 0.1 %. The error of the second step moves the fine code, and the
+* figure is taken on the fifth phase 2, checked for drift against the fourth.
+let start = 8.55u
+foreach number 1 2 3
+  let fine_estimate = estimate[$number] + shift
+  let reachable = (case_coarse[$number] ge 0) and (fine_estimate ge 0) and (fine_estimate le 255)
+  if reachable
+    let rest = case_coarse[$number]
+    let weight = 8
+    foreach bit 3 2 1 0
+      let high = rest ge weight
+      let rest = rest - weight*high
+      let weight = weight/2
+      let level = logic*high
+      alter @v.xsurround.xcodes.vc{$bit}[dc] = level
+    end
+    let rest = fine_estimate
+    let weight = 128
+    foreach bit 7 6 5 4 3 2 1 0
+      let high = rest ge weight
+      let rest = rest - weight*high
+      let weight = weight/2
+      let level = logic*high
+      alter @v.xsurround.xcodes.vf{$bit}[dc] = level
+    end
+    delete all
+    let stop_time = start + 2u
+    set stop_at = "$&stop_time"
+    stop when time > $stop_at
+    resume
+    let vd = v(out_p) - v(out_n)
+    meas tran start_last when v(p1e)=0.6 fall=last
+    meas tran end_last when v(p2e)=0.6 fall=last
+    meas tran step_first find vd at=end_last-2n
+    meas tran zero_first find vd at=start_last
+    let code = fine_estimate + floor((case_target[$number] - step_first + zero_first)/fine_lsb + 0.5)
+    let code = code*(code gt 0)
+    let code = code - (code - 255)*(code gt 255)
+    let rest = code
+    let weight = 128
+    foreach bit 7 6 5 4 3 2 1 0
+      let high = rest ge weight
+      let rest = rest - weight*high
+      let weight = weight/2
+      let level = logic*high
+      alter @v.xsurround.xcodes.vf{$bit}[dc] = level
+    end
+    let case_fine[$number] = code
+    let coarse_now = case_coarse[$number]
+    echo "case $number: coarse $&coarse_now, fine $&fine_estimate then $&code"
+    delete all
+    let stop_time = start + 5u
+    set stop_at = "$&stop_time"
+    stop when time > $stop_at
+    resume
+    let case_end[$number] = stop_time
+    let start = stop_time
+  else
+    let coarse_now = case_coarse[$number]
+    echo "case $number: no fine code reaches it on coarse code $&coarse_now"
+  end
+end
+delete all
 let vd = v(out_p) - v(out_n)
 let cm = (v(out_p) + v(out_n))/2 - v(vcm_fe)
 let phase2 = v(p2)
 let early2 = v(p2e)
 let early1 = v(p1e)
 wrdata fe_step.txt vd cm phase2 early2 early1
+setplot new
+let row = vector(4)
+setscale row
+let case_end = {$work}.case_end
+let case_target = {$work}.case_target
+let case_coarse = {$work}.case_coarse
+let case_fine = {$work}.case_fine
+let case_high = {$work}.case_high
+wrdata fe_cases.txt case_end case_target case_coarse case_fine case_high
+setplot $work
+
+* the loop gain is taken on the first case's codes
+let rest = first_coarse
+let weight = 8
+foreach bit 3 2 1 0
+  let high = rest ge weight
+  let rest = rest - weight*high
+  let weight = weight/2
+  let level = logic*high
+  alter @v.xsurround.xcodes.vc{$bit}[dc] = level
+end
+let rest = case_fine[0]
+let weight = 128
+foreach bit 7 6 5 4 3 2 1 0
+  let high = rest ge weight
+  let rest = rest - weight*high
+  let weight = weight/2
+  let level = logic*high
+  alter @v.xsurround.xcodes.vf{$bit}[dc] = level
+end
 
 * lower bounds of the floating nodes' capacitance (F), at 0.9 of the nominal
 * MIM: 0.5 pF for vctl (its two 14 um CMFB capacitors), 1 pF for the OTA

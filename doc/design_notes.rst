@@ -497,3 +497,72 @@ at this drift failed: Cc at 0.6 pF (20 um MIMs) halved the ramp, gave
 with the 1.5 pF sensor rose to 11.85 mV against 10 mV in the CI run of
 commit 9bbfffa, and to 10.85 mV with 4/0.13 um reset halves. Cc stays
 0.3 pF, and the drift is on signoff/pending.
+
+Steps of either sign
+--------------------
+
+The settling row names no sign, and the front end carries both signs of the
+sensor's change. fe_settle ran one +0.3 V step, with the fine code high in its
+range, which at ss_hot is the fastest split. It now runs in one transient
+every split that reaches +0.3 V and -0.3 V at 6 pF: the coarse code under
+which the fine code lies in the upper part of its range, and the coarse code
+below it with the fine code 171 lower where that stays in range. No code
+reaches -0.3 V at ff_cold, where C_C and C_A at full scale hold less charge
+than the sensor, its pad and the step. On the circuit of commit ebcd2f1 the
+-0.3 V step at ss_hot (codes 13 and 107) settled in 358.22 ns, and the +0.3 V
+step with the fine code low (codes 9 and 12) in 343.45 ns, against 270.93 ns
+for the split that the bench had run (`signoff sim signoff/readout.toml
+fe_settle --corner ss_hot` with the new bench on that circuit).
+
+A run of the deck by hand at ss_hot, codes held at 13 and 107, shows the
+cause. In the gap before phase 2 the OTA runs open loop and its output drifts
+to -0.2 V. As p2 rises, the sensor pad (0.5 pF, reset to vssa) reaches sum_p
+through the sense switch within 2 ns and pulls it down by 90 mV. The C_C
+plates rise with the sensor's charge through its lead (each about half-way at
+10 ns), but C_A's plate, pulled up by a 0.5/0.5 um PMOS, rose with a time
+constant of about 25 ns. Both early errors push the output up, to +0.11 V at
+6 ns, 0.41 V from a -0.3 V final value. The phase-2 loop then settles with a
+time constant of about 47 ns at ss_hot, slower than its 4.7 MHz crossover
+gives, because the lead and the plate drivers hide their capacitance above
+about 10 MHz. A rising step starts from the same excursion, close to its final
+value, and so hid the miss.
+
+C_A's driver is now 1.0/0.5 um, so its plate rises nearly with the bank's, and
+the early error of a rising and a falling step is about even. A faster plate
+helps falling steps and slows rising ones, most at ff and 85 C, where the PMOS
+is strongest. Two stronger drivers were left out, because each slowed the
+rising step at ff, 1.08 V, 85 C by more than a tenth against the 280.05 ns of
+the circuit before (`signoff sim bench/crossings.toml fe_settle --corner
+ff_hot_low` on each circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - C_A driver
+     - Worst at ss_hot (ns)
+     - Worst over the lock (ns)
+     - Rising, ff, 1.08 V, 85 C (ns)
+   * - 0.5/0.5 um (before)
+     - 358.22
+     - 358.22
+     - 280.05
+   * - 1.5/0.5 um
+     - 284.87
+     - 285.45
+     - 311.39
+   * - 1.25/0.5 um
+     - 296.30
+     - not run
+     - 309.87
+   * - 1.0/0.5 um (kept)
+     - 310.20
+     - 310.20
+     - 307.27
+
+With 1.0/0.5 um the splits settle in 256.37 to 283.29 ns at tt, 255.00 to
+310.20 ns at ss_hot, 239.11 to 250.50 ns at ss_cold and 284.00 to 285.53 ns at
+ff_cold, and at the other ff, 85 C crossings in 325.46 to 327.83 ns (1.32 V,
+bcs passives; 325.12 ns before) and 250.60 to 271.37 ns (1.32 V, wcs
+passives; 248.90 ns before) (`signoff sim signoff/readout.toml fe_settle
+--corner CORNER` and `signoff sim bench/crossings.toml fe_settle --corner
+CROSSING` on the present circuit).

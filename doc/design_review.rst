@@ -144,7 +144,8 @@ Review of the sensor-side front end
        with a gain of 11.5.
      - serious
      - sum_n is reset by a switch matched to sum_p's and holds on 10 pF.
-     - fe_settle at 6 pF at every corner (settle_ns, drift_mv).
+     - fe_settle at 6 pF at every corner (settle_ns, and each step's
+       drift).
    * - S3
      - The settling budget kept the first cut's load, so 0.86 mS settled in
        about 410 ns.
@@ -330,6 +331,12 @@ the canceller and the behavioural model.
      - serious
      - Sense reset split, its middle tied to vcm_fe in phase 2.
      - fe_settle, ff hot crossings.
+   * - T15
+     - fe_settle ran one rising split; at ss_hot a -0.3 V step took
+       358.22 ns, as the pad's charge led and C_A's plate lagged.
+     - serious
+     - C_A driver 1.0/0.5 um; both signs and every split judged.
+     - fe_settle_rise and fe_settle_fall rows.
 
 Minor findings of the same review:
 
@@ -455,9 +462,10 @@ crossings`, configuration bench/crossings.toml, at commit fce1768 on
 extraction: ota_dc, fine_dac, cmp_decision, clkgen_gap, dac_buf_loop,
 fe_settle (6 pF and 1.5 pF), int_loop, cmfb_loop, fe_autozero and startup,
 and every row was met. The passives are typical except where named. That
-circuit differs from the present one: its Cc was 0.6 pF and its sense reset
-halves 8/0.13 um (design notes, Leakage in phase 2), so the tables below are
-of commit fce1768. On the present circuit fe_settle alone was run at the
+circuit differs from the present one: its Cc was 0.6 pF, its sense reset
+halves 8/0.13 um (design notes, Leakage in phase 2) and C_A's driver 0.5/0.5
+um (design notes, Steps of either sign), and its fe_settle ran one rising
+step alone, so the tables below are of commit fce1768. On the present circuit fe_settle alone was run at the
 three ff, 85 C crossings, in the table after them; the other benches were not
 rerun at the crossings, and signoff/pending says so. On the circuit of commit
 d7b4a54, fe_settle gave 440.60 ns at ff, 1.32 V and 85 C with bcs passives,
@@ -674,30 +682,29 @@ phase-1 autozero loop had the least margin, 62.8 degrees at ss, 1.08 V and
 -20 C.
 
 fe_settle on the present circuit (`signoff sim bench/crossings.toml fe_settle
---corner CORNER` on the circuit of commit c8340ae). At 1.08 V and at 1.32 V
-with wcs passives the runs shared the machine with a CI run and reached
-signoff's 30-minute limit in their 1.5 pF part, so their settling and 6 pF
-margin come from the finished 6 pF part, read by bench/common/post.tcl:
+--corner CORNER`), worst of its steps of either sign and every coarse and
+fine split that reaches them; no code reaches -0.3 V with bcs passives at
+1.32 V:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Settling, 6 pF (ns)
+     - Settling, 6 pF, worst step (ns)
      - Front-end margin (deg)
      - Output CM at 350 ns (mV)
    * - ff, 1.08 V, 85 C
-     - 280.1
-     - 103.2 at 6 pF (1.5 pF unfinished)
-     - 0.072
+     - 307.3 (+0.3 V)
+     - 93.6
+     - 0.093
    * - ff, 1.32 V, 85 C, res and cap bcs
-     - 325.1
-     - 94.8
-     - 0.091
+     - 327.8 (+0.3 V)
+     - 93.9
+     - 0.097
    * - ff, 1.32 V, 85 C, res and cap wcs
-     - 248.9
-     - 102.7 at 6 pF (1.5 pF unfinished)
-     - 0.103
+     - 271.4 (+0.3 V)
+     - 94.0
+     - 0.097
    * - Row
      - 350
      - 60

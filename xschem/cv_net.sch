@@ -151,13 +151,13 @@ C {lab_pin.sym} 1040 500 0 0 {name=l76 lab=p1b}
 C {lab_pin.sym} 1080 470 0 0 {name=l77 lab=vctrl}
 C {lab_pin.sym} 1080 500 0 0 {name=l78 lab=vdda}
 T {bottom to Vctrl in phase 1, 0.16 to 0.59 V} 1160 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 500 0 0 {name=Mad l=0.5e-6 w=0.5e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 500 0 0 {name=Mad l=0.5e-6 w=1.0e-6 ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 530 0 0 {name=l79 lab=ca_bot}
 C {lab_pin.sym} 1280 500 0 0 {name=l80 lab=p2b}
 C {lab_pin.sym} 1320 470 0 0 {name=l81 lab=vdda}
 C {lab_pin.sym} 1320 500 0 0 {name=l82 lab=vdda}
-T {bottom to vdda in phase 2, about 10 kohm: the plate rises with the
-sensor lead's time constant, so sum_p is not kicked} 1360 480 0 0 0.2 0.2 {}
+T {bottom to vdda in phase 2, 1.0/0.5 um: the plate rises nearly as fast as the bank's,
+which balances the early error of rising and falling steps; a stronger device slows rising steps at ff, 85 C} 1360 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 700 750 0 0 {name=CM0 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 720 0 0 {name=l83 lab=sum_n}
 C {lab_pin.sym} 700 780 0 0 {name=l84 lab=vssa}

@@ -113,28 +113,61 @@ proc fe_settle {folder} {
     set common [measure::column $step cm]
     set phase2 [measure::column $step phase2]
     set early2 [measure::column $step early2]
+    set early1 [measure::column $step early1]
+    set cases [measure::table [file join $folder fe_cases.txt]]
 
-    # phase 2 starts as p2 rises, and integrator 1 takes its sample as p2e falls;
-    # the step is taken from the autozeroed output, as p1e falls
-    lassign [phase_two_end $times $phase2 $early2 [lindex $times end]] start end
-    lassign [measure::before $times [measure::column $step early1] $start] head_times head_early1
-    set zero [measure::value_at $times $values [lindex [measure::last_high $head_times $head_early1] 1]]
-    lassign [measure::settle $times $values $start $end 0.001] settle change final
-    set step_v [expr {$final - $zero}]
-    lassign [phase_two_end $times $phase2 $early2 [expr {$start - 1e-8}]] start_before end_before
-    set drift [expr {$final - [measure::value_at $times $values $end_before]}]
-    set common_final [measure::value_at $times $common $end]
-    set common_late [measure::value_at $times $common [expr {$start + 350e-9}]]
-    puts [format "settle_ns = %.2f" [expr {$settle * 1e9}]]
-    puts [format "step_v = %.4f" $step_v]
-    puts [format "drift_mv = %.3f" [expr {$drift * 1e3}]]
-    puts [format "cm_350_mv = %.4f" [expr {abs($common_late - $common_final) * 1e3}]]
-    if {abs($step_v - 0.3) > 0.015} {
-        error "the step is [format %.4f $step_v] V, outside 0.3 V +- 5 %"
+    # each case's figure is its last phase 2 before the case ends: phase 2
+    # starts as p2 rises, and integrator 1 takes its sample as p2e falls; the
+    # step is taken from the autozeroed output, as p1e falls
+    set worst [dict create]
+    set splits [dict create rise 0 fall 0]
+    foreach case_end [measure::column $cases case_end] target [measure::column $cases case_target] \
+            coarse [measure::column $cases case_coarse] fine [measure::column $cases case_fine] \
+            high [measure::column $cases case_high] {
+        if {$case_end == 0} {
+            continue
+        }
+        set sign [expr {$target > 0 ? "rise" : "fall"}]
+        set name ${sign}_[expr {$high ? "high" : "low"}]
+        dict incr splits $sign
+        lassign [phase_two_end $times $phase2 $early2 $case_end] start end
+        lassign [measure::before $times $early1 $start] head_times head_early1
+        set zero [measure::value_at $times $values [lindex [measure::last_high $head_times $head_early1] 1]]
+        lassign [measure::settle $times $values $start $end 0.001] settle change final
+        set step_v [expr {$final - $zero}]
+        lassign [phase_two_end $times $phase2 $early2 [expr {$start - 1e-8}]] start_before end_before
+        set drift [expr {$final - [measure::value_at $times $values $end_before]}]
+        set common_final [measure::value_at $times $common $end]
+        set common_late [measure::value_at $times $common [expr {$start + 350e-9}]]
+        set cm_error [expr {abs($common_late - $common_final)}]
+        puts [format "coarse_${name} = %d" [expr {round($coarse)}]]
+        puts [format "fine_${name} = %d" [expr {round($fine)}]]
+        puts [format "settle_${name}_ns = %.2f" [expr {$settle * 1e9}]]
+        puts [format "step_${name}_v = %.4f" $step_v]
+        puts [format "drift_${name}_mv = %.3f" [expr {$drift * 1e3}]]
+        if {abs($step_v - $target) > 0.015} {
+            error "$name: the step is [format %.4f $step_v] V, outside [format %.1f $target] V +- 5 %"
+        }
+        if {abs($drift) > 0.001 * abs($step_v)} {
+            error "$name: the output still drifts [format %.3f [expr {$drift * 1e3}]] mV a cycle"
+        }
+        foreach {figure value} [list settle $settle settle_$sign $settle cm $cm_error] {
+            if {![dict exists $worst $figure] || $value > [dict get $worst $figure]} {
+                dict set worst $figure $value
+            }
+        }
     }
-    if {abs($drift) > 0.001 * abs($step_v)} {
-        error "the output still drifts [format %.3f [expr {$drift * 1e3}]] mV a cycle"
+    if {[dict get $splits rise] == 0} {
+        error "no rising step was run"
     }
+    puts "rise_splits = [dict get $splits rise]"
+    puts "fall_splits = [dict get $splits fall]"
+    puts [format "settle_rise_ns = %.2f" [expr {[dict get $worst settle_rise] * 1e9}]]
+    if {[dict get $splits fall] > 0} {
+        puts [format "settle_fall_ns = %.2f" [expr {[dict get $worst settle_fall] * 1e9}]]
+    }
+    puts [format "settle_ns = %.2f" [expr {[dict get $worst settle] * 1e9}]]
+    puts [format "cm_350_mv = %.4f" [expr {[dict get $worst cm] * 1e3}]]
 
     ties $folder ties_6pf
     lassign [loop_figures $folder loop6] crossing margin beta gbw

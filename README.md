@@ -50,8 +50,10 @@ the plan's nominal values, and its own rows are not built yet.
 | --- | --- | --- | --- | --- | --- |
 | Test-mode coarse lock at 3.0 pF, cycles | at most 80 | 64 | all four | extracted OTA | coarse_lock |
 | Test-mode coarse lock, code error | at most 1 | 0 at tt (code 5), 1 elsewhere (5 for 4 at ss_hot and ss_cold, 7 for 6 at ff_cold) | all four | extracted OTA | coarse_lock |
-| Front-end settling to 0.1 % of a 0.3 V step, 6 pF | 350 ns | 228.5 to 284.9 ns (steps of 0.2976 to 0.2990 V) | all four | extracted OTA | fe_settle |
-| Front-end loop phase margin, 6 pF and 1.5 pF | 60 degrees | 94.45 to 95.30 degrees | all four | extracted OTA | fe_settle |
+| Front-end settling to 0.1 % of a 0.3 V step, 6 pF, worst of both signs and every coarse and fine split | 350 ns | 250.5 to 310.2 ns (steps of 0.2976 to 0.2998 V and -0.2996 to -0.3015 V) | all four | extracted OTA | fe_settle |
+| Front-end settling of a +0.3 V step, worse split (own row) | 350 ns | 250.5 to 285.5 ns | all four | extracted OTA | fe_settle |
+| Front-end settling of a -0.3 V step, worse split (own row; no code reaches it at ff_cold) | 350 ns | 246.0 to 310.2 ns | tt, ss_hot, ss_cold | extracted OTA | fe_settle |
+| Front-end loop phase margin, 6 pF and 1.5 pF | 60 degrees | 93.47 to 94.27 degrees | all four | extracted OTA | fe_settle |
 | OTA DC gain, 30 mismatch samples | 55 dB | 62.58 to 63.09 dB | ss_hot | extracted OTA (samples) | ota_dc |
 | OTA swing with the gain held, 30 samples | 0.25 V | 0.2665 to 0.2724 V | ss_hot | extracted OTA (samples) | ota_dc |
 | OTA DC gain of the drawn core alone (signoff/ota.toml) | 55 dB | 62.81 to 68.58 dB | all four | extracted OTA | ota_dc |
@@ -67,7 +69,7 @@ the plan's nominal values, and its own rows are not built yet.
 | Comparator decision, 1 mV (own row) | 20 ns | 1.0 to 3.4 ns | all four | schematic | cmp_decision |
 | vcm_fe movement for +-1 pF (own row) | 2 mV | 1.43 to 1.47 mV | all four | extracted OTA | fe_signal |
 | Front-end second harmonic for +-1 pF (own row) | -60 dB | -62.9 to -71.6 dB | all four | extracted OTA | fe_signal |
-| Output common mode 350 ns into phase 2 (own row) | 0.15 mV | 0.006 to 0.060 mV | all four | extracted OTA | fe_settle |
+| Output common mode 350 ns into phase 2, worst of the steps (own row) | 0.15 mV | 0.014 to 0.060 mV | all four | extracted OTA | fe_settle |
 | Even shift of the output common mode (own row) | 0.5 mV | 0.060 to 0.088 mV | all four | extracted OTA | fe_signal |
 | Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.05 to 0.17 mV | all four | schematic | vctrl_kick |
 | Canceller testbench failures, around the model | 0 | 0 of 28 checks | | RTL and model | logic_bench |
@@ -84,12 +86,12 @@ operating point held by 1 GH ties, and each tie is judged by its current: an
 OTA output's current times its open-loop output resistance stays within
 10 mV, a floating node's drift over one phase within 1 mV, and the untied
 nodes within 10 mV of the transient. The worst of these in the run was
-9.09 mV at an output (fe_settle, 6 pF, ss_cold).
+9.17 mV at an output (fe_settle, 6 pF, ss_cold).
 
 Every transistor row is met at every corner of the lock. Outside CI, `make
 crossings` last ran at commit fce1768, whose circuit had a larger Cc and met
 every row at ten crossings; on the present circuit fe_settle alone was run at
-the three ff, 85 C crossings, where it settles in 248.9 to 325.1 ns
+the three ff, 85 C crossings, where its steps settle in 233.5 to 327.8 ns
 (doc/design_review.rst, Crossings). The rest of the crossings is on
 signoff/pending. The planted faults (a
 sense switch on the wrong phase, the canceller's carry reversed, its ones
