@@ -75,7 +75,7 @@ vf12 f12 0 0
 * clock generator's inverter chains defeat gmin and source stepping unless the
 * phases start from their phase-2 levels
 .nodeset v(p1)=0 v(p1b)={vdd} v(p1e)=0 v(p1eb)={vdd} v(p2)={vdd} v(p2b)=0 v(p2e)={vdd} v(p2eb)=0 v(clk)=0
-.tran 0.2n 23.6u 0 0.5n uic
+.tran 0.2n 23.6u 0 1n uic
 .csparam first_coarse = {coarse}
 .csparam first_fine = {fine}
 .csparam rise_low_fine = {fine_raw(sensor_pf, charge, coarse - 1)}

@@ -20,6 +20,13 @@ xdut vdda 0 clk ibias sense coarse3 coarse2 coarse1 coarse0
 + fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 int_rst bit readout
 cbit bit 0 5f
 
+* a breakpoint 15 ns after each rising clock edge, after phase 2 has fallen
+* (10 to 15 ns) and before phase 1 rises (16 to 24 ns), so the run meets the
+* phase-1 edge in short steps rather than in one long step that the truncation
+* test may reject (doc/simulation_speed.rst, Cause of the stops)
+vbreak break 0 pulse(0 1 {0.5u + 15n} 1n 1n 0.498u 1u)
+rbreak break 0 1meg
+
 * the run ends after the phase-1 end at 21 us, so that a start-up just inside
 * 20 us of the supply's 90 % point is followed by settled phase ends
 .option method=gear reltol=1e-4 acct

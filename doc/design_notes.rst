@@ -512,7 +512,8 @@ than the sensor, its pad and the step. On the circuit of commit ebcd2f1 the
 -0.3 V step at ss_hot (codes 13 and 107) settled in 358.22 ns, and the +0.3 V
 step with the fine code low (codes 9 and 12) in 343.45 ns, against 270.93 ns
 for the split that the bench had run (`signoff sim signoff/readout.toml
-fe_settle --corner ss_hot` with the new bench on that circuit).
+fe_settle --corner ss_hot` with the bench of commit 1a24fb0 on that
+circuit).
 
 A run of the deck by hand at ss_hot, codes held at 13 and 107, shows the
 cause. In the gap before phase 2 the OTA runs open loop and its output drifts
@@ -533,7 +534,7 @@ helps falling steps and slows rising ones, most at ff and 85 C, where the PMOS
 is strongest. Two stronger drivers were left out, because each slowed the
 rising step at ff, 1.08 V, 85 C by more than a tenth against the 280.05 ns of
 the circuit before (`signoff sim bench/crossings.toml fe_settle --corner
-ff_hot_low` on each circuit):
+ff_hot_low` on each circuit, with the bench of commit 1a24fb0):
 
 .. list-table::
    :header-rows: 1
@@ -565,4 +566,5 @@ ff_cold, and at the other ff, 85 C crossings in 325.46 to 327.83 ns (1.32 V,
 bcs passives; 325.12 ns before) and 250.60 to 271.37 ns (1.32 V, wcs
 passives; 248.90 ns before) (`signoff sim signoff/readout.toml fe_settle
 --corner CORNER` and `signoff sim bench/crossings.toml fe_settle --corner
-CROSSING` on the present circuit).
+CROSSING` at commit 1a24fb0, whose bench took a 0.5 ns maximum step; the
+bench's 1 ns step since moves them by under 1 ns, doc/simulation_speed.rst).

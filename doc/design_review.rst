@@ -682,7 +682,7 @@ phase-1 autozero loop had the least margin, 62.8 degrees at ss, 1.08 V and
 -20 C.
 
 fe_settle on the present circuit (`signoff sim bench/crossings.toml fe_settle
---corner CORNER`), worst of its steps of either sign and every coarse and
+--corner CORNER` at commit 1a24fb0), worst of its steps of either sign and every coarse and
 fine split that reaches them; no code reaches -0.3 V with bcs passives at
 1.32 V:
 

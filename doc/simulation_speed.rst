@@ -239,6 +239,17 @@ clkgen) and the comparator's nodes each hold far less than 1e-13 C, so
 chgtol 1e-13 relaxes the truncation test on all of them. The step is then
 cut only after phase 1 and the comparator have moved.
 
+The startup bench met the same stop at ff_cold, at 12.52 us on a phase-1
+edge, in the CI run of commit 1a24fb0, after C_A's driver was widened
+(doc/design_notes.rst, Steps of either sign); the circuit before had run
+through. Its deck now holds a breakpoint 15 ns after each rising clock edge,
+between the fall of phase 2 (10 to 15 ns after the edge) and the rise of
+phase 1 (16 to 24 ns), so the run meets the phase-1 edge in short steps. With
+it startup runs through at every corner and gives the same settle_us as
+before, 3.56 us at ff_cold and 4.563 to 4.569 us elsewhere (`signoff sim
+signoff/readout.toml startup --corner CORNER`). A 10 ns maximum step in place
+of 20 ns also ran through at ff_cold, with 3.56 us.
+
 Near misses
 -----------
 
@@ -433,7 +444,7 @@ The transients that only build an operating point for a loop gain now run
 at a coarser maximum step, since the tie check guards the point they leave:
 5 ns in int_loop and in fe_settle's 1.5 pF run, and 2 ns in cmfb_loop, which
 stopped with "timestep too small" at 4.53 us at 5 ns. fe_settle's 6 pF run
-keeps 0.5 ns over the phase whose settling it measures. At tt fe_settle went
+kept 0.5 ns then. At tt fe_settle went
 from 256.7 s to 246.6 s with the same figures (settle_ns 279.21, pm_deg
 94.56). int_loop's transient went from about 146 s to 93 s, but the bench as a
 whole went from 152.2 s to 162.9 s, because the thirty operating points of its
@@ -441,6 +452,16 @@ tie check take about 1.3 s each in gmin stepping, and cmfb_loop likewise from
 154.9 s to 160.4 s. Their margins moved by at most 0.05 degree. The long
 final phases that the tie check later needed at ss_cold (doc/design_notes.rst,
 Tie check of the loop benches) cost little, since nothing switches in them.
+
+fe_settle now runs every split of both signs of its step, up to four steps
+in one 23.6 us transient, and its cpu_s over the four corners grew to 1780 s
+(143 cycles of 12.48 s in the CI run of commit 1a24fb0). Its 6 pF run
+now takes a 1 ns maximum step in place of 0.5 ns: at tt and ss_hot the
+Newton iterations fell by 21 % (204742 to 161608 and 158824 to 126024), the
+steps' settling moved by at most 0.68 ns, the phase margins not at all, and
+cm_350_mv, a figure of hundredths of a millivolt, by at most 0.007 mV
+(`signoff sim signoff/readout.toml fe_settle --corner CORNER` with each step,
+on the circuit of commit 1a24fb0).
 
 The whole sign-off run of the CI run of commit d8e7031 took 10626 s of CPU
 (175.4 core-minutes) and 22 min 49 s of wall time on eight cores, with every

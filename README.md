@@ -60,7 +60,7 @@ the plan's nominal values, and its own rows are not built yet.
 | Fine DAC smallest step (monotonic) | above 0 mV | 1.21 to 1.44 mV | all four | schematic | fine_dac |
 | Fine DAC buffer loop phase margin | 60 degrees | 94.3 to 111.0 degrees | all four | schematic | dac_buf_loop |
 | Integrator loop phase margin | 60 degrees | 65.31 to 75.68 degrees | all four | extracted OTA | int_loop |
-| Common-mode loop phase margin | 60 degrees | 67.87 to 76.85 degrees | all four | extracted OTA, opened | cmfb_loop |
+| Common-mode loop phase margin | 60 degrees | 67.87 to 76.86 degrees | all four | extracted OTA, opened | cmfb_loop |
 | Start-up of OTAs, references, bias and clock | 20 us | 3.56 to 4.57 us | all four | extracted OTA | startup |
 | Analog power | 1.0 mW | 0.801 mW | tt | extracted OTA | power |
 | Autozero loop phase margin in phase 1, three codes (own row) | 60 degrees | 65.18 to 67.21 degrees | all four | extracted OTA, opened | fe_autozero |
@@ -68,10 +68,10 @@ the plan's nominal values, and its own rows are not built yet.
 | Sense switch on-resistance (own row) | 1 kohm | 837 ohm | ss_cold | schematic | switch_ron |
 | Comparator decision, 1 mV (own row) | 20 ns | 1.0 to 3.4 ns | all four | schematic | cmp_decision |
 | vcm_fe movement for +-1 pF (own row) | 2 mV | 1.43 to 1.47 mV | all four | extracted OTA | fe_signal |
-| Front-end second harmonic for +-1 pF (own row) | -60 dB | -62.9 to -71.6 dB | all four | extracted OTA | fe_signal |
+| Front-end second harmonic for +-1 pF (own row) | -60 dB | -62.9 to -70.9 dB | all four | extracted OTA | fe_signal |
 | Output common mode 350 ns into phase 2, worst of the steps (own row) | 0.15 mV | 0.014 to 0.060 mV | all four | extracted OTA | fe_settle |
-| Even shift of the output common mode (own row) | 0.5 mV | 0.060 to 0.088 mV | all four | extracted OTA | fe_signal |
-| Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.05 to 0.17 mV | all four | schematic | vctrl_kick |
+| Even shift of the output common mode (own row) | 0.5 mV | 0.059 to 0.086 mV | all four | extracted OTA | fe_signal |
+| Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.07 to 0.17 mV | all four | schematic | vctrl_kick |
 | Canceller testbench failures, around the model | 0 | 0 of 28 checks | | RTL and model | logic_bench |
 | Unknown canceller outputs after reset, both modes | 0 | 0 | | RTL | logic_reset |
 | Canceller setup slack, routed | 0 ns | 398.21 ns | slow and fast Liberty | routed netlist | logic_flow |
@@ -91,7 +91,7 @@ nodes within 10 mV of the transient. The worst of these in the run was
 Every transistor row is met at every corner of the lock. Outside CI, `make
 crossings` last ran at commit fce1768, whose circuit had a larger Cc and met
 every row at ten crossings; on the present circuit fe_settle alone was run at
-the three ff, 85 C crossings, where its steps settle in 233.5 to 327.8 ns
+the three ff, 85 C crossings, where its steps settle in 233.5 to 327.8 ns (commit 1a24fb0)
 (doc/design_review.rst, Crossings). The rest of the crossings is on
 signoff/pending. The planted faults (a
 sense switch on the wrong phase, the canceller's carry reversed, its ones
