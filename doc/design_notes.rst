@@ -524,17 +524,19 @@ plates rise with the sensor's charge through its lead (each about half-way at
 constant of about 25 ns. Both early errors push the output up, to +0.11 V at
 6 ns, 0.41 V from a -0.3 V final value. The phase-2 loop then settles with a
 time constant of about 47 ns at ss_hot, slower than its 4.7 MHz crossover
-gives, because the lead and the plate drivers hide their capacitance above
-about 10 MHz. A rising step starts from the same excursion, close to its final
-value, and so hid the miss.
+gives; a first-order model of the loop puts that down to the lead and the
+plate drivers, which hide their capacitance above about 10 MHz. A rising step
+starts from the same excursion, close to its final value, and so hid the
+miss.
 
 C_A's driver is now 1.0/0.5 um, so its plate rises nearly with the bank's, and
 the early error of a rising and a falling step is about even. A faster plate
 helps falling steps and slows rising ones, most at ff and 85 C, where the PMOS
 is strongest. Two stronger drivers were left out, because each slowed the
 rising step at ff, 1.08 V, 85 C by more than a tenth against the 280.05 ns of
-the circuit before (`signoff sim bench/crossings.toml fe_settle --corner
-ff_hot_low` on each circuit, with the bench of commit 1a24fb0):
+the circuit before, whose bench ran the same rising split at commit c8340ae
+(`signoff sim bench/crossings.toml fe_settle --corner ff_hot_low` on each
+circuit, with the bench of commit 1a24fb0 for the new drivers):
 
 .. list-table::
    :header-rows: 1
@@ -545,7 +547,7 @@ ff_hot_low` on each circuit, with the bench of commit 1a24fb0):
      - Rising, ff, 1.08 V, 85 C (ns)
    * - 0.5/0.5 um (before)
      - 358.22
-     - 358.22
+     - 358.22, tt not run
      - 280.05
    * - 1.5/0.5 um
      - 284.87

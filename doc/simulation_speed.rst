@@ -461,7 +461,10 @@ Newton iterations fell by 21 % (204742 to 161608 and 158824 to 126024), the
 steps' settling moved by at most 0.68 ns, the phase margins not at all, and
 cm_350_mv, a figure of hundredths of a millivolt, by at most 0.007 mV
 (`signoff sim signoff/readout.toml fe_settle --corner CORNER` with each step,
-on the circuit of commit 1a24fb0).
+on the circuit of commit 1a24fb0). In the CI run of commit 5ed34ee every
+step's settling lay within 0.70 ns of the CI run of commit 1a24fb0, cm_350_mv
+at ff_cold rose from 0.0602 to 0.0725 mV, and fe_settle took 1593 s over the
+four corners, 114 cycles of 13.98 s, in a sign-off run of 797 cycles.
 
 The whole sign-off run of the CI run of commit d8e7031 took 10626 s of CPU
 (175.4 core-minutes) and 22 min 49 s of wall time on eight cores, with every

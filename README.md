@@ -31,7 +31,7 @@ canceller logic finds both codes from the bitstream and freezes them.
 ## Results
 
 Every figure below was read from the whole `signoff run` that `.ci/run` made on
-a clean clone of commit c8340ae (SIGNOFF OPEN on signoff/readout.toml, SIGNOFF
+a clean clone of commit 5ed34ee (SIGNOFF OPEN on signoff/readout.toml, SIGNOFF
 PASS on signoff/ota.toml). The front-end OTA is drawn (layout/ota.tcl), and
 every bench that holds an OTA simulates its extraction, with Magic's parallel
 fingers merged by layout/merge_fingers.tcl. Rows marked "extracted" come from
@@ -50,9 +50,9 @@ the plan's nominal values, and its own rows are not built yet.
 | --- | --- | --- | --- | --- | --- |
 | Test-mode coarse lock at 3.0 pF, cycles | at most 80 | 64 | all four | extracted OTA | coarse_lock |
 | Test-mode coarse lock, code error | at most 1 | 0 at tt (code 5), 1 elsewhere (5 for 4 at ss_hot and ss_cold, 7 for 6 at ff_cold) | all four | extracted OTA | coarse_lock |
-| Front-end settling to 0.1 % of a 0.3 V step, 6 pF, worst of both signs and every coarse and fine split | 350 ns | 250.5 to 310.2 ns (steps of 0.2976 to 0.2998 V and -0.2996 to -0.3015 V) | all four | extracted OTA | fe_settle |
-| Front-end settling of a +0.3 V step, worse split (own row) | 350 ns | 250.5 to 285.5 ns | all four | extracted OTA | fe_settle |
-| Front-end settling of a -0.3 V step, worse split (own row; no code reaches it at ff_cold) | 350 ns | 246.0 to 310.2 ns | tt, ss_hot, ss_cold | extracted OTA | fe_settle |
+| Front-end settling to 0.1 % of a 0.3 V step, 6 pF, worst of both signs and every coarse and fine split | 350 ns | 250.8 to 310.4 ns (steps of 0.2976 to 0.2997 V and -0.2996 to -0.3014 V) | all four | extracted OTA | fe_settle |
+| Front-end settling of a +0.3 V step, worse split (own row) | 350 ns | 250.8 to 286.2 ns | all four | extracted OTA | fe_settle |
+| Front-end settling of a -0.3 V step, worse split (own row; no code reaches it at ff_cold) | 350 ns | 245.5 to 310.4 ns | tt, ss_hot, ss_cold | extracted OTA | fe_settle |
 | Front-end loop phase margin, 6 pF and 1.5 pF | 60 degrees | 93.47 to 94.27 degrees | all four | extracted OTA | fe_settle |
 | OTA DC gain, 30 mismatch samples | 55 dB | 62.58 to 63.09 dB | ss_hot | extracted OTA (samples) | ota_dc |
 | OTA swing with the gain held, 30 samples | 0.25 V | 0.2665 to 0.2724 V | ss_hot | extracted OTA (samples) | ota_dc |
@@ -69,7 +69,7 @@ the plan's nominal values, and its own rows are not built yet.
 | Comparator decision, 1 mV (own row) | 20 ns | 1.0 to 3.4 ns | all four | schematic | cmp_decision |
 | vcm_fe movement for +-1 pF (own row) | 2 mV | 1.43 to 1.47 mV | all four | extracted OTA | fe_signal |
 | Front-end second harmonic for +-1 pF (own row) | -60 dB | -62.9 to -70.9 dB | all four | extracted OTA | fe_signal |
-| Output common mode 350 ns into phase 2, worst of the steps (own row) | 0.15 mV | 0.014 to 0.060 mV | all four | extracted OTA | fe_settle |
+| Output common mode 350 ns into phase 2, worst of the steps (own row) | 0.15 mV | 0.008 to 0.073 mV | all four | extracted OTA | fe_settle |
 | Even shift of the output common mode (own row) | 0.5 mV | 0.059 to 0.086 mV | all four | extracted OTA | fe_signal |
 | Vctrl kick at the end of phase 1 (own row) | 0.7 mV | 0.07 to 0.17 mV | all four | schematic | vctrl_kick |
 | Canceller testbench failures, around the model | 0 | 0 of 28 checks | | RTL and model | logic_bench |
@@ -97,14 +97,13 @@ signoff/pending. The planted faults (a
 sense switch on the wrong phase, the canceller's carry reversed, its ones
 counter left out of the reset) each failed their rows in the same run.
 
-One sign-off run of signoff/readout.toml in the CI run of commit c8340ae
-took 339.6 core-minutes, which `make test` counts as 732 whole-circuit
-cycles of 27.02 s (the mean coarse_lock cycle of the same run) and 596 s of
-Icarus and OpenROAD CPU apart, with 48 min 27 s of wall time on eight cores.
-The whole `.ci/run` took 50 min 2 s. One coarse_lock cycle took 27.02 s of
-CPU here against 10.50 s in the CI run of commit 622e92d (784 cycles, 256 s
-apart), whose circuit differed only in the sense reset; the count in cycles
-takes that difference between machines out. The present benches aim at 650, so that the model
+One sign-off run of signoff/readout.toml in the CI run of commit 5ed34ee
+took 190.5 core-minutes, which `make test` counts as 797 whole-circuit
+cycles of 13.98 s (the mean coarse_lock cycle of the same run) and 297 s of
+Icarus and OpenROAD CPU apart, with 25 min 23 s of wall time on eight cores.
+The whole `.ci/run` took 26 min 23 s. fe_settle, which runs every split of
+both signs of its step, takes 114 of those cycles (doc/simulation_speed.rst,
+Bench costs). The present benches aim at 650, so that the model
 and the agreement fit within the budget of 1300, and the shortfall is on
 signoff/pending with each bench's share (doc/simulation_speed.rst, Bench
 costs). The residual DC, in-band noise, SNDR and model-agreement rows wait
