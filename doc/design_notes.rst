@@ -162,7 +162,8 @@ after the change gives -66.7 dB, an even shift of the output common mode of
 With every bottom plate driven by a 0.13 um switch, the C_C and C_A plates
 lifted sum_p by 0.32 V within a few nanoseconds at 6 pF, before the sensor's
 charge arrived through its 2 kohm lead. The drivers are now 0.5/0.6 um a unit
-(C_A 0.5/0.5 um), and sum_p moves by 2 to 15 mV. Slower drivers overshoot the
+(C_A 0.5/0.5 um then, 1.0/0.5 um since: Steps of either sign), and sum_p
+moved by 2 to 15 mV. Slower drivers overshoot the
 other way: with 1 um lengths the output rose 130 mV past its final value at
 ss_hot and took 386 ns to settle, and 0.6 um left 172 to 270 ns there.
 
